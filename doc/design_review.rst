@@ -1,0 +1,98 @@
+Design review
+=============
+
+The plan of dac6 was reviewed twice before design work. The first review hunted faults of ordinary operation, of limits and mode changes, and of the budgets, and showed most of them with short runs. The second review read the plan and the specification only. Each finding is kept here with the test or run that covers it. Where that test belongs to a part that is not built yet, the row says so, and the open item stays in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 18 8 26 22 20
+
+   * - id
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR1
+     - The compliance bench picks the wrong devices and the wrong sign of vds.
+     - high
+     - A filter of gate on the bias net and drain off it selects a bias capacitor, which reports a margin near -190 mV at every corner. Magic writes source and drain by position, so a source written VDD first reports vds = -0.55 V and a margin of -760 mV, and a diode written VDD first passes the filter.
+     - Sources are picked by their terminals (gate on IBIAS, one diffusion on VDD, the other on neither), the margin is taken as \|v(VDD) - v(other)\| - \|vdsat\| from node voltages, and the bench fails unless it finds exactly 64 sources.
+     - Not built yet. The compliance bench and its selection tests (a reversed source, the diode both ways, a capacitor on IBIAS) come with the compliance bench. Open under ``dac6:spec:saturation``.
+   * - DR2
+     - Joining each row's poly to the bias net puts the ring dummies on it.
+     - high
+     - In the 10 x 10 matrix every core row ends in a dummy, so 16 to 35 dummies get their gate on the bias net. LVS then finds extra pfets, the bias net gains 0.9 to 2.1 pF, and the compliance filter and the ring check both fail.
+     - Core-row poly stops at the core edge and is strapped there. Each dummy has its own poly on VDD, and the ring row that holds the bias diode is broken on both sides of it.
+     - The dummy cell ties its own gate, source and drain to VDD on met1 (``signoff run signoff/dac6.toml``, lvs item dummy). The array, its LVS and the layout check's dummy test come with the array. Open under ``necma:layout:dummies``.
+   * - DR3
+     - The planned MSB fault cannot be placed.
+     - high
+     - One unit too few leaves bit 5 with 31 units, which cannot be split into equal quadrants of centre-symmetric pairs. ``make views`` then stops, which is no catch, or breaks its own rule, and a placement-only patch fails LVS before dnl_yield runs.
+     - The patch narrows the 32 MSB units to 2.13 um in the design record, so DNL(32) is about -1 LSB in every sample and LVS still passes. The same-geometry layout check stays out of ``make views``.
+     - The design record already holds a unit size for every bit, so the patch has one place to change. The fault itself comes with the linearity bench. Open under ``dac6:faults:msb_missized``.
+   * - DR4
+     - signoff refuses rows whose conditions the deck does not use.
+     - high
+     - With the DNL window read only in the post script, a run stopped with "the deck of bench lin never uses {dnl_limit}", so dnl_yield, inl_yield, dnl_3sigma and the fault cannot run. A tsettle used only inside .control has the same fate.
+     - Each condition is named on the post line as $SIGNOFF_NAME or used in a circuit line.
+     - Not built yet. ``signoff run --only spec`` on each new bench, from the transfer bench on. Open under the spec rows of ``signoff/pending``.
+   * - DR5
+     - The self-measurement row cannot fail.
+     - medium
+     - With both outputs held at one voltage the currents add exactly, so the recovered error equals the direct error for any mismatch, even with the reference cell stuck.
+     - Each correction is read with bit k on IOUT and the lower bits and reference on IOUTB into rload, every recovered error is printed, and the datasheet says that the detector comes with the chopper block.
+     - Not built yet. A test that drops the reference term from the recursion, on a copy, must fail the row. Open under ``dac6:spec:self_measurement``.
+   * - DR6
+     - A gm/ID lookup has two answers.
+     - medium
+     - gm/ID = 8 occurs at VSG 1.22 V with 1 uA and again at VSG 0.46 V with 1 pA, so a plain interpolation mixes both branches and sizes W off by 10^6.
+     - Lookups use only the branch above each curve's peak and refuse a target above it.
+     - Not built yet. A unit test with a target on both branches and one above the peak comes with the gm/ID tables. Open under ``necma:gmid:tables``.
+   * - DR7
+     - Writing a bit with m=2^k hides its mismatch.
+     - high
+     - The kit's m=32 draws one mismatch sample for all 32 devices, and mult=32 scales the draw without multiplying the current, which would drop the DNL yield to about 57% or hide it.
+     - Every unit is its own instance in the schematic and in the layout.
+     - ``tests/test_netlist.py`` holds that no instance of any cell carries m= or mult=. The array's schematic and the linearity rows come later. Open under ``dac6:spec:dnl_yield``.
+   * - DR8
+     - The bias capacitor trade-off does not exist.
+     - low
+     - The residue (Q/C) exp(-gm t/C) falls with C above gm t = 1.6 pF, and the gate net alone is 3 pF, so the estimate would grow the capacitor to its bound. A schematic step run without it settled within 0.001 LSB at 200 ns.
+     - No capacitor by default. One is added only at the least size that the extracted step bench needs.
+     - Not built yet. The step bench rows. Open under ``dac6:spec:settling_half`` and ``dac6:spec:settling_carry``.
+   * - DR9
+     - The stretch row dnl_3sigma fails at the first size.
+     - low
+     - 300 devices gave sigma(I)/I = 1.63%, and the array a largest \|DNL\| of 0.133 +/- 0.065 LSB, so mean + 3 sigma is 0.32 LSB against 0.25.
+     - Kept as a stretch goal. The sizing code reports the area it would cost (W x L near 15 um2).
+     - Not built yet. The stretch row, printed on every run once the linearity bench exists, and the sizing report. Open under ``necma:sizing:unit_cell``.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 18 8 26 22 20
+
+   * - id
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - The self-measurement sequence has no place for the bits above k.
+     - high
+     - Every cell is always steered to IOUT or IOUTB. With ideal 1 uA units and k = 4, bit 5 on IOUTB gives IOUT = 16 uA and IOUTB = 48 uA, so dI_E(4) reads -32 uA where it should be 0, and dI_E(0) reads -62 uA. The loads are balanced only for k = 5. A bench that removes the upper cells would pass with a sequence the chip cannot perform.
+     - The bits above k stay at one fixed setting. Two readings are taken, bit k on IOUT with the lower bits and REF on IOUTB, then those two groups swapped, and dI_E(k) is half the difference of the two output-current differences. The upper bits add the same term to both readings, so it cancels.
+     - Not built yet. Held as a condition of the selfcal bench in the reason of ``dac6:spec:self_measurement``.
+   * - R2
+     - An n-tap ring around the array leaves the central units beyond the 15 um latch-up reach (LU.3).
+     - high
+     - ``studies/latchup_reach.py`` draws 10 x 10 unit sources without taps at the plan's 4 x 7 um pitch inside one n-well and an n-tap ring. Magic's full DRC marks the P-diffusion of 24 of the 100 units with LU.3, where the case predicted at least 8.
+     - Every unit, dummy and switch pair cell carries its own n-tap on VDD below its diffusion, inside its pitch, and the outer ring stays. The same study with the unit's own tap gives no LU.3 marker.
+     - ``tests/test_cells.py`` holds every P-diffusion of every cell within 15 um of an n-tap of the same cell, and Magic's LU.3 runs on every listed cell in ``signoff run signoff/dac6.toml`` (drc). The bias diode and the array come with the array, whose layout check will hold the same reach.

@@ -1,0 +1,5 @@
+import sys
+
+from necma.cli import main
+
+sys.exit(main())

@@ -1,0 +1,145 @@
+import klayout.db as db
+import pytest
+
+from necma import kit, netlist
+from necma.layout import cells, devices, gds
+from necma.layout.geometry import Box, CellBuilder, LayoutError, new_layout, nm
+
+CELL_NAMES = sorted(cells.CELLS)
+
+
+def _region(layout, cell, name):
+    number, datatype = kit.LAYERS[name]
+    index = layout.find_layer(number, datatype)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index))
+
+
+@pytest.fixture(scope="module")
+def built(record):
+    return {name: cells.build(name, record) for name in CELL_NAMES}
+
+
+@pytest.mark.parametrize("name", CELL_NAMES)
+def test_every_shape_is_on_the_grid(built, name):
+    layout, builder = built[name]
+    grid = kit.GRID_NM
+    count = 0
+    for index in layout.layer_indexes():
+        for shape in builder.cell.each_shape(index):
+            count += 1
+            if shape.is_text():
+                position = shape.text.trans.disp
+                points = [(position.x, position.y)]
+            else:
+                points = [(point.x, point.y) for point in shape.polygon.each_point_hull()]
+            for x, y in points:
+                assert x % grid == 0 and y % grid == 0, f"{name}: {shape} is off the grid"
+    assert count > 20
+
+
+@pytest.mark.parametrize("name", CELL_NAMES)
+def test_building_twice_gives_the_same_geometry(built, record, tmp_path, name):
+    first_layout, first = built[name]
+    second_layout, second = cells.build(name, record)
+    for layer in kit.LAYERS:
+        one = _region(first_layout, first.cell, layer)
+        two = _region(second_layout, second.cell, layer)
+        assert (one ^ two).is_empty(), f"{name}: {layer} differs"
+    a = gds.write(first_layout, first.cell, tmp_path / "a.gds").read_bytes()
+    b = gds.write(second_layout, second.cell, tmp_path / "b.gds").read_bytes()
+    assert a == b
+
+
+@pytest.mark.parametrize("name", CELL_NAMES)
+def test_every_port_is_labelled_on_metal(built, name):
+    layout, builder = built[name]
+    labels = {}
+    for metal in ("li", "met1", "met2", "met3"):
+        number, datatype = kit.LAYERS[f"{metal}.label"]
+        index = layout.find_layer(number, datatype)
+        if index is None:
+            continue
+        for shape in builder.cell.each_shape(index):
+            labels[shape.text.string] = (metal, shape.text.trans.disp)
+    assert sorted(labels) == sorted(netlist.PORTS[name])
+    for port, (metal, point) in labels.items():
+        probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+        assert not (probe & _region(layout, builder.cell, metal)).is_empty(), f"{name}: {port} is not on {metal}"
+        assert not (probe & _region(layout, builder.cell, f"{metal}.pin")).is_empty(), f"{name}: {port} has no pin"
+
+
+def _gates(layout, cell):
+    gates = _region(layout, cell, "poly") & _region(layout, cell, "diff")
+    sizes = []
+    for polygon in gates.each_merged():
+        box = polygon.bbox()
+        sizes.append((box.height() / 1000, box.width() / 1000))
+    return sorted(sizes)
+
+
+def test_gate_sizes_follow_the_record(built, record):
+    unit = record.unit_source
+    assert _gates(*_cell(built, "unit_source")) == [(unit.w_um, unit.l_um)]
+    assert _gates(*_cell(built, "dummy")) == [(record.dummy.w_um, record.dummy.l_um)]
+    switch = record.switch_pair
+    assert _gates(*_cell(built, "switch_pair")) == [(switch.w_um, switch.l_um)] * 2
+    nfet, pfet = record.driver_nfet, record.driver_pfet
+    assert _gates(*_cell(built, "driver")) == sorted([(nfet.w_um, nfet.l_um)] * 2 + [(pfet.w_um, pfet.l_um)] * 2)
+
+
+def _cell(built, name):
+    layout, builder = built[name]
+    return layout, builder.cell
+
+
+@pytest.mark.parametrize("name", CELL_NAMES)
+def test_every_p_diffusion_is_near_an_n_tap(built, name):
+    layout, cell = _cell(built, name)
+    nwell = _region(layout, cell, "nwell")
+    p_diffusion = _region(layout, cell, "diff") & nwell
+    n_tap = _region(layout, cell, "tap") & nwell
+    assert not n_tap.is_empty()
+    reach = n_tap.sized(nm(kit.rule("LU.3")))
+    assert (p_diffusion - reach).is_empty()
+
+
+def test_small_transistor_is_refused():
+    builder = CellBuilder(new_layout(), "small")
+    with pytest.raises(LayoutError, match="below the 01v8 minimum"):
+        devices.mosfet(builder, "pfet", 400, 150)
+    with pytest.raises(LayoutError, match="unknown device kind"):
+        devices.mosfet(builder, "jfet", 1000, 150)
+    with pytest.raises(LayoutError, match="not top, bottom or None"):
+        devices.mosfet(builder, "pfet", 1000, 150, gate_contacts=["left"])
+
+
+def test_off_grid_value_is_refused():
+    with pytest.raises(LayoutError, match="off the 5 nm grid"):
+        nm(1.003)
+    builder = CellBuilder(new_layout(), "grid")
+    with pytest.raises(LayoutError, match="off the 5 nm grid"):
+        builder.rect("met1", Box(0, 0, 1002, 500))
+
+
+def test_via_stack_enclosures():
+    layout = new_layout()
+    builder = CellBuilder(layout, "vias")
+    devices.via1(builder, 0, 0)
+    devices.via2(builder, 2000, 0)
+    cell = builder.cell
+
+    def enclosure(metal, cut):
+        metal_box = _region(layout, cell, metal).bbox()
+        cut_box = _region(layout, cell, cut).bbox()
+        return min(cut_box.left - metal_box.left, metal_box.right - cut_box.right,
+                   cut_box.bottom - metal_box.bottom, metal_box.top - cut_box.top)
+
+    via = _region(layout, cell, "via")
+    assert via.bbox().width() == nm(kit.rule("via.1a"))
+    assert enclosure("met1", "via") >= nm(kit.rule("via.4a"))
+    via2 = _region(layout, cell, "via2")
+    assert via2.bbox().width() == nm(kit.rule("via2.1a"))
+    m3 = _region(layout, cell, "met3")
+    assert m3.area() >= kit.rule_area_nm2("m3.6")
