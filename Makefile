@@ -4,7 +4,10 @@ RUN := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
 DESIGN := designs/dac6.toml
 CONFIG := signoff/dac6.toml
 
-.PHONY: venv views dac test signoff check clean
+TABLES := build/tables
+TABLE_SOURCES := necma/gmid.py necma/pelgrom.py necma/spice.py signoff/dac6.limits.toml
+
+.PHONY: venv tables design views dac test signoff check clean
 
 venv: $(VENV)/installed
 
@@ -13,12 +16,21 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
+tables: $(TABLES)/done
+
+$(TABLES)/done: $(TABLE_SOURCES) | venv
+	$(RUN) -m necma tables --out $(TABLES)
+	touch $@
+
+design: tables
+	$(RUN) -m necma design --out $(DESIGN)
+
 views: venv
 	$(RUN) -m necma views --design $(DESIGN) --out build
 
 dac: views
 
-test: venv
+test: venv tables
 	$(RUN) -m pytest -q
 
 signoff: views

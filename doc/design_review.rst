@@ -51,13 +51,13 @@ First review
      - medium
      - gm/ID = 8 occurs at VSG 1.22 V with 1 uA and again at VSG 0.46 V with 1 pA, so a plain interpolation mixes both branches and sizes W off by 10^6.
      - Lookups use only the branch above each curve's peak and refuse a target above it.
-     - Not built yet. A unit test with a target on both branches and one above the peak comes with the gm/ID tables. Open under ``necma:gmid:tables``.
+     - ``tests/test_gmid.py``: ``test_gm_id_on_both_branches_takes_the_upper`` adds a 1 pA/um leakage floor to the committed tt table, so that gm/ID = 8 occurs in weak inversion too, and the lookup returns the strong-inversion point. ``test_gm_id_above_the_peak_is_refused`` holds the refusal.
    * - DR7
      - Writing a bit with m=2^k hides its mismatch.
      - high
      - The kit's m=32 draws one mismatch sample for all 32 devices, and mult=32 scales the draw without multiplying the current, which would drop the DNL yield to about 57% or hide it.
      - Every unit is its own instance in the schematic and in the layout.
-     - ``tests/test_netlist.py`` holds that no instance of any cell carries m= or mult=. The array's schematic and the linearity rows come later. Open under ``dac6:spec:dnl_yield``.
+     - ``tests/test_netlist.py`` holds that no instance of any cell carries m= or mult=, and ``tests/test_gmid.py`` the same of the sweep decks. The Monte Carlo check of the unit (``test_predicted_sigma_against_monte_carlo``) places 200 separate instances. The array's schematic and the linearity rows come later. Open under ``dac6:spec:dnl_yield``.
    * - DR8
      - The bias capacitor trade-off does not exist.
      - low
@@ -69,7 +69,7 @@ First review
      - low
      - 300 devices gave sigma(I)/I = 1.63%, and the array a largest \|DNL\| of 0.133 +/- 0.065 LSB, so mean + 3 sigma is 0.32 LSB against 0.25.
      - Kept as a stretch goal. The sizing code reports the area it would cost (W x L near 15 um2).
-     - Not built yet. The stretch row, printed on every run once the linearity bench exists, and the sizing report. Open under ``necma:sizing:unit_cell``.
+     - ``necma size`` and the design record report the least unit that meets the stretch row (1.02 / 6.0 um, sigma(I)/I 1.104%, an estimated block of 5210 um2) beside the chosen one (0.385 LSB predicted), as ``doc/sizing.rst`` gives. The stretch row itself is printed once the linearity bench exists.
 
 Second review
 -------------

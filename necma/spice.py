@@ -98,9 +98,17 @@ def run(deck, folder, outputs=()):
     return log
 
 
+def cores():
+    """Cores this process may run on, which can be fewer than the machine has."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 def run_many(jobs, workers=None):
     """jobs: (deck, folder, outputs) tuples, run on all cores; results in order."""
-    workers = workers or os.cpu_count() or 1
+    workers = workers or cores()
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(run, deck, folder, outputs) for deck, folder, outputs in jobs]
         return [future.result() for future in futures]

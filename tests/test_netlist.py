@@ -31,7 +31,8 @@ def _devices(text):
 
 def test_unit_source_is_one_pfet_in_saturation_wiring(record):
     devices = _devices(netlist.subcircuit("unit_source", record))
-    assert devices == [(["X", "IBIAS", "VDD", "VDD"], netlist.PFET, 2.2, 4.0)]
+    unit = record.unit_source
+    assert devices == [(["X", "IBIAS", "VDD", "VDD"], netlist.PFET, unit.w_um, unit.l_um)]
 
 
 def test_driver_is_two_inverters(record):
@@ -42,7 +43,8 @@ def test_driver_is_two_inverters(record):
         ("SWB", "SW", "VSS", "VSS"), ("SWB", "SW", "VDD", "VDD"),
     ])
     widths = sorted((device[1], device[2], device[3]) for device in devices)
-    assert widths == sorted([(netlist.NFET, 0.42, 0.15)] * 2 + [(netlist.PFET, 1.0, 0.15)] * 2)
+    nfet, pfet = record.driver_nfet, record.driver_pfet
+    assert widths == sorted([(netlist.NFET, nfet.w_um, nfet.l_um)] * 2 + [(netlist.PFET, pfet.w_um, pfet.l_um)] * 2)
 
 
 def test_switch_pair_steers_one_source(record):

@@ -2,21 +2,15 @@
 
 from necma.kit import rule_nm
 from necma.layout import devices
-from necma.layout.geometry import Box, CellBuilder, new_layout, nm
+from necma.layout.geometry import Box, CellBuilder, LayoutError, new_layout, nm, snap_down, snap_up
 
 TAP_HEIGHT = 290
 TAP_GAP = rule_nm("poly.6")
 WELL = rule_nm("difftap.8")
 
 
-def _tap_below(builder, x1, x2, bottom_of_gate, kind="n"):
-    top = bottom_of_gate - TAP_GAP
-    return devices.tap(builder, kind, Box(x1, top - TAP_HEIGHT, x2, top))
-
-
-def _tap_above(builder, x1, x2, top_of_gate, kind="n"):
-    bottom = top_of_gate + TAP_GAP
-    return devices.tap(builder, kind, Box(x1, bottom, x2, bottom + TAP_HEIGHT))
+def _tap_below(builder, device, kind="n"):
+    return devices.tap(builder, kind, _tap_row(device, below=True))
 
 
 def _join(builder, layer, *boxes):
@@ -28,6 +22,8 @@ def _join(builder, layer, *boxes):
 
 def _stem(builder, layer, strip, target):
     """Extend a vertical strip until it overlaps target."""
+    if strip.x2 <= target.x1 or strip.x1 >= target.x2:
+        raise LayoutError(f"{builder.cell.name}: a {layer} stem at x {strip.x1} to {strip.x2} misses its target")
     return builder.rect(layer, Box(strip.x1, min(strip.y1, target.y1), strip.x2, max(strip.y2, target.y2)))
 
 
@@ -44,17 +40,18 @@ def _source_device(layout, name, device, tie_gate_to_vdd):
     fet = devices.mosfet(builder, "pfet", w, l, gate_contacts=["top"])
     source, drain = fet.sd
     gate = fet.gates[0]
-    ntap = _tap_below(builder, fet.diff.x1, fet.diff.x2, fet.diff.y1)
+    ntap = _tap_below(builder, fet)
     _stem(builder, "met1", source["met1"], ntap["met1"])
     _nwell(builder, fet.diff, ntap["tap"])
+    builder.port("VDD", "met1", ntap["met1"])
     if tie_gate_to_vdd:
+        # gate to source at the height of the gate pad, drain down to the tap
+        pad = gate["met1"]
+        strip = source["met1"]
+        builder.rect("met1", Box(strip.x1, strip.y1, strip.x2, pad.y2))
+        builder.rect("met1", Box(strip.x1, pad.y1, pad.x1 + 10, pad.y2))
         _stem(builder, "met1", drain["met1"], ntap["met1"])
-        centre = gate["met1"].cx
-        half = 150
-        builder.rect("met1", Box(centre - half, ntap["met1"].y1, centre + half, gate["met1"].y2))
-        builder.port("VDD", "met1", ntap["met1"])
     else:
-        builder.port("VDD", "met1", ntap["met1"])
         builder.port("IBIAS", "met1", gate["met1"])
         builder.port("X", "met1", drain["met1"])
     return builder
@@ -71,9 +68,10 @@ def dummy(layout, design):
 def switch_pair(layout, design):
     builder = CellBuilder(layout, "switch_pair")
     w, l = nm(design.switch_pair.w_um), nm(design.switch_pair.l_um)
-    fet = devices.mosfet(builder, "pfet", w, l, fingers=2, gate_contacts=["top", "top"])
+    sides = ["top", "top"] if devices.pads_side_by_side(l) else ["top", "bottom"]
+    fet = devices.mosfet(builder, "pfet", w, l, fingers=2, gate_contacts=sides)
     out, common, out_b = fet.sd
-    ntap = _tap_below(builder, fet.diff.x1, fet.diff.x2, fet.diff.y1)
+    ntap = _tap_below(builder, fet)
     _nwell(builder, fet.diff, ntap["tap"])
     builder.port("VDD", "met1", ntap["met1"])
     builder.port("X", "met1", common["met1"])
@@ -84,46 +82,58 @@ def switch_pair(layout, design):
     return builder
 
 
-# driver floor plan, in nm from the nfet diffusion's lower left corner
-INPUT_CONTACT_Y = 630
-PFET_Y = 1035
-INVERTER_PITCH = 1000
-
-
 def _inverter(builder, x, nfet, pfet):
     """One inverter with its input on li and met1 left of the gate."""
     wn, ln = nm(nfet.w_um), nm(nfet.l_um)
     wp, lp = nm(pfet.w_um), nm(pfet.l_um)
     if ln != lp:
-        raise ValueError("the driver's nfet and pfet must have one gate length")
+        raise LayoutError("the driver's nfet and pfet must have one gate length")
     n = devices.mosfet(builder, "nfet", wn, ln, x=x, y=0, gate_contacts=[None], implant=False)
-    pfet_y = max(PFET_Y, wn + 615)
+
+    # input contact clear of the nfet's li and met1 below it
+    contact_y = snap_up(max(wn + rule_nm("licon.14"),
+                            n.extent("li").y2 + rule_nm("li.3") + INPUT_LI_BELOW,
+                            n.extent("met1").y2 + rule_nm("m1.2") + rule_nm("m1.5")))
+    pad_li_top = contact_y + devices.LICON + INPUT_LI_BELOW
+    pad_m1_top = contact_y + devices.LICON + rule_nm("m1.5")
+
+    # pfet clear of the input pad above it, and its well clear of the nfet
+    probe = devices.mosfet(CellBuilder(new_layout(), "probe"), "pfet", wp, lp, gate_contacts=[None], implant=False)
+    pfet_y = snap_up(max(contact_y + devices.LICON + rule_nm("licon.9 + psdm.5a"),
+                         pad_li_top + rule_nm("li.3") - probe.extent("li").y1,
+                         pad_m1_top + rule_nm("m1.2") - probe.extent("met1").y1,
+                         wn + rule_nm("difftap.9") + rule_nm("difftap.8")))
     p = devices.mosfet(builder, "pfet", wp, lp, x=x, y=pfet_y, gate_contacts=[None], implant=False)
     gate_x1 = n.gates[0]["poly"].x1
     builder.rect("poly", Box(gate_x1, n.gates[0]["poly"].y1, gate_x1 + ln, p.gates[0]["poly"].y2))
 
-    # input contact between the two diffusions
-    contact_y = max(INPUT_CONTACT_Y, wn + 210)
     centre = gate_x1 + ln // 2
-    licon_x = centre - devices.LICON // 2
-    licon_x -= licon_x % 5
+    licon_x = snap_down(centre - devices.LICON // 2)
     contact = builder.rect("licon", Box(licon_x, contact_y, licon_x + devices.LICON, contact_y + devices.LICON))
     builder.rect("poly", Box(contact.x1 - rule_nm("licon.8"), contact.y1 - rule_nm("licon.8a"),
                              contact.x2 + rule_nm("licon.8"), contact.y2 + rule_nm("licon.8a")))
     builder.rect("npc", contact.grown(rule_nm("licon.15")))
-    li = builder.rect("li", Box(x + rule_nm("licon.5"), contact.y1 - 40, contact.x2 + rule_nm("li.5"), contact.y2 + 40))
+    li = builder.rect("li", Box(x + rule_nm("licon.5"), contact.y1 - INPUT_LI_BELOW,
+                                contact.x2 + rule_nm("li.5"), contact.y2 + INPUT_LI_BELOW))
     mcon = builder.rect("mcon", Box(li.x1 + 30, contact.y1, li.x1 + 30 + devices.MCON, contact.y2))
     input_m1 = builder.rect("met1", mcon.grown(rule_nm("m1.5")))
+    output_m1 = n.sd[1]["met1"]
+    if output_m1.x1 - input_m1.x2 < rule_nm("m1.2"):
+        raise LayoutError(f"driver: the input pad lies {output_m1.x1 - input_m1.x2} nm from the output")
 
     # output joins the two drains
     output = _join(builder, "met1", n.sd[1]["met1"], p.sd[1]["met1"])
     return {"n": n, "p": p, "input": input_m1, "output": output}
 
 
+INPUT_LI_BELOW = 40
+
+
 def driver(layout, design):
     builder = CellBuilder(layout, "driver")
     first = _inverter(builder, 0, design.driver_nfet, design.driver_pfet)
-    second = _inverter(builder, INVERTER_PITCH, design.driver_nfet, design.driver_pfet)
+    pitch = first["n"].diff.width + rule_nm("difftap.3")
+    second = _inverter(builder, pitch, design.driver_nfet, design.driver_pfet)
     builder.rect("met1", Box(first["output"].x2 - 10, second["input"].y1, second["input"].x1 + 10, second["input"].y2))
 
     # implants of both inverters in one piece each
@@ -134,8 +144,10 @@ def driver(layout, design):
     builder.rect("psdm", pdiff.grown(enclosure))
 
     # rails on their taps
-    ptap = _tap_below(builder, ndiff.x1, ndiff.x2, ndiff.y1, kind="p")
-    ntap = _tap_above(builder, pdiff.x1, pdiff.x2, pdiff.y2, kind="n")
+    ptap = min((_tap_row(item["n"], below=True) for item in (first, second)), key=lambda box: box.y2)
+    ptap = devices.tap(builder, "p", Box(ndiff.x1, ptap.y1, ndiff.x2, ptap.y2))
+    ntap = max((_tap_row(item["p"], below=False) for item in (first, second)), key=lambda box: box.y1)
+    ntap = devices.tap(builder, "n", Box(pdiff.x1, ntap.y1, pdiff.x2, ntap.y2))
     for inverter in (first, second):
         _stem(builder, "met1", inverter["n"].sd[0]["met1"], ptap["met1"])
         _stem(builder, "met1", inverter["p"].sd[0]["met1"], ntap["met1"])
@@ -147,6 +159,17 @@ def driver(layout, design):
     builder.port("SW", "met1", first["output"])
     builder.port("SWB", "met1", second["output"])
     return builder
+
+
+def _tap_row(device, below):
+    """Where a tap strip goes below or above a device, clear of its gate, poly, li and met1."""
+    if below:
+        top = snap_down(min(device.diff.y1 - TAP_GAP, device.extent("poly").y1 - rule_nm("poly.5"),
+                            device.extent("li").y1 - rule_nm("li.3"), device.extent("met1").y1 - rule_nm("m1.2")))
+        return Box(device.diff.x1, top - TAP_HEIGHT, device.diff.x2, top)
+    bottom = snap_up(max(device.diff.y2 + TAP_GAP, device.extent("poly").y2 + rule_nm("poly.5"),
+                         device.extent("li").y2 + rule_nm("li.3"), device.extent("met1").y2 + rule_nm("m1.2")))
+    return Box(device.diff.x1, bottom, device.diff.x2, bottom + TAP_HEIGHT)
 
 
 CELLS = {

@@ -40,6 +40,17 @@ class Mosfet:
         self.implant = None
         self.sd = []
         self.gates = []
+        self.shapes = {}
+
+    def extent(self, layer):
+        """Bounding box of everything the device drew on one layer."""
+        boxes = self.shapes.get(layer)
+        if not boxes:
+            raise LayoutError(f"the {self.kind} drew nothing on {layer}")
+        box = boxes[0]
+        for other in boxes[1:]:
+            box = box.union(other)
+        return box
 
     @property
     def model(self):
@@ -96,6 +107,7 @@ def mosfet(builder, kind, w, l, fingers=1, x=0, y=0, gate_contacts=None, implant
         raise LayoutError("one gate contact side is needed for each finger")
 
     device = Mosfet(kind, w, l, fingers)
+    builder = _Recorder(builder, device.shapes)
     length = 2 * END_SD + fingers * l + (fingers - 1) * MID_SD
     device.diff = builder.rect("diff", Box(x, y, x + length, y + w))
     if implant:
@@ -135,6 +147,34 @@ def mosfet(builder, kind, w, l, fingers=1, x=0, y=0, gate_contacts=None, implant
         gate["poly"] = builder.rect("poly", poly)
         device.gates.append(gate)
     return device
+
+
+class _Recorder:
+    """Passes drawing to a builder and keeps each box by layer."""
+
+    def __init__(self, builder, shapes):
+        self._builder = builder
+        self._shapes = shapes
+
+    def rect(self, layer, box):
+        self._shapes.setdefault(layer, []).append(box)
+        return self._builder.rect(layer, box)
+
+    def cuts(self, layer, region, size, space, margin_x=0, margin_y=0):
+        span, placed = self._builder.cuts(layer, region, size, space, margin_x, margin_y)
+        self._shapes.setdefault(layer, []).extend(placed)
+        return span, placed
+
+
+def pads_side_by_side(l):
+    """Whether neighbouring gates of length l can both be contacted on one side."""
+    pitch = l + MID_SD
+    poly = max(l, LICON + 2 * rule_nm("licon.8"))
+    li = LICON + 2 * rule_nm("li.5")
+    m1 = MCON + 2 * rule_nm("m1.5")
+    npc = LICON + 2 * rule_nm("licon.15")
+    return (pitch - poly >= rule_nm("poly.2") and pitch - li >= rule_nm("li.3")
+            and pitch - m1 >= rule_nm("m1.2") and pitch - npc >= rule_nm("npc.2"))
 
 
 def _gate_contact(builder, gx, l, y, w, side):
@@ -185,6 +225,11 @@ def tap(builder, kind, box, metal=True):
     if metal:
         mcons, _ = builder.cuts("mcon", li, MCON, MCON_SPACE)
         m1 = mcons.grown(rule_nm("m1.5"))
+        # met1 runs the length of the li, so that a stem anywhere along the tap lands on it
+        if box.width >= box.height:
+            m1 = m1.union(Box(li.x1, m1.y1, li.x2, m1.y2))
+        else:
+            m1 = m1.union(Box(m1.x1, li.y1, m1.x2, li.y2))
         result["met1"] = builder.rect("met1", m1)
     return result
 

@@ -1,0 +1,194 @@
+Sizing
+======
+
+The sizes of dac6 are computed, not entered. ngspice sweeps of the kit's 1.8 V devices give gm/ID tables at every corner of the specification, Monte Carlo runs of device arrays give the threshold-mismatch coefficients, and ``necma.sizing`` chooses the unit source, the switch pair and the drivers from both. The result is the design record ``designs/dac6.toml``, which the netlist and layout generators read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - command
+     - does
+   * - ``make tables``
+     - gm/ID tables and mismatch coefficients in ``build/tables`` (``necma tables``)
+   * - ``make design``
+     - writes ``designs/dac6.toml`` from the tables (``necma design``)
+   * - ``necma size --bits 6 --unit-current 1u``
+     - prints the sizing and its predicted figures, and writes nothing
+
+``make views`` only reads the record. ``tests/test_sizing.py`` writes a fresh record from the tables and holds the committed one equal to it, so a change of the tables or of the sizing code that moves a size fails a test.
+
+gm/ID tables
+------------
+
+Each table holds one device (``sky130_fd_pr__nfet_01v8`` or ``sky130_fd_pr__pfet_01v8``) at one corner of ``signoff/dac6.limits.toml``. The body sits at its rail (ground for the nfet, 1.8 V for the pfet), and the source is moved away from it by VSB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - axis
+     - values
+   * - W
+     - 0.42, 0.6, 1, 2, 4, 8 um
+   * - L
+     - 0.15, 0.18, 0.25, 0.35, 0.5, 0.65, 0.8, 1, 1.25, 1.5, 2, 2.5, 3, 3.5, 4, 5, 6, 8 um
+   * - VGS
+     - 0 to 1.8 V in 20 mV steps
+   * - VDS
+     - 0 to 1.8 V in 100 mV steps
+   * - VSB
+     - 0, 0.3, 0.6, 0.9, 1.2 V
+
+The tables hold ID, gm, gds, vth, vdsat, Cgg and Cgd of the BSIM4 instance (``@m...[id]`` and so on), with the currents, conductances and capacitances divided by W. One ngspice run sweeps every W and L of a device at one corner, with one thread, in its own folder under ``build/tables/runs``. ``make tables`` took 203 s on two cores (``taskset -c 0,1 make tables``), Pelgrom runs included.
+
+The density of the kit's devices depends on W well beyond the usual narrow-width margin. At L = 3 um and VSG = 1.3 V the 0.42 um pfet carries more than 1.2 times the current per um of the 2 um one (``test_narrow_width_moves_the_density``), so a table swept at one width would size a narrow unit wrongly. Lookups interpolate linearly in 1/W between the swept widths, and in VDS and VSB.
+
+A lookup by gm/ID uses only the part of the curve above its gm/ID peak and refuses a target above the peak. The tables take the channel current, which has no leakage floor, so their gm/ID falls from VGS = 0 on. A terminal current has a floor, and then every gm/ID below the peak occurs twice. The lookup is tested on a table with a floor of 1 pA/um added, where gm/ID = 8 also occurs in weak inversion, and returns the point in strong inversion. A small bump in moderate inversion can cross a target more than once above the peak, and the crossing at the highest VGS is taken. ``width_for`` finds the W that carries a current at a gm/ID by iteration, because the density itself depends on W.
+
+A small tt table (``tests/cases/gmid``, written by ``necma tables --small``) serves the unit tests. A test rebuilds it and holds it equal to the committed one.
+
+Mismatch coefficients
+---------------------
+
+``necma.pelgrom`` places 200 instances of each device at four sizes in one deck, biased at \|VGS\| = \|VDS\| = 0.9 V on the kit's ``tt_mm`` models with a fixed seed for each run, and reads the threshold of every instance. A_VT is sigma(VT) sqrt(WL), with a 95% interval from the chi-square distribution, and a second estimate comes from sigma(I)/I divided by gm/ID. The kit's constants are read from ``models_global.spice`` under PDK_ROOT. The nfet model multiplies its whole threshold shift, mismatch included, by a factor of W and L, which ``kit_scale`` evaluates from the model's own delvto expression (1.99 at 0.5/0.5 um, 1.03 at 4/8 um). The pfet model has no such factor.
+
+The figures below are from ``make tables``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - W/L (um)
+     - A_VT (mV um, 95%)
+     - from sigma(I)/I
+     - kit at W/L
+   * - nfet
+     - 0.5/0.5
+     - 6.899 [6.282, 7.650]
+     - 6.840
+     - 6.689
+   * - nfet
+     - 1/1
+     - 4.802 [4.373, 5.325]
+     - 4.837
+     - 4.524
+   * - nfet
+     - 2.2/4
+     - 3.942 [3.590, 4.372]
+     - 4.064
+     - 3.661
+   * - nfet
+     - 4/8
+     - 3.450 [3.142, 3.826]
+     - 3.572
+     - 3.447
+   * - nfet
+     - constant, pooled
+     - 3.501 [3.337, 3.681]
+     -
+     - 3.356
+   * - pfet
+     - 0.5/0.5
+     - 5.750 [5.236, 6.377]
+     - 5.672
+     - 5.856
+   * - pfet
+     - 1/1
+     - 6.160 [5.610, 6.831]
+     - 6.301
+     - 5.856
+   * - pfet
+     - 2.2/4
+     - 5.334 [4.858, 5.915]
+     - 5.383
+     - 5.856
+   * - pfet
+     - 4/8
+     - 5.704 [5.194, 6.325]
+     - 5.764
+     - 5.856
+   * - pfet
+     - constant, pooled
+     - 5.745 [5.476, 6.041]
+     -
+     - 5.856
+
+Every kit value lies inside its interval. ``make tables`` fails where one does not. The sizing takes the upper end of the pfet's pooled interval, 6.041 mV um, so that an estimate low by chance does not undersize the unit. The models hold no current-factor mismatch, so A_beta is an input of the sizing whose default is zero.
+
+Method
+------
+
+The linearity of a sample follows from its six bit currents. A code whose lowest set bit is k steps by B(k) less the bits below it, and the endpoint INL of a code is the sum of its bits' errors, so the largest \|DNL\| and \|INL\| come in closed form. 200,000 samples of 63 unit errors, drawn once with a fixed seed, give the DNL and INL yields in the 0.5 LSB windows of the limits file for any sigma(I)/I. The largest sigma(I)/I whose predicted yield reaches 99.7% for both rows is 2.116%. The same draws give 1.236% for the stretch row dnl_3sigma.
+
+Every tabulated L is tried with gm/ID from 3 to 25 /V in 0.1 /V steps. The width for 1 uA is found at VSD = 0.5 V and rounded up to the 5 nm grid. The unit must be at least 1 um wide, because the kit's mismatch model scales only with area and takes no account of the edges of a narrow device. sigma(I)/I is gm/ID x A_VT / sqrt(WL) at the tt operating point of the chosen size.
+
+The saturation margin is found at every corner, at both ends of the output range (0.3 V and 1.2 V), and at 1.8 V. The diode sets VSG for the unit's current. The conducting switch, with its gate at 0 V and its body on VDD, sets X, found from the table with the switch's own VSB. The margin is VDD - X less the source's vdsat at that VSG and VSD. The goal is 100 mV at every corner, which leaves room for supply drop and extraction. Each switch width from 0.42 to 2 um is tried, and the least that meets the goal is taken.
+
+Candidates are taken in order of core area, 10 x 10 unit pitches of (L + 2.8 um) x (W + 1.9 um). The pitch follows the unit cell's contacts, tap and gate contact, with a 2 um column channel. The first candidate that meets both sigma and margin is chosen. The block estimate adds a 30 um periphery row, and a yield target whose least block exceeds the bound (15,000 um2 from the area row) is refused. The drivers are sized so that the MSB's 32 switch gates, with 2 fF of wiring each, swing halfway within 1 ns at the slowest corner, and are never below 0.42 um.
+
+Results
+-------
+
+``necma size --bits 6 --unit-current 1u`` prints the following, and the record holds the same.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+     - note
+   * - unit source W/L
+     - 1.005 / 3.5 um
+     - gm/ID 5.91 /V at tt
+   * - switch pair W/L
+     - 0.42 / 0.5 um
+     -
+   * - driver nfet, pfet W
+     - 0.42, 0.88 um
+     - L 0.15 um, MSB load 110 fF
+   * - sigma(I)/I
+     - 1.904%
+     - limit 2.116%
+   * - DNL yield, INL yield
+     - 99.904%, 100.000%
+     - target 99.7%
+   * - largest \|DNL\| mean + 3 sigma
+     - 0.385 LSB
+     - stretch row 0.25 LSB, not met
+   * - least saturation margin
+     - 194 mV
+     - ss_hot, vout 1.2 V
+   * - margin at 1.62 V supply
+     - 20 mV
+     - ss_hot, vout 1.2 V
+   * - core, block area (estimates)
+     - 1830, 3720 um2
+     -
+
+The stretch row dnl_3sigma needs sigma(I)/I below 1.236%. The least unit that meets it is 1.02 / 6.0 um (sigma 1.104%), with an estimated core of 2570 um2 and block of 5210 um2, which misses the stretch row area_goal (4000 um2). The record keeps the spec's design and lists this alternative under ``[prediction.dnl_3sigma_design]``.
+
+Cross-checks
+------------
+
+Each kind of predicted figure is compared once with a second simulation in the tests.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - predicted
+     - second simulation
+     - test
+   * - gm/ID and vdsat from the table, pfet L = 4 um at gm/ID = 8, VSD = 0.6 V, W = 2 um (swept) and 1.5 um (interpolated)
+     - 7.979 and 0.2115 V, 7.979 and 0.2109 V
+     - 7.993 and 0.2115 V, 8.037 and 0.2107 V (operating point)
+     - ``test_table_against_a_direct_operating_point``
+   * - sigma(I)/I of the unit
+     - 1.904%
+     - 1.928% [1.756, 2.138] from 200 units on one diode, ``tt_mm``
+     - ``test_predicted_sigma_against_monte_carlo``
+   * - saturation margin at ss_hot, vout 1.2 V
+     - 194.1 mV
+     - 196.0 mV from an operating point of the diode, unit source and switch pair schematics
+     - ``test_predicted_margin_against_an_operating_point``
+
+The tests bound the table check at 2%, the Monte Carlo check by the 95% interval of the sample, and the margin check at 15 mV.

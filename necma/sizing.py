@@ -1,0 +1,483 @@
+"""Sizing of the unit source, switches and drivers from the gm/ID tables."""
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from necma import gmid, kit
+
+GRID_UM = kit.GRID_NM / 1000
+MIN_W_UM = 0.42
+
+
+class SizingError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Goals:
+    bits: int = 6
+    unit_current_a: float = 1e-6
+    dnl_limit: float = 0.5
+    inl_limit: float = 0.5
+    target_yield: float = 0.997
+    vout: tuple = (0.3, 1.2)
+    vdd: float = 1.8
+    stretch_vdd: tuple = (1.62, 1.98)
+    margin_v: float = 0.1
+    min_unit_w_um: float = 1.0
+    a_beta_pct_um: float = 0.0
+    max_block_area_um2: float = 15000.0
+    dnl_3sigma_lsb: float = 0.25
+    switch_l_um: float = 0.5
+    switch_widths_um: tuple = (0.42, 0.5, 0.6, 0.8, 1.0, 1.25, 1.5, 2.0)
+    driver_l_um: float = 0.15
+    edge_s: float = 1e-9
+    wire_per_pair_f: float = 2e-15
+    gm_id_step: float = 0.1
+    samples: int = 200_000
+    seed: int = 20261223
+
+
+# unit pitch: contacted source and drain, diffusion spacing and a column
+# channel across the channel length; tap row, gate contact row and spacing
+# along the width. These follow the unit cell's drawn geometry.
+PITCH_X_EXTRA_UM = 0.53 + 0.27 + 2.0
+PITCH_Y_EXTRA_UM = 1.9
+RING_UNITS = 10
+PERIPHERY_HEIGHT_UM = 30.0
+
+
+def snap_up(value_um):
+    return math.ceil(round(value_um / GRID_UM, 6)) * GRID_UM
+
+
+def core_area_um2(w_um, l_um, units=RING_UNITS):
+    return units * (l_um + PITCH_X_EXTRA_UM) * units * (w_um + PITCH_Y_EXTRA_UM)
+
+
+def block_area_um2(w_um, l_um, units=RING_UNITS):
+    width = units * (l_um + PITCH_X_EXTRA_UM)
+    return core_area_um2(w_um, l_um, units) + width * PERIPHERY_HEIGHT_UM
+
+
+# linearity of a binary-weighted array with unit errors of one sigma
+
+def worst_of_bits(bits):
+    """Largest |DNL| and endpoint |INL| in LSB, from the bit currents of each sample.
+
+    bits has one row for each sample and one column for each bit, LSB first.
+    A code whose lowest set bit is k steps by B(k) minus the bits below it, so
+    only as many steps as bits differ. The endpoint INL of a code is the sum of
+    its bits' errors, so its extremes are the sums of the positive and of the
+    negative errors.
+    """
+    bits = np.asarray(bits, dtype=float)
+    count = bits.shape[1]
+    lsb = bits.sum(axis=1) / (2 ** count - 1)
+    below = np.cumsum(bits, axis=1) - bits
+    dnl = (bits - below) / lsb[:, None] - 1.0
+    errors = bits / lsb[:, None] - 2.0 ** np.arange(count)[None, :]
+    inl = np.maximum(np.where(errors > 0, errors, 0).sum(axis=1), -np.where(errors < 0, errors, 0).sum(axis=1))
+    return np.abs(dnl).max(axis=1), inl
+
+
+def worst_of_codes(current):
+    """The same from the output current at every code, for a check of the above."""
+    current = np.atleast_2d(np.asarray(current, dtype=float))
+    codes = np.arange(current.shape[1])
+    lsb = (current[:, -1] - current[:, 0]) / (current.shape[1] - 1)
+    dnl = np.diff(current, axis=1) / lsb[:, None] - 1.0
+    inl = (current - current[:, :1]) / lsb[:, None] - codes[None, :]
+    return np.abs(dnl).max(axis=1), np.abs(inl).max(axis=1)
+
+
+class Linearity:
+    """DNL and INL of many mismatch samples, drawn once with a fixed seed."""
+
+    def __init__(self, bits, samples, seed):
+        self.bits = bits
+        rng = np.random.default_rng(seed)
+        self.draws = rng.standard_normal((samples, 2 ** bits - 1))
+        self.sums = np.stack([self.draws[:, 2 ** k - 1: 2 ** (k + 1) - 1].sum(axis=1) for k in range(bits)], axis=1)
+        self.units = 2.0 ** np.arange(bits)
+
+    def worst(self, sigma):
+        """Largest |DNL| and largest endpoint |INL| of every sample, in LSB."""
+        return worst_of_bits(self.units[None, :] + sigma * self.sums)
+
+    def figures(self, sigma, dnl_limit, inl_limit):
+        dnl, inl = self.worst(sigma)
+        return {
+            "dnl_yield": float(np.mean(dnl <= dnl_limit)),
+            "inl_yield": float(np.mean(inl <= inl_limit)),
+            "dnl_mean_lsb": float(dnl.mean()),
+            "dnl_sigma_lsb": float(dnl.std(ddof=1)),
+            "dnl_3sigma_lsb": float(dnl.mean() + 3 * dnl.std(ddof=1)),
+            "inl_mean_lsb": float(inl.mean()),
+        }
+
+    def largest_sigma(self, test, low=1e-4, high=0.2, steps=24):
+        """Largest unit sigma for which test(figures-of-sigma) holds."""
+        if not test(low):
+            raise SizingError("the linearity goal is not met even at a unit sigma of 0.01%")
+        if test(high):
+            return high
+        for _ in range(steps):
+            middle = math.sqrt(low * high)
+            if test(middle):
+                low = middle
+            else:
+                high = middle
+        return low
+
+
+def required_sigma(goals, linearity):
+    def meets(sigma):
+        figures = linearity.figures(sigma, goals.dnl_limit, goals.inl_limit)
+        return figures["dnl_yield"] >= goals.target_yield and figures["inl_yield"] >= goals.target_yield
+
+    def meets_stretch(sigma):
+        return linearity.figures(sigma, goals.dnl_limit, goals.inl_limit)["dnl_3sigma_lsb"] <= goals.dnl_3sigma_lsb
+
+    return linearity.largest_sigma(meets), linearity.largest_sigma(meets_stretch)
+
+
+# operating points
+
+def _bisect(function, low, high, steps=50):
+    """Root of a rising function between low and high."""
+    f_low, f_high = function(low), function(high)
+    if f_low > 0 or f_high < 0:
+        raise SizingError(f"no operating point between {low:.3f} and {high:.3f} V")
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if function(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def switch_source_voltage(table, goals, w_um, vout, vdd):
+    """X, the common source of a conducting switch whose gate is at 0 V."""
+    current = goals.unit_current_a
+
+    def excess(x):
+        point = table.at_vgs(goals.switch_l_um, w_um, min(x, gmid.RAIL_V), vds=max(x - vout, 0.0), vsb=vdd - x)
+        return w_um * point.id_per_um - current
+
+    low = max(vout, vdd - float(table.vsb[-1]))
+    return _bisect(excess, low, vdd)
+
+
+def diode_vgs(table, w_um, l_um, current):
+    def excess(vgs):
+        return w_um * table.at_vgs(l_um, w_um, vgs, vds=vgs).id_per_um - current
+
+    return _bisect(excess, 0.05, gmid.RAIL_V)
+
+
+@dataclass
+class Margin:
+    corner: str
+    vdd: float
+    vout: float
+    x: float
+    vgs: float
+    vdsat: float
+
+    @property
+    def margin_v(self):
+        return (self.vdd - self.x) - self.vdsat
+
+
+def margins(tables, corners, goals, unit, switch_w_um, vdds=None):
+    """Saturation margin of the unit source at every corner, supply and vout."""
+    found = []
+    for corner in corners:
+        table = tables.get("pfet", corner.name)
+        vgs = diode_vgs(table, unit["w_um"], unit["l_um"], goals.unit_current_a)
+        for vdd in vdds or (goals.vdd,):
+            for vout in goals.vout:
+                x = switch_source_voltage(table, goals, switch_w_um, vout, vdd)
+                point = table.at_vgs(unit["l_um"], unit["w_um"], vgs, vds=vdd - x)
+                found.append(Margin(corner.name, vdd, vout, x, vgs, point.vdsat))
+    return found
+
+
+def worst(items, key):
+    """The item of least key; equal keys are ordered by corner name, supply and vout."""
+    if not items:
+        raise SizingError("nothing to choose the worst from")
+    return min(items, key=lambda item: (round(key(item), 12), item.corner, item.vdd, item.vout))
+
+
+# search
+
+@dataclass
+class Choice:
+    w_um: float
+    l_um: float
+    gm_id: float
+    sigma: float
+    switch_w_um: float
+    margin: Margin
+    core_area_um2: float
+    block_area_um2: float
+    margins: list = field(default_factory=list)
+
+
+def _unit_candidates(table, goals):
+    first = int(round(3.0 / goals.gm_id_step))
+    last = int(round(25.0 / goals.gm_id_step))
+    for l_um in table.lengths:
+        for step in range(first, last + 1):
+            target = round(step * goals.gm_id_step, 6)
+            try:
+                w_um, _ = table.width_for(goals.unit_current_a, float(l_um), target, vds=0.5)
+            except gmid.TableError:
+                continue
+            w_um = snap_up(w_um)
+            if goals.min_unit_w_um <= w_um <= table.widths[-1]:
+                yield float(l_um), w_um
+
+
+def _sigma(table, goals, a_vt_mv_um, w_um, l_um, vds):
+    point = table.at_density(l_um, w_um, goals.unit_current_a / w_um, vds=vds)
+    a_vt = a_vt_mv_um * 1e-3
+    a_beta = goals.a_beta_pct_um / 100
+    return math.sqrt((point.gm_id * a_vt) ** 2 + a_beta ** 2) / math.sqrt(w_um * l_um), point
+
+
+def search(tables, corners, goals, a_vt_mv_um, sigma_limit):
+    """The least core area whose sigma and saturation margin meet the goals."""
+    typical = tables.get("pfet", "tt")
+    candidates = sorted({(core_area_um2(w_um, l_um), l_um, w_um) for l_um, w_um in _unit_candidates(typical, goals)})
+    for area, l_um, w_um in candidates:
+        try:
+            sigma, _ = _sigma(typical, goals, a_vt_mv_um, w_um, l_um, vds=0.5)
+        except gmid.TableError:
+            continue
+        # a loose first test at a nominal vds; the figure is taken again below
+        if sigma > 1.05 * sigma_limit:
+            continue
+        unit = {"w_um": w_um, "l_um": l_um}
+        for switch_w in goals.switch_widths_um:
+            try:
+                found = margins(tables, corners, goals, unit, switch_w)
+            except (SizingError, gmid.TableError):
+                continue
+            least = worst(found, lambda item: item.margin_v)
+            if least.margin_v < goals.margin_v:
+                continue
+            nominal = [item for item in found if item.corner == "tt"]
+            vds = goals.vdd - sum(item.x for item in nominal) / len(nominal)
+            sigma, point = _sigma(typical, goals, a_vt_mv_um, w_um, l_um, vds=vds)
+            if sigma > sigma_limit:
+                break
+            return Choice(w_um, l_um, point.gm_id, sigma, switch_w, least, area,
+                          block_area_um2(w_um, l_um), found)
+    raise SizingError(f"no unit meets sigma(I)/I <= {100 * sigma_limit:.3f}% with a saturation margin "
+                      f"of {1000 * goals.margin_v:.0f} mV at every corner")
+
+
+def drivers(tables, corners, goals, switch_w_um):
+    """Inverter widths that charge the MSB's switch gates within the edge time at every corner."""
+    pairs = 2 ** (goals.bits - 1)
+    typical = tables.get("pfet", "tt")
+    gate = typical.at_vgs(goals.switch_l_um, switch_w_um, goals.vdd, vds=0.5).cgg_per_um * switch_w_um
+    load = pairs * (gate + goals.wire_per_pair_f)
+    swing = goals.vdd / 2
+    widths = {}
+    for device in ("nfet", "pfet"):
+        needed = MIN_W_UM
+        for corner in corners:
+            table = tables.get(device, corner.name)
+            # the density depends on the width, so the width is found by iteration
+            w_um = needed
+            for _ in range(20):
+                point = table.at_vgs(goals.driver_l_um, w_um, goals.vdd, vds=swing)
+                w_um = max(MIN_W_UM, load * swing / (goals.edge_s * point.id_per_um))
+            needed = max(needed, w_um)
+        widths[device] = snap_up(needed)
+    return {"load_f": load, "nfet_w_um": widths["nfet"], "pfet_w_um": widths["pfet"]}
+
+
+def size(tables, corners, goals, a_vt_mv_um):
+    linearity = Linearity(goals.bits, goals.samples, goals.seed)
+    sigma_limit, sigma_stretch = required_sigma(goals, linearity)
+    choice = search(tables, corners, goals, a_vt_mv_um, sigma_limit)
+    if choice.block_area_um2 > goals.max_block_area_um2:
+        raise SizingError(f"the yield target {goals.target_yield} needs a block of about "
+                          f"{choice.block_area_um2:.0f} um2, above the bound {goals.max_block_area_um2:.0f} um2")
+    figures = linearity.figures(choice.sigma, goals.dnl_limit, goals.inl_limit)
+    try:
+        stretch = search(tables, corners, goals, a_vt_mv_um, sigma_stretch)
+    except SizingError:
+        stretch = None
+    supply = margins(tables, corners, goals, {"w_um": choice.w_um, "l_um": choice.l_um},
+                     choice.switch_w_um, vdds=goals.stretch_vdd)
+    return {
+        "goals": goals,
+        "a_vt_mv_um": a_vt_mv_um,
+        "sigma_limit": sigma_limit,
+        "sigma_stretch": sigma_stretch,
+        "choice": choice,
+        "figures": figures,
+        "stretch": stretch,
+        "supply_margin": worst(supply, lambda item: item.margin_v),
+        "drivers": drivers(tables, corners, goals, choice.switch_w_um),
+    }
+
+
+# design record
+
+def _f(value, digits=4):
+    """A figure rounded to a few significant digits, for a stable record."""
+    if value == 0:
+        return "0.0"
+    text = f"{value:.{digits}g}"
+    if "e" not in text and "." not in text:
+        text += ".0"
+    return text
+
+
+def _size(value_um):
+    return f"{round(value_um, 3):.3f}".rstrip("0").rstrip(".") if value_um % 1 else f"{value_um:.1f}"
+
+
+def record_text(result, name="dac6", kit_name=kit.DEFAULT_KIT, source="build/tables"):
+    goals = result["goals"]
+    choice = result["choice"]
+    figures = result["figures"]
+    drive = result["drivers"]
+    unit_w, unit_l = _size(choice.w_um), _size(choice.l_um)
+    lines = [
+        f"# {name} design record, generated by necma.sizing (make design) from the gm/ID",
+        f"# tables and mismatch coefficients in {source}. make views reads it and",
+        "# never writes it, and tests/test_sizing.py holds it equal to a fresh one.",
+        "",
+        f'name = "{name}"',
+        f'kit = "{kit_name}"',
+        f"bits = {goals.bits}",
+        f"unit_current_a = {goals.unit_current_a:g}",
+        f"vdd_v = {goals.vdd:g}",
+        "",
+    ]
+    for table in ("unit_source", "dummy", "bias_diode"):
+        lines += [f"[{table}]", f"w_um = {unit_w}", f"l_um = {unit_l}", ""]
+    lines += ["[switch_pair]", f"w_um = {_size(choice.switch_w_um)}", f"l_um = {_size(goals.switch_l_um)}", ""]
+    lines += ["[driver]", f"nfet_w_um = {_size(drive['nfet_w_um'])}", f"nfet_l_um = {_size(goals.driver_l_um)}",
+              f"pfet_w_um = {_size(drive['pfet_w_um'])}", f"pfet_l_um = {_size(goals.driver_l_um)}", ""]
+    lines += ["[reference]", "units = 1", f"unit_w_um = {unit_w}", f"unit_l_um = {unit_l}", ""]
+    for index in range(goals.bits):
+        lines += ["[[bit]]", f"index = {index}", f"units = {2 ** index}", f"unit_w_um = {unit_w}",
+                  f"unit_l_um = {unit_l}", ""]
+    least = choice.margin
+    supply = result["supply_margin"]
+    lines += [
+        "[prediction]",
+        f"a_vt_mv_um = {_f(result['a_vt_mv_um'])}",
+        f"unit_gm_id = {_f(choice.gm_id)}",
+        f"sigma_i_pct = {_f(100 * choice.sigma)}",
+        f"sigma_limit_pct = {_f(100 * result['sigma_limit'])}",
+        f"target_yield = {_f(goals.target_yield)}",
+        f"dnl_yield = {_f(figures['dnl_yield'], 5)}",
+        f"inl_yield = {_f(figures['inl_yield'], 5)}",
+        f"dnl_mean_lsb = {_f(figures['dnl_mean_lsb'])}",
+        f"dnl_3sigma_lsb = {_f(figures['dnl_3sigma_lsb'])}",
+        f"margin_mv = {_f(1000 * least.margin_v)}",
+        f'margin_corner = "{least.corner}"',
+        f"margin_vout = {least.vout:g}",
+        f"supply_margin_mv = {_f(1000 * supply.margin_v)}",
+        f"supply_margin_vdd = {supply.vdd:g}",
+        f"core_area_um2 = {_f(choice.core_area_um2)}",
+        f"block_area_um2 = {_f(choice.block_area_um2)}",
+        f"driver_load_ff = {_f(1e15 * drive['load_f'])}",
+        "",
+        "[prediction.corner_margin_mv]",
+    ]
+    for corner in dict.fromkeys(item.corner for item in choice.margins):
+        value = min(item.margin_v for item in choice.margins if item.corner == corner)
+        lines.append(f"{corner} = {_f(1000 * value)}")
+    stretch = result["stretch"]
+    lines += ["", "[prediction.dnl_3sigma_design]", f"sigma_limit_pct = {_f(100 * result['sigma_stretch'])}"]
+    if stretch is None:
+        lines.append('status = "no unit meets it within the tables"')
+    else:
+        lines += [f"unit_w_um = {_size(stretch.w_um)}", f"unit_l_um = {_size(stretch.l_um)}",
+                  f"sigma_i_pct = {_f(100 * stretch.sigma)}", f"core_area_um2 = {_f(stretch.core_area_um2)}",
+                  f"block_area_um2 = {_f(stretch.block_area_um2)}"]
+    return "\n".join(lines) + "\n"
+
+
+def summary(result):
+    """The chosen sizes and predicted figures as a table."""
+    goals = result["goals"]
+    choice = result["choice"]
+    figures = result["figures"]
+    drive = result["drivers"]
+    supply = result["supply_margin"]
+    rows = [
+        ("unit source W/L", f"{_size(choice.w_um)} / {_size(choice.l_um)} um", f"gm/ID {choice.gm_id:.2f} /V at tt"),
+        ("switch pair W/L", f"{_size(choice.switch_w_um)} / {_size(goals.switch_l_um)} um", ""),
+        ("driver nfet, pfet W", f"{_size(drive['nfet_w_um'])}, {_size(drive['pfet_w_um'])} um",
+         f"L {_size(goals.driver_l_um)} um, MSB load {1e15 * drive['load_f']:.0f} fF"),
+        ("A_VT (pfet)", f"{result['a_vt_mv_um']:.3f} mV um", ""),
+        ("sigma(I)/I", f"{100 * choice.sigma:.3f} %", f"limit {100 * result['sigma_limit']:.3f} % for the yield target"),
+        ("DNL yield", f"{100 * figures['dnl_yield']:.3f} %",
+         f"window {goals.dnl_limit} LSB, target {100 * goals.target_yield:.1f} %"),
+        ("INL yield", f"{100 * figures['inl_yield']:.3f} %", f"window {goals.inl_limit} LSB"),
+        ("largest |DNL| mean + 3 sigma", f"{figures['dnl_3sigma_lsb']:.3f} LSB", f"stretch {goals.dnl_3sigma_lsb} LSB"),
+        ("least saturation margin", f"{1000 * choice.margin.margin_v:.0f} mV",
+         f"{choice.margin.corner}, vout {choice.margin.vout:g} V, goal {1000 * goals.margin_v:.0f} mV"),
+        ("margin at supply stretch", f"{1000 * supply.margin_v:.0f} mV", f"{supply.corner}, vdd {supply.vdd:g} V"),
+        ("core area (estimate)", f"{choice.core_area_um2:.0f} um2", "10 x 10 unit pitches"),
+        ("block area (estimate)", f"{choice.block_area_um2:.0f} um2", f"bound {goals.max_block_area_um2:.0f} um2"),
+    ]
+    stretch = result["stretch"]
+    if stretch is not None:
+        rows.append(("for dnl_3sigma", f"{_size(stretch.w_um)} / {_size(stretch.l_um)} um",
+                     f"sigma {100 * stretch.sigma:.3f} %, core {stretch.core_area_um2:.0f} um2, "
+                     f"block {stretch.block_area_um2:.0f} um2"))
+    width = [max(len(row[column]) for row in rows) for column in range(3)]
+    return "\n".join("  ".join(cell.ljust(size) for cell, size in zip(row, width)).rstrip() for row in rows)
+
+
+def goals_from_limits(path, **overrides):
+    """Goals whose windows, output range, supplies and area bound are the limits file's."""
+    import tomllib
+    from pathlib import Path
+
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"limits file {path} not found")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"limits file {path} is not valid TOML: {error}") from None
+    rows = {row.get("name"): row for row in data.get("spec", [])}
+
+    def row(name):
+        if name not in rows:
+            raise SizingError(f"limits file {path} has no row {name}")
+        return rows[name]
+
+    def pair(value):
+        return tuple(float(item) for item in (value if isinstance(value, list) else [value]))
+
+    try:
+        values = {
+            "dnl_limit": float(row("dnl_yield")["at"]["dnl_limit"]),
+            "inl_limit": float(row("inl_yield")["at"]["inl_limit"]),
+            "vout": pair(row("saturation")["at"]["vout"]),
+            "stretch_vdd": pair(row("saturation_supply")["at"]["vdd"]),
+            "dnl_3sigma_lsb": float(row("dnl_3sigma")["max"]),
+            "max_block_area_um2": float(row("area")["max"]),
+        }
+    except (KeyError, TypeError, ValueError) as error:
+        raise SizingError(f"limits file {path}: a row lacks {error}") from None
+    values.update(overrides)
+    return Goals(**values)

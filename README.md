@@ -9,7 +9,17 @@ make dac      # builds the views of the default design dac6 under build/
 make check    # runs the unit tests, then signoff run signoff/dac6.toml
 ```
 
-Both set up the Python environment (`.venv`, Python 3.11, numpy and klayout from PyPI) on a fresh machine. CI runs `.ci/run`, which calls `make check` and prints `signoff/pending` at the end.
+Both set up the Python environment (`.venv`, Python 3.11, numpy and klayout from PyPI) on a fresh machine. `make check` also builds the gm/ID tables and mismatch coefficients that the tests need, in about 3.5 minutes on two cores. CI runs `.ci/run`, which calls `make check` and prints `signoff/pending` at the end.
+
+| target | does |
+|---|---|
+| `make tables` | gm/ID tables and mismatch coefficients in build/tables, from ngspice runs of the kit's models |
+| `make design` | writes designs/dac6.toml from the tables (`necma design`) |
+| `make views` | layout and schematic of every cell from designs/dac6.toml, under build/ |
+| `make test` | unit tests |
+| `make signoff` | `signoff run signoff/dac6.toml` |
+
+`necma size --bits 6 --unit-current 1u` prints the sizing and its predicted figures. doc/sizing.rst describes the method and the results.
 
 ## Tools
 
