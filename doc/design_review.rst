@@ -27,7 +27,7 @@ First review
      - high
      - In the 10 x 10 matrix every core row ends in a dummy, so 16 to 35 dummies get their gate on the bias net. LVS then finds extra pfets, the bias net gains 0.9 to 2.1 pF, and the compliance filter and the ring check both fail.
      - Core-row poly stops at the core edge and is strapped there. Each dummy has its own poly on VDD, and the ring row that holds the bias diode is broken on both sides of it.
-     - The dummy cell ties its own gate, source and drain to VDD on met1 (``signoff run signoff/dac6.toml``, lvs item dummy). The array, its LVS and the layout check's dummy test come with the array. Open under ``necma:layout:dummies``.
+     - Every unit, dummy and diode contacts its own gate, and the IBIAS straps on met1 span the core columns only, so no dummy gate reaches the bias net. ``signoff run signoff/dac6.toml`` passes lvs on dac6 (256 devices and 12 ports match), and ``necma check-layout`` holds every dummy terminal on VDD. ``tests/test_block.py::test_dummy_gate_on_ibias_fails`` plants a dummy whose gate reaches an IBIAS strap and sees the check fail.
    * - DR3
      - The planned MSB fault cannot be placed.
      - high
@@ -57,7 +57,7 @@ First review
      - high
      - The kit's m=32 draws one mismatch sample for all 32 devices, and mult=32 scales the draw without multiplying the current, which would drop the DNL yield to about 57% or hide it.
      - Every unit is its own instance in the schematic and in the layout.
-     - ``tests/test_netlist.py`` holds that no instance of any cell carries m= or mult=, and ``tests/test_gmid.py`` the same of the sweep decks. The Monte Carlo check of the unit (``test_predicted_sigma_against_monte_carlo``) places 200 separate instances. The array's schematic and the linearity rows come later. Open under ``dac6:spec:dnl_yield``.
+     - ``tests/test_netlist.py`` holds that no instance of any cell carries m= or mult=, and ``tests/test_gmid.py`` the same of the sweep decks. ``tests/test_block.py::test_schematic_gives_every_unit_its_own_instance`` holds 64 separate unit instances in the dac6 schematic, and the layout places 64 unit cells, which lvs of dac6 matches. The Monte Carlo check of the unit (``test_predicted_sigma_against_monte_carlo``) places 200 separate instances. The linearity rows come with the linearity bench, open under ``dac6:spec:dnl_yield``.
    * - DR8
      - The bias capacitor trade-off does not exist.
      - low
@@ -95,4 +95,4 @@ Second review
      - high
      - ``studies/latchup_reach.py`` draws 10 x 10 unit sources without taps at the plan's 4 x 7 um pitch inside one n-well and an n-tap ring. Magic's full DRC marks the P-diffusion of 24 of the 100 units with LU.3, where the case predicted at least 8.
      - Every unit, dummy and switch pair cell carries its own n-tap on VDD below its diffusion, inside its pitch, and the outer ring stays. The same study with the unit's own tap gives no LU.3 marker.
-     - ``tests/test_cells.py`` holds every P-diffusion of every cell within 15 um of an n-tap of the same cell, and Magic's LU.3 runs on every listed cell in ``signoff run signoff/dac6.toml`` (drc). The bias diode and the array come with the array, whose layout check will hold the same reach.
+     - ``tests/test_cells.py`` holds every P-diffusion of every cell within 15 um of an n-tap of the same cell. ``necma check-layout`` holds the same reach over the whole block, and ``tests/test_block.py::test_latch_up_reach_at_its_limit`` holds it at 14.9 and 15.1 um. Magic's LU.3 runs on dac6 and every cell in ``signoff run signoff/dac6.toml`` (drc).

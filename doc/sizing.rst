@@ -123,7 +123,7 @@ Every tabulated L is tried with gm/ID from 3 to 25 /V in 0.1 /V steps. The width
 
 The saturation margin is found at every corner, at both ends of the output range (0.3 V and 1.2 V), and at 1.8 V. The diode sets VSG for the unit's current. The conducting switch, with its gate at 0 V and its body on VDD, sets X, found from the table with the switch's own VSB. The margin is VDD - X less the source's vdsat at that VSG and VSD. The goal is 100 mV at every corner, which leaves room for supply drop and extraction. Each switch width from 0.42 to 2 um is tried, and the least that meets the goal is taken.
 
-Candidates are taken in order of core area, 10 x 10 unit pitches of (L + 2.8 um) x (W + 1.9 um). The pitch follows the unit cell's contacts, tap and gate contact, with a 2 um column channel. The first candidate that meets both sigma and margin is chosen. The block estimate adds a 30 um periphery row, and a yield target whose least block exceeds the bound (15,000 um2 from the area row) is refused. The drivers are sized so that the MSB's 32 switch gates, with 2 fF of wiring each, swing halfway within 1 ns at the slowest corner, and are never below 0.42 um.
+Candidates are taken in order of core area, 10 x 10 unit pitches of (L + 2.97 um) x (W + 1.245 um). The pitch is that of the drawn matrix (doc/layout.rst), with its contacts, tap, gate contact and a column channel of five met2 tracks. The first candidate that meets both sigma and margin is chosen. The block estimate adds the drawn periphery (1.93 um across the rings, 21.14 um for the collection channel, switch row, drivers and rings), and a yield target whose least block exceeds the bound (15,000 um2 from the area row) is refused. The drivers are sized so that the MSB's 32 switch gates, with 2 fF of wiring each, swing halfway within 1 ns at the slowest corner, and are never below 0.42 um.
 
 Results
 -------
@@ -161,10 +161,10 @@ Results
      - 20 mV
      - ss_hot, vout 1.2 V
    * - core, block area (estimates)
-     - 1830, 3720 um2
-     -
+     - 1456, 2908 um2
+     - drawn block 2907.7 um2 (``signoff run signoff/dac6.toml``)
 
-The stretch row dnl_3sigma needs sigma(I)/I below 1.236%. The least unit that meets it is 1.02 / 6.0 um (sigma 1.104%), with an estimated core of 2570 um2 and block of 5210 um2, which misses the stretch row area_goal (4000 um2). The record keeps the spec's design and lists this alternative under ``[prediction.dnl_3sigma_design]``.
+The stretch row dnl_3sigma needs sigma(I)/I below 1.236%. The least unit that meets it is 1.02 / 6.0 um (sigma 1.104%), with an estimated core of 2032 um2 and block of 4012 um2, which just misses the stretch row area_goal (4000 um2). The record keeps the spec's design and lists this alternative under ``[prediction.dnl_3sigma_design]``.
 
 Cross-checks
 ------------

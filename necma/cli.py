@@ -9,7 +9,7 @@ import tomllib
 
 from necma import design as design_record
 from necma import gmid, kit, netlist, pelgrom, sizing, spice
-from necma.layout import cells, gds
+from necma.layout import cells, check, gds, placement, top
 from necma.layout.geometry import LayoutError
 
 DEFAULT_DESIGN = Path("designs/dac6.toml")
@@ -94,7 +94,19 @@ def views(arguments):
         gds.write(layout, builder.cell, out / "gds" / f"{name}.gds")
         netlist.write(name, record, out / "spice")
         print(f"{name}: {out / 'gds' / (name + '.gds')}, {out / 'spice' / (name + '.spice')}")
+    layout, builder, block = top.build(record)
+    gds.write(layout, builder.cell, out / "gds" / f"{record.name}.gds")
+    netlist.write_block(record, out / "spice")
+    print(f"{record.name}: {out / 'gds' / (record.name + '.gds')}, {out / 'spice' / (record.name + '.spice')}")
+    print(placement.report(block.placement, block.pitch_x / 1000, block.pitch_y / 1000))
     return 0
+
+
+def check_layout(arguments):
+    findings = check.check(arguments.gds)
+    for finding in findings:
+        print(f"{'PASS' if finding.passed else 'FAIL'}  {finding.name}: {finding.text}")
+    return 0 if all(finding.passed for finding in findings) else 1
 
 
 def main(argv=None):
@@ -126,11 +138,15 @@ def main(argv=None):
             command.add_argument("--out", default=str(DEFAULT_DESIGN))
         command.set_defaults(run=run)
 
+    command = commands.add_parser("check-layout", help="check the guard rings, dummies and latch-up reach of a block")
+    command.add_argument("gds")
+    command.set_defaults(run=check_layout)
+
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments)
     except (design_record.DesignError, kit.KitError, LayoutError, gmid.TableError, pelgrom.PelgromError,
-            sizing.SizingError, spice.SpiceError) as error:
+            sizing.SizingError, spice.SpiceError, check.CheckError) as error:
         print(f"necma: {error}", file=sys.stderr)
         return 2
 

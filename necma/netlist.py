@@ -8,6 +8,7 @@ NFET = "sky130_fd_pr__nfet_01v8"
 PORTS = {
     "unit_source": ["VDD", "IBIAS", "X"],
     "dummy": ["VDD"],
+    "bias_diode": ["VDD", "IBIAS"],
     "switch_pair": ["VDD", "X", "SW", "SWB", "IOUT", "IOUTB"],
     "driver": ["VDD", "VSS", "D", "SW", "SWB"],
 }
@@ -31,6 +32,10 @@ def dummy(design):
     return [_device("M1", "VDD", "VDD", "VDD", "VDD", PFET, design.dummy)]
 
 
+def bias_diode(design):
+    return [_device("M1", "IBIAS", "IBIAS", "VDD", "VDD", PFET, design.bias_diode)]
+
+
 def switch_pair(design):
     return [
         _device("M1", "IOUT", "SW", "X", "VDD", PFET, design.switch_pair),
@@ -47,9 +52,47 @@ def driver(design):
     ]
 
 
+def top_ports(design):
+    data = [f"D{index}" for index in range(design.bits)]
+    return ["VDD", "VSS", "IBIAS"] + data + ["REF", "IOUT", "IOUTB"]
+
+
+def block(design):
+    """The whole array: every unit, dummy and switch pair its own instance."""
+    bits = [(f"b{index}", 2 ** index, f"D{index}") for index in range(design.bits)] + [("ref", 1, "REF")]
+    units = sum(count for _, count, _ in bits)
+    side = round(units ** 0.5)
+    if side * side != units:
+        raise ValueError(f"{units} units do not make a square core")
+    dummies = (side + 2) ** 2 - units - 1
+    lines = [f".subckt {design.name} {' '.join(top_ports(design))}"]
+    lines.append("XDIODE VDD IBIAS bias_diode")
+    for index in range(dummies):
+        lines.append(f"XDUMMY{index} VDD dummy")
+    for name, count, data in bits:
+        for index in range(count):
+            lines.append(f"XU{name}_{index} VDD IBIAS X_{name} unit_source")
+        for index in range(count):
+            lines.append(f"XS{name}_{index} VDD X_{name} SW_{name} SWB_{name} IOUT IOUTB switch_pair")
+        lines.append(f"XDRV{name} VDD VSS {data} SW_{name} SWB_{name} driver")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def write_block(design, folder, with_cells=False):
+    path = Path(folder) / f"{design.name}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    text = f"* {design.name}, written by necma.netlist from {design.source}\n"
+    if with_cells:
+        text += "".join(subcircuit(name, design) for name in WRITERS)
+    path.write_text(text + block(design))
+    return path
+
+
 WRITERS = {
     "unit_source": unit_source,
     "dummy": dummy,
+    "bias_diode": bias_diode,
     "switch_pair": switch_pair,
     "driver": driver,
 }

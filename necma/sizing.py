@@ -40,13 +40,15 @@ class Goals:
     seed: int = 20261223
 
 
-# unit pitch: contacted source and drain, diffusion spacing and a column
-# channel across the channel length; tap row, gate contact row and spacing
-# along the width. These follow the unit cell's drawn geometry.
-PITCH_X_EXTRA_UM = 0.53 + 0.27 + 2.0
-PITCH_Y_EXTRA_UM = 1.9
+# Unit pitch and periphery of the drawn block (necma.layout.top): contacted
+# source and drain and a column channel of five met2 tracks across the
+# channel length, tap and gate contact rows along the width, and below the
+# matrix the collection channel, switch row, drivers and both rings.
+PITCH_X_EXTRA_UM = 2.97
+PITCH_Y_EXTRA_UM = 1.245
 RING_UNITS = 10
-PERIPHERY_HEIGHT_UM = 30.0
+PERIPHERY_WIDTH_UM = 1.93
+PERIPHERY_HEIGHT_UM = 21.14
 
 
 def snap_up(value_um):
@@ -58,8 +60,8 @@ def core_area_um2(w_um, l_um, units=RING_UNITS):
 
 
 def block_area_um2(w_um, l_um, units=RING_UNITS):
-    width = units * (l_um + PITCH_X_EXTRA_UM)
-    return core_area_um2(w_um, l_um, units) + width * PERIPHERY_HEIGHT_UM
+    width = units * (l_um + PITCH_X_EXTRA_UM) + PERIPHERY_WIDTH_UM
+    return width * (units * (w_um + PITCH_Y_EXTRA_UM) + PERIPHERY_HEIGHT_UM)
 
 
 # linearity of a binary-weighted array with unit errors of one sigma

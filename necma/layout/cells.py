@@ -34,7 +34,7 @@ def _nwell(builder, *boxes):
     return builder.rect("nwell", box.grown(WELL))
 
 
-def _source_device(layout, name, device, tie_gate_to_vdd):
+def _source_device(layout, name, device, tie_gate_to_vdd=False, diode=False):
     builder = CellBuilder(layout, name)
     w, l = nm(device.w_um), nm(device.l_um)
     fet = devices.mosfet(builder, "pfet", w, l, gate_contacts=["top"])
@@ -51,6 +51,13 @@ def _source_device(layout, name, device, tie_gate_to_vdd):
         builder.rect("met1", Box(strip.x1, strip.y1, strip.x2, pad.y2))
         builder.rect("met1", Box(strip.x1, pad.y1, pad.x1 + 10, pad.y2))
         _stem(builder, "met1", drain["met1"], ntap["met1"])
+    elif diode:
+        # drain up to the gate pad, so that gate and drain are the port IBIAS
+        pad = gate["met1"]
+        strip = drain["met1"]
+        builder.rect("met1", Box(strip.x1, strip.y1, strip.x2, pad.y2))
+        builder.rect("met1", Box(pad.x2 - 10, pad.y1, strip.x2, pad.y2))
+        builder.port("IBIAS", "met1", pad)
     else:
         builder.port("IBIAS", "met1", gate["met1"])
         builder.port("X", "met1", drain["met1"])
@@ -58,7 +65,11 @@ def _source_device(layout, name, device, tie_gate_to_vdd):
 
 
 def unit_source(layout, design):
-    return _source_device(layout, "unit_source", design.unit_source, tie_gate_to_vdd=False)
+    return _source_device(layout, "unit_source", design.unit_source)
+
+
+def bias_diode(layout, design):
+    return _source_device(layout, "bias_diode", design.bias_diode, diode=True)
 
 
 def dummy(layout, design):
@@ -175,6 +186,7 @@ def _tap_row(device, below):
 CELLS = {
     "unit_source": unit_source,
     "dummy": dummy,
+    "bias_diode": bias_diode,
     "switch_pair": switch_pair,
     "driver": driver,
 }

@@ -57,7 +57,7 @@ class Mosfet:
         return KINDS[self.kind]["model"]
 
 
-def _li_strip(builder, contacts, floor=None):
+def li_strip(builder, contacts, floor=None):
     """li over a column of diffusion contacts, 80 nm past both ends (li.5)."""
     extension = rule_nm("li.5")
     box = Box(contacts.x1, contacts.y1 - extension, contacts.x2, contacts.y2 + extension)
@@ -107,7 +107,7 @@ def mosfet(builder, kind, w, l, fingers=1, x=0, y=0, gate_contacts=None, implant
         raise LayoutError("one gate contact side is needed for each finger")
 
     device = Mosfet(kind, w, l, fingers)
-    builder = _Recorder(builder, device.shapes)
+    builder = Recorder(builder, device.shapes)
     length = 2 * END_SD + fingers * l + (fingers - 1) * MID_SD
     device.diff = builder.rect("diff", Box(x, y, x + length, y + w))
     if implant:
@@ -130,7 +130,7 @@ def mosfet(builder, kind, w, l, fingers=1, x=0, y=0, gate_contacts=None, implant
     for cx in column_x:
         region = Box(cx, y, cx + LICON, y + w)
         span, _ = builder.cuts("licon", region, LICON, LICON_SPACE, margin_y=margin_y)
-        li = _li_strip(builder, span, floor=Box(cx, y, cx + LICON, y + w))
+        li = li_strip(builder, span, floor=Box(cx, y, cx + LICON, y + w))
         m1 = mcon_column(builder, li)
         device.sd.append({"li": li, "met1": m1, "x": cx})
 
@@ -140,7 +140,7 @@ def mosfet(builder, kind, w, l, fingers=1, x=0, y=0, gate_contacts=None, implant
         poly = Box(gx, y - endcap, gx + l, y + w + endcap)
         gate = {"poly": poly, "side": side}
         if side in ("top", "bottom"):
-            gate.update(_gate_contact(builder, gx, l, y, w, side))
+            gate.update(gate_contact(builder, gx, l, y, w, side))
             poly = poly.union(Box(gx, min(poly.y1, gate["pad"].y1), gx + l, max(poly.y2, gate["pad"].y2)))
         elif side is not None:
             raise LayoutError(f"gate contact side {side!r} is not top, bottom or None")
@@ -149,7 +149,7 @@ def mosfet(builder, kind, w, l, fingers=1, x=0, y=0, gate_contacts=None, implant
     return device
 
 
-class _Recorder:
+class Recorder:
     """Passes drawing to a builder and keeps each box by layer."""
 
     def __init__(self, builder, shapes):
@@ -177,7 +177,7 @@ def pads_side_by_side(l):
             and pitch - m1 >= rule_nm("m1.2") and pitch - npc >= rule_nm("npc.2"))
 
 
-def _gate_contact(builder, gx, l, y, w, side):
+def gate_contact(builder, gx, l, y, w, side):
     """Poly pad, contacts, npc, li, mcon and met1 beyond one end of a gate."""
     if side == "top":
         ly1 = y + w + GATE_CONTACT_GAP

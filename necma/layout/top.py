@@ -1,0 +1,410 @@
+"""The dac6 block: unit matrix, switch row, drivers, guard rings and routing."""
+
+import klayout.db as db
+
+from necma import kit
+from necma.kit import rule_nm
+from necma.layout import cells, devices, placement, switches
+from necma.layout.geometry import Box, CellBuilder, LayoutError, new_layout, nm, snap_down, snap_up
+from necma.layout.router import Channel, Router
+
+PITCH_Y = 2250
+TRACK_PITCH = 460
+TRACK_MARGIN = 300
+TRACK_TO_NEXT = 290
+STUB_HALF = 115
+COLLECTION_PITCH = 700
+COLLECTION_GAP = 730
+GROUP_GAP = 2000
+LEAD_SW = 1450
+LEAD_SWB = 500
+RISER_REACH = 700
+RISER_CLEAR = 500
+BUS_LEAST = 800
+RING_WIDTH = 290
+RING_GAP = 600
+# two taps of one implant this far apart keep their implants 0.38 um apart
+IMPLANT_GAP = 2 * rule_nm("n/psdm.5b") + rule_nm("nsdm.1") + 20
+WELL = rule_nm("difftap.10")
+WELL_SPACE = rule_nm("nwell.2a")
+
+DRIVER_SW_X = 555
+DRIVER_SWB_X = 1505
+
+
+def _nets(builder):
+    """Each merged met1 piece of a leaf cell with the port labelled on it."""
+    layer = builder.layer("met1")
+    pieces = db.Region(builder.cell.begin_shapes_rec(layer)).merged()
+    result = []
+    for polygon in pieces.each():
+        net = None
+        for name, (metal, box) in builder.ports.items():
+            if metal == "met1" and polygon.inside(db.Point(snap_down(box.cx), snap_down(box.cy))):
+                net = name
+        result.append((polygon, net))
+    return result
+
+
+class Block:
+    def __init__(self, design):
+        self.design = design
+        self.layout = new_layout()
+        self.leaf = {name: cells.CELLS[name](self.layout, design)
+                     for name in ("unit_source", "dummy", "bias_diode", "driver")}
+        self.top = CellBuilder(self.layout, design.name)
+        self.router = Router(self.top)
+        self.placement = placement.place(design.bits)
+        self.names = self.placement.names()
+        unit = self.leaf["unit_source"]
+        self.unit_ports = unit.ports
+        self.cell_width = unit.ports["X"][1].x2 + 10
+        self.channel_tracks = max(len(self.placement.column_bits(column)) + (column == self.spine_column)
+                                  for column in range(placement.CORE))
+        self.pitch_x = snap_up(self.cell_width + TRACK_MARGIN + (self.channel_tracks - 1) * TRACK_PITCH
+                               + TRACK_TO_NEXT + 10)
+        self.pitch_y = PITCH_Y
+        self.channels = {}
+        self.collection = {}
+        self.ports = {}
+
+    spine_column = placement.CORE // 2 - 1
+
+    # matrix
+
+    def origin(self, row, column):
+        return column * self.pitch_x, row * self.pitch_y
+
+    def bit_net(self, name):
+        return f"X_{name}"
+
+    def place_matrix(self):
+        kinds = {placement.DUMMY: "dummy", placement.DIODE: "bias_diode"}
+        for (row, column), owner in sorted(self.placement.ring.items()):
+            leaf = self.leaf[kinds.get(owner, "unit_source")]
+            x, y = self.origin(row, column)
+            self.top.place(leaf.cell, x, y)
+            nets = {"VDD": "VDD", "IBIAS": "IBIAS", "X": self.bit_net(owner)}
+            for polygon, port in _nets(leaf):
+                self.router.reserve("met1", polygon.moved(x, y), nets.get(port, f"{owner}_{row}_{column}"))
+
+    def straps(self):
+        vdd = self.unit_ports["VDD"][1]
+        ibias = self.unit_ports["IBIAS"][1]
+        left, right = self.ring_inner.x1, self.ring_inner.x2
+        for row in range(placement.RING):
+            y = row * self.pitch_y
+            self.router.draw("met1", Box(left, vdd.y1 + y, right, vdd.y2 + y), "VDD")
+        first = self.origin(0, 1)[0] + ibias.x1
+        last = self.origin(0, placement.CORE)[0] + ibias.x2
+        for row in range(1, placement.CORE + 1):
+            y = row * self.pitch_y
+            self.router.draw("met1", Box(first, ibias.y1 + y, last, ibias.y2 + y), "IBIAS")
+
+    def via1(self, x, y, net):
+        pad = devices.via1(self.top, x, y)
+        self.router.reserve("met1", pad, net)
+        self.router.reserve("met2", Box(pad.x1, pad.y1, pad.x2, pad.y2), net)
+
+    def via2(self, x, y, net):
+        half = devices.VIA2 // 2
+        cut = Box(x - half, y - half, x + half, y + half)
+        self.top.rect("via2", cut)
+        m2 = Box(cut.x1 - rule_nm("via2.4"), cut.y1 - rule_nm("via2.5"), cut.x2 + rule_nm("via2.4"),
+                 cut.y2 + rule_nm("via2.5"))
+        self.router.draw("met2", m2, net)
+        m3 = Box(cut.x1 - rule_nm("m3.5"), cut.y1 - rule_nm("m3.4"), cut.x2 + rule_nm("m3.5"), cut.y2 + rule_nm("m3.4"))
+        self.router.reserve("met3", m3, net)
+        self.top.rect("met3", m3)
+
+    def channel(self, array_column):
+        if array_column not in self.channels:
+            x0 = self.origin(0, array_column)[0] + self.cell_width + TRACK_MARGIN
+            self.channels[array_column] = Channel(
+                f"column {array_column}", [x0 + index * TRACK_PITCH for index in range(self.channel_tracks)])
+        return self.channels[array_column]
+
+    def column_tracks(self):
+        """One met2 track for each bit of each core column, down to the collection channel."""
+        stub_y = self.unit_ports["X"][1].cy
+        drain = self.unit_ports["X"][1]
+        self.column_x = {name: [] for name in self.names}
+        for core_column in range(placement.CORE):
+            array_column = core_column + 1
+            channel = self.channel(array_column)
+            for name in self.placement.column_bits(core_column):
+                rows = [row + 1 for row, column in self.placement.units(name) if column == core_column]
+                net = self.bit_net(name)
+                top = max(rows) * self.pitch_y + stub_y
+                bottom = self.collection[name]
+                x = channel.claim(bottom, top, net)
+                self.router.vertical("met2", x, bottom, top + 160, net)
+                self.via2(x, bottom, net)
+                self.column_x[name].append(x)
+                for row in rows:
+                    y = row * self.pitch_y + stub_y
+                    x_drain = self.origin(row, array_column)[0] + drain.x2
+                    self.router.draw("met1", Box(x_drain - 10, y - STUB_HALF, x, y + STUB_HALF), net)
+                    self.via1(x, y, net)
+
+    def spine(self):
+        """IBIAS on met2 from the diode up through every core row's strap."""
+        array_column = self.spine_column + 1
+        channel = self.channel(array_column)
+        pad = self.unit_ports["IBIAS"][1]
+        bottom = pad.cy
+        top = placement.CORE * self.pitch_y + pad.cy
+        x = channel.claim(bottom, top, "IBIAS")
+        self.router.vertical("met2", x, bottom - 160, top + 160, "IBIAS")
+        for row in range(1, placement.CORE + 1):
+            self.via1(x, row * self.pitch_y + pad.cy, "IBIAS")
+
+        diode_row, diode_column = next(position for position, owner in self.placement.ring.items()
+                                       if owner == placement.DIODE)
+        x_pad = self.origin(diode_row, diode_column)[0] + pad.x2
+        if x_pad > x:
+            raise LayoutError("the spine lies left of the diode")
+        stub = self.router.draw("met1", Box(x_pad - 10, pad.y1, x, pad.y2), "IBIAS")
+        self.via1(x, pad.cy, "IBIAS")
+        self.ports["IBIAS"] = ("met1", stub)
+
+    # collection channel and switch row
+
+    def collection_channel(self):
+        top = -(self.unit_ports["VDD"][1].height + 1500)
+        order = self.names + ["IOUT", "IOUTB"]
+        for index, name in enumerate(order):
+            self.collection[name] = snap_down(top - index * COLLECTION_PITCH)
+        self.group_bus_y = snap_down(top - len(order) * COLLECTION_PITCH)
+
+    def switch_row(self):
+        w, l = nm(self.design.switch_pair.w_um), nm(self.design.switch_pair.l_um)
+        order = [placement.bit_name(index) for index in range(self.design.bits)] + [placement.REFERENCE]
+        widths = {name: switches.width(self.pairs(name), l) for name in order}
+        total = sum(widths.values()) + GROUP_GAP * (len(order) - 1)
+        matrix_width = (placement.RING - 1) * self.pitch_x + self.cell_width
+        x = snap_down((matrix_width - total) // 2)
+        if x < LEAD_SW + devices.END_SD:
+            x = LEAD_SW + devices.END_SD
+
+        # stack tops sit one gate contact below the group bus
+        stack_height = switches.ROWS * w + (switches.ROWS - 1) * switches.ROW_GAP
+        y = snap_down(self.group_bus_y - 1000 - stack_height - 500)
+        self.groups = {}
+        for name in order:
+            self.groups[name] = switches.group(self.top, name, self.pairs(name), w, l, x, y)
+            x += widths[name] + GROUP_GAP
+        self.switch_extent = None
+        for group in self.groups.values():
+            for layer in ("diff", "poly", "li", "met1"):
+                box = group.extent(layer)
+                self.switch_extent = box if self.switch_extent is None else self.switch_extent.union(box)
+        for name, group in self.groups.items():
+            self.route_group(name, group, y)
+
+    def pairs(self, name):
+        return 1 if name == placement.REFERENCE else 2 ** int(name[1:])
+
+    def route_group(self, name, group, stack_y):
+        net = {"X": self.bit_net(name), "IOUT": "IOUT", "IOUTB": "IOUTB"}
+        middle = snap_down(group.diff.cy)
+        for x, column_net, m1 in group.columns:
+            self.router.reserve("met1", m1, net[column_net])
+        x_columns = []
+        for x, column_net, m1 in group.columns:
+            target = self.group_bus_y if column_net == "X" else self.collection[column_net]
+            self.via1(x, middle, net[column_net])
+            self.router.vertical("met2", x, middle, target, net[column_net])
+            self.via2(x, target, net[column_net])
+            if column_net == "X":
+                x_columns.append(x)
+
+        # group bus, and its riser to the bit's collection track; the riser
+        # takes the free place nearest the group's centre, which can lie a
+        # little beyond the group where column tracks pass over it
+        track = self.collection[name]
+        riser = None
+        centre = group.diff.cx
+        columns = [x for x, _, _ in group.columns]
+        # an X column carried on up is preferred; other places keep clear of every column
+        preferred = sorted(x_columns, key=lambda value: (abs(value - centre), value))
+        others = [x for x in range(snap_down(group.diff.x1 - RISER_REACH), snap_up(group.diff.x2 + RISER_REACH), 65)
+                  if min(abs(x - column) for column in columns) >= RISER_CLEAR]
+        for x in preferred + sorted(others, key=lambda value: (abs(value - centre), value)):
+            column = Box(x - 140, self.group_bus_y - 185, x + 140, track + 185)
+            span = x_columns + [x]
+            bus = self._bus(span)
+            if self.router.blocked("met2", column, net["X"]) is None and \
+                    self.router.blocked("met3", bus, net["X"]) is None:
+                riser = x
+                break
+        if riser is None:
+            raise LayoutError(f"no free riser for {name} between its group bus and its collection track")
+        self.router.vertical("met2", riser, self.group_bus_y, track, net["X"])
+        if riser not in x_columns:
+            self.via2(riser, self.group_bus_y, net["X"])
+        self.via2(riser, track, net["X"])
+        self.router.draw("met3", self._bus(x_columns + [riser]), net["X"])
+        self.column_x[name].append(riser)
+
+        # gate straps reach left of the group to the driver's lines
+        sw_net, swb_net = f"SW_{name}", f"SWB_{name}"
+        x_sw = snap_down(group.diff.x1 - LEAD_SW)
+        x_swb = snap_down(group.diff.x1 - LEAD_SWB)
+        sw = group.sw_pads
+        swb = group.swb_pads
+        top = Box(x_sw - 160, sw[0].y1, sw[-1].x2, sw[0].y2)
+        bottom = Box(x_swb - 160, swb[0].y1, swb[-1].x2, swb[0].y2)
+        for pad in sw:
+            self.router.reserve("met1", pad, sw_net)
+        for pad in swb:
+            self.router.reserve("met1", pad, swb_net)
+        self.router.draw("met1", top, sw_net)
+        self.router.draw("met1", bottom, swb_net)
+        group.x_sw, group.x_swb = x_sw, x_swb
+        group.sw_y, group.swb_y = top.cy, bottom.cy
+        self.via1(x_sw, top.cy, sw_net)
+        self.via1(x_swb, bottom.cy, swb_net)
+
+    def _bus(self, span):
+        """A group bus over span, long enough for met3's least area."""
+        low, high = min(span) - 200, max(span) + 200
+        if high - low < BUS_LEAST:
+            extra = snap_up((BUS_LEAST - (high - low)) // 2)
+            low, high = low - extra, high + extra
+        return Box(low, self.group_bus_y - 165, high, self.group_bus_y + 165)
+
+    def output_tracks(self):
+        for net in ("IOUT", "IOUTB"):
+            xs = [x for group in self.groups.values() for x, column_net, _ in group.columns if column_net == net]
+            left = self.ring_inner.x1 + 300
+            box = self.router.horizontal("met3", self.collection[net], left, max(xs) + 200, net)
+            self.ports[net] = ("met3", Box(box.x1, box.y1, box.x1 + 600, box.y2))
+
+    def collection_tracks(self):
+        for name in self.names:
+            xs = self.column_x[name]
+            self.router.horizontal("met3", self.collection[name], min(xs) - 200, max(xs) + 200, self.bit_net(name))
+
+    # switch row tap, rings, drivers
+
+    def switch_tap(self):
+        lowest = min(self.switch_extent.y1, *(group.extent("poly").y1 for group in self.groups.values()))
+        top = snap_down(lowest - rule_nm("m1.2") - 100)
+        first = min(group.diff.x1 for group in self.groups.values())
+        last = max(group.diff.x2 for group in self.groups.values())
+        box = Box(snap_down(first - LEAD_SW - 400), top - RING_WIDTH, snap_up(last + 400), top)
+        tap = devices.tap(self.top, "n", box)
+        self.router.reserve("met1", tap["met1"], "VDD")
+        self.switch_tap_box = tap
+
+    def n_ring(self):
+        """The n-tap ring on VDD around the matrix, collection channel and switch row."""
+        matrix_right = (placement.RING - 1) * self.pitch_x + self.cell_width
+        matrix_top = (placement.RING - 1) * self.pitch_y + self.unit_ports["IBIAS"][1].y2
+        inner = Box(-RING_GAP - 100, self.switch_tap_box["tap"].y1 - IMPLANT_GAP,
+                    max(matrix_right, self.switch_tap_box["tap"].x2) + RING_GAP + 100, matrix_top + RING_GAP)
+        self.n_ring_box = self._ring("n", inner, "VDD")
+        self.top.rect("nwell", self.n_ring_box.grown(WELL))
+        # the row straps and the switch row tap end on the ring
+        tap_m1 = self.switch_tap_box["met1"]
+        self.top.rect("met1", Box(inner.x1 - 10, tap_m1.y1, tap_m1.x1 + 10, tap_m1.y2))
+        self.top.rect("met1", Box(tap_m1.x2 - 10, tap_m1.y1, inner.x2 + 10, tap_m1.y2))
+
+    @property
+    def ring_inner(self):
+        matrix_right = (placement.RING - 1) * self.pitch_x + self.cell_width
+        return Box(-RING_GAP - 100, 0, matrix_right + RING_GAP + 100, 0)
+
+    def _ring(self, kind, inner, net):
+        """Four tap strips around inner, joined at the corners, with met1 on them."""
+        outer = inner.grown(RING_WIDTH)
+        sides = [
+            Box(outer.x1, outer.y1, outer.x2, inner.y1),
+            Box(outer.x1, inner.y2, outer.x2, outer.y2),
+            Box(outer.x1, inner.y1, inner.x1, inner.y2),
+            Box(inner.x2, inner.y1, outer.x2, inner.y2),
+        ]
+        for side in sides:
+            tap = devices.tap(self.top, kind, side)
+            self.router.reserve("met1", tap["met1"], net)
+            # li and met1 over the whole side, so that they join at the corners
+            self.top.rect("li", side)
+            self.top.rect("met1", side)
+        self.ports.setdefault(net, ("met1", sides[1]))
+        return outer
+
+    def drivers(self):
+        driver = self.leaf["driver"]
+        ports = driver.ports
+        nwell_bottom = self.n_ring_box.y1 - WELL
+        driver_top = snap_down(nwell_bottom - WELL_SPACE - (ports["VDD"][1].y2 + 180))
+        inputs = {placement.bit_name(index): f"D{index}" for index in range(self.design.bits)}
+        inputs[placement.REFERENCE] = "REF"
+        self.driver_boxes = []
+        for name, group in self.groups.items():
+            x = group.x_sw - DRIVER_SW_X
+            if group.x_swb - x != DRIVER_SWB_X:
+                raise LayoutError("the switch leads do not meet the driver outputs")
+            self.top.place(driver.cell, x, driver_top)
+            for port in ("SW", "SWB", "VDD", "VSS", "D"):
+                box = ports[port][1].moved(x, driver_top)
+                net = {"SW": f"SW_{name}", "SWB": f"SWB_{name}", "D": inputs[name]}.get(port, port)
+                self.router.reserve("met1", box, net)
+            self.driver_boxes.append(Box(x, driver_top, x, driver_top).union(driver.bbox().moved(x, driver_top)))
+            for port, y_strap in (("SW", group.sw_y), ("SWB", group.swb_y)):
+                strip = ports[port][1].moved(x, driver_top)
+                net = f"{port}_{name}"
+                y = strip.y2 - 160
+                self.via1(strip.cx, y, net)
+                self.router.vertical("met2", strip.cx, y, y_strap, net)
+            pad = ports["D"][1].moved(x, driver_top)
+            self.top.rect("met1", pad)
+            self.ports[inputs[name]] = ("met1", pad)
+
+        # rails across the row, and on to the rings
+        vdd = ports["VDD"][1]
+        vss = ports["VSS"][1]
+        first = min(box.x1 for box in self.driver_boxes)
+        last = max(box.x2 for box in self.driver_boxes)
+        inner = self.n_ring_box
+        self.top.rect("met1", Box(inner.x1, vdd.y1 + driver_top, last, vdd.y2 + driver_top))
+        self.top.rect("met1", Box(inner.x1, vdd.y1 + driver_top, inner.x1 + RING_WIDTH, inner.y1 + 10))
+        self.driver_vss = Box(first, vss.y1 + driver_top, last, vss.y2 + driver_top)
+        self.top.rect("met1", self.driver_vss)
+        # the drivers' wells in one piece, and their implant bands
+        well = Box(first, driver_top + 855 - 0, last, driver_top + ports["VDD"][1].y2 + 180)
+        self.top.rect("nwell", Box(first - 180, well.y1, last + 180, well.y2))
+        self.driver_row = Box(first - 180, driver_top - 770, last + 180, well.y2)
+
+    def p_ring(self):
+        inner = self.n_ring_box.union(self.driver_row).grown(RING_GAP + WELL)
+        inner = Box(inner.x1, self.driver_vss.y1 - IMPLANT_GAP, inner.x2, inner.y2)
+        outer = self._ring("p", inner, "VSS")
+        self.top.rect("met1", Box(self.driver_vss.x1, inner.y1 - 10, self.driver_vss.x1 + 300, self.driver_vss.y2))
+        self.p_ring_box = outer
+
+    def labels(self):
+        for name, (metal, box) in self.ports.items():
+            self.top.port(name, metal, box)
+
+    def build(self):
+        self.collection_channel()
+        self.place_matrix()
+        self.straps()
+        self.column_tracks()
+        self.spine()
+        self.switch_row()
+        self.collection_tracks()
+        self.output_tracks()
+        self.switch_tap()
+        self.n_ring()
+        self.drivers()
+        self.p_ring()
+        self.labels()
+        return self
+
+
+def build(design):
+    block = Block(design).build()
+    return block.layout, block.top, block

@@ -19,7 +19,7 @@ Both set up the Python environment (`.venv`, Python 3.11, numpy and klayout from
 | `make test` | unit tests |
 | `make signoff` | `signoff run signoff/dac6.toml` |
 
-`necma size --bits 6 --unit-current 1u` prints the sizing and its predicted figures. doc/sizing.rst describes the method and the results.
+`necma size --bits 6 --unit-current 1u` prints the sizing and its predicted figures, and `necma check-layout build/gds/dac6.gds` checks the block's guard rings, dummies and latch-up reach. doc/sizing.rst and doc/layout.rst describe the method, the block and the results.
 
 ## Tools
 
