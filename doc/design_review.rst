@@ -33,13 +33,13 @@ First review
      - high
      - One unit too few leaves bit 5 with 31 units, which cannot be split into equal quadrants of centre-symmetric pairs. ``make views`` then stops, which is no catch, or breaks its own rule, and a placement-only patch fails LVS before dnl_yield runs.
      - The patch narrows the 32 MSB units to 2.13 um in the design record, so DNL(32) is about -1 LSB in every sample and LVS still passes. The same-geometry layout check stays out of ``make views``.
-     - The design record already holds a unit size for every bit, so the patch has one place to change. The fault itself comes with the linearity bench. Open under ``dac6:faults:msb_missized``.
+     - The design record holds a unit size for every bit, and a bit whose units differ gets its own unit cell in the layout and its own subcircuit in the schematic. ``tests/faults/msb_missized.patch`` narrows the 32 MSB units to 0.975 um, and ``make views`` builds it. In ``signoff run signoff/dac6.toml`` the faults check finds it caught by dnl_yield (0.275 against 0.95). DNL(32) moves to -0.59 LSB on average, not -1, because the narrow pfet gives up less current than width (doc/datasheet.rst). ``necma check-layout`` stays out of ``make views``.
    * - DR4
      - signoff refuses rows whose conditions the deck does not use.
      - high
      - With the DNL window read only in the post script, a run stopped with "the deck of bench lin never uses {dnl_limit}", so dnl_yield, inl_yield, dnl_3sigma and the fault cannot run. A tsettle used only inside .control has the same fate.
      - Each condition is named on the post line as $SIGNOFF_NAME or used in a circuit line.
-     - Not built yet. ``signoff run --only spec`` on each new bench, from the transfer bench on. Open under the spec rows of ``signoff/pending``.
+     - The linearity bench names $SIGNOFF_DNL_LIMIT and $SIGNOFF_INL_LIMIT on its post line and both benches use {vout} in a circuit line. ``signoff run signoff/dac6.toml`` runs full_scale, dnl_yield, inl_yield, dnl_corners, inl_corners and the stretch row dnl_3sigma. The step, compliance and self-measurement benches must do the same when they are built.
    * - DR5
      - The self-measurement row cannot fail.
      - medium
@@ -57,7 +57,7 @@ First review
      - high
      - The kit's m=32 draws one mismatch sample for all 32 devices, and mult=32 scales the draw without multiplying the current, which would drop the DNL yield to about 57% or hide it.
      - Every unit is its own instance in the schematic and in the layout.
-     - ``tests/test_netlist.py`` holds that no instance of any cell carries m= or mult=, and ``tests/test_gmid.py`` the same of the sweep decks. ``tests/test_block.py::test_schematic_gives_every_unit_its_own_instance`` holds 64 separate unit instances in the dac6 schematic, and the layout places 64 unit cells, which lvs of dac6 matches. The Monte Carlo check of the unit (``test_predicted_sigma_against_monte_carlo``) places 200 separate instances. The linearity rows come with the linearity bench, open under ``dac6:spec:dnl_yield``.
+     - ``tests/test_netlist.py`` holds that no instance of any cell carries m= or mult=, and ``tests/test_gmid.py`` the same of the sweep decks. ``tests/test_block.py::test_schematic_gives_every_unit_its_own_instance`` holds 64 separate unit instances in the dac6 schematic, and the layout places 64 unit cells, which lvs of dac6 matches. The Monte Carlo check of the unit (``test_predicted_sigma_against_monte_carlo``) places 200 separate instances. The linearity rows then see the mismatch of every unit: 40 distinct samples in ``signoff run signoff/dac6.toml``, with a largest \|DNL\| of 0.150 LSB on average and 0.287 LSB at most (doc/datasheet.rst).
    * - DR8
      - The bias capacitor trade-off does not exist.
      - low

@@ -8,7 +8,7 @@ import tempfile
 import tomllib
 
 from necma import design as design_record
-from necma import gmid, kit, netlist, pelgrom, sizing, spice
+from necma import datasheet, gmid, kit, measure, netlist, pelgrom, plots, sizing, spice
 from necma.layout import cells, check, gds, placement, top
 from necma.layout.geometry import LayoutError
 
@@ -102,6 +102,17 @@ def views(arguments):
     return 0
 
 
+def write_datasheet(arguments):
+    print(datasheet.write(arguments.source, arguments.design, arguments.out))
+    return 0
+
+
+def plot_linearity(arguments):
+    for path in plots.draw(arguments.runs, arguments.out):
+        print(path)
+    return 0
+
+
 def check_layout(arguments):
     findings = check.check(arguments.gds)
     for finding in findings:
@@ -138,6 +149,17 @@ def main(argv=None):
             command.add_argument("--out", default=str(DEFAULT_DESIGN))
         command.set_defaults(run=run)
 
+    command = commands.add_parser("datasheet", help="write the datasheet's figures from a signoff run")
+    command.add_argument("--from", dest="source", default="build/signoff/dac6")
+    command.add_argument("--design", default=str(DEFAULT_DESIGN))
+    command.add_argument("--out", default="doc/datasheet.rst")
+    command.set_defaults(run=write_datasheet)
+
+    command = commands.add_parser("plot-linearity", help="draw DNL and INL per code of every linearity sample")
+    command.add_argument("--runs", default="build/signoff/dac6/spec/linearity")
+    command.add_argument("--out", default="build/plots")
+    command.set_defaults(run=plot_linearity)
+
     command = commands.add_parser("check-layout", help="check the guard rings, dummies and latch-up reach of a block")
     command.add_argument("gds")
     command.set_defaults(run=check_layout)
@@ -146,7 +168,7 @@ def main(argv=None):
     try:
         return arguments.run(arguments)
     except (design_record.DesignError, kit.KitError, LayoutError, gmid.TableError, pelgrom.PelgromError,
-            sizing.SizingError, spice.SpiceError, check.CheckError) as error:
+            sizing.SizingError, spice.SpiceError, check.CheckError, measure.MeasureError, datasheet.DatasheetError) as error:
         print(f"necma: {error}", file=sys.stderr)
         return 2
 

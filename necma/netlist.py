@@ -70,8 +70,9 @@ def block(design):
     for index in range(dummies):
         lines.append(f"XDUMMY{index} VDD dummy")
     for name, count, data in bits:
+        cell = "unit_source" if _unit(design, name) == design.unit_source else f"unit_source_{name}"
         for index in range(count):
-            lines.append(f"XU{name}_{index} VDD IBIAS X_{name} unit_source")
+            lines.append(f"XU{name}_{index} VDD IBIAS X_{name} {cell}")
         for index in range(count):
             lines.append(f"XS{name}_{index} VDD X_{name} SW_{name} SWB_{name} IOUT IOUTB switch_pair")
         lines.append(f"XDRV{name} VDD VSS {data} SW_{name} SWB_{name} driver")
@@ -79,13 +80,29 @@ def block(design):
     return "\n".join(lines) + "\n"
 
 
-def write_block(design, folder, with_cells=False):
+def _unit(design, name):
+    if name == "ref":
+        return design.reference.unit
+    return design.bit[int(name[1:])].unit
+
+
+def own_units(design):
+    """Subcircuits of the bits whose units differ from the unit source."""
+    names = [f"b{index}" for index in range(design.bits)] + ["ref"]
+    text = ""
+    for name in names:
+        unit = _unit(design, name)
+        if unit != design.unit_source:
+            text += (f".subckt unit_source_{name} VDD IBIAS X\n"
+                     + _device("M1", "X", "IBIAS", "VDD", "VDD", PFET, unit) + "\n.ends\n")
+    return text
+
+
+def write_block(design, folder):
     path = Path(folder) / f"{design.name}.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
     text = f"* {design.name}, written by necma.netlist from {design.source}\n"
-    if with_cells:
-        text += "".join(subcircuit(name, design) for name in WRITERS)
-    path.write_text(text + block(design))
+    path.write_text(text + own_units(design) + block(design))
     return path
 
 

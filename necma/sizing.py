@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from necma import gmid, kit
+from necma import gmid, kit, measure
 
 GRID_UM = kit.GRID_NM / 1000
 MIN_W_UM = 0.42
@@ -86,13 +86,9 @@ def worst_of_bits(bits):
 
 
 def worst_of_codes(current):
-    """The same from the output current at every code, for a check of the above."""
-    current = np.atleast_2d(np.asarray(current, dtype=float))
-    codes = np.arange(current.shape[1])
-    lsb = (current[:, -1] - current[:, 0]) / (current.shape[1] - 1)
-    dnl = np.diff(current, axis=1) / lsb[:, None] - 1.0
-    inl = (current - current[:, :1]) / lsb[:, None] - codes[None, :]
-    return np.abs(dnl).max(axis=1), np.abs(inl).max(axis=1)
+    """The same from the output current at every code, as the benches measure it."""
+    rows = [measure.linearity(row) for row in np.atleast_2d(np.asarray(current, dtype=float))]
+    return np.array([np.abs(dnl).max() for _, dnl, _ in rows]), np.array([np.abs(inl).max() for _, _, inl in rows])
 
 
 class Linearity:

@@ -203,3 +203,23 @@ def test_garbled_layout_fails(tmp_path):
     path.write_bytes(b"\x00\x06\x00\x02\x02\x58 not a stream")
     with pytest.raises(check.CheckError, match="cannot be read"):
         check.check(path)
+
+
+def test_missized_msb_follows_in_both_views(record):
+    import dataclasses
+
+    from necma import design
+
+    narrow = design.Device(0.975, record.unit_source.l_um)
+    bits = list(record.bit)
+    bits[5] = dataclasses.replace(bits[5], unit=narrow)
+    patched = dataclasses.replace(record, bit=tuple(bits))
+    layout, builder, assembled = top.build(patched)
+    cell = next(item for item in layout.each_cell() if item.name == "unit_source_b5")
+    gates = (db.Region(cell.begin_shapes_rec(layout.layer(*kit.LAYERS["poly"])))
+             & db.Region(cell.begin_shapes_rec(layout.layer(*kit.LAYERS["diff"]))))
+    assert gates.bbox().height() == 975
+    text = netlist.own_units(patched) + netlist.block(patched)
+    assert ".subckt unit_source_b5 VDD IBIAS X" in text
+    assert "W=0.975" in text
+    assert sum(line.endswith(" unit_source_b5") for line in text.splitlines()) == 32

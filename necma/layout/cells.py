@@ -68,6 +68,11 @@ def unit_source(layout, design):
     return _source_device(layout, "unit_source", design.unit_source)
 
 
+def unit_cell(layout, name, device):
+    """A unit source of its own size, for a bit whose units differ from the unit source."""
+    return _source_device(layout, name, device)
+
+
 def bias_diode(layout, design):
     return _source_device(layout, "bias_diode", design.bias_diode, diode=True)
 

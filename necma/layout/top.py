@@ -52,6 +52,14 @@ class Block:
         self.layout = new_layout()
         self.leaf = {name: cells.CELLS[name](self.layout, design)
                      for name in ("unit_source", "dummy", "bias_diode", "driver")}
+        # a bit whose units differ from the unit source, as under a planted fault, gets its own cell
+        self.bit_leaf = {}
+        for bit in list(design.bit) + [design.reference]:
+            name = placement.REFERENCE if bit.index < 0 else placement.bit_name(bit.index)
+            if bit.unit == design.unit_source:
+                self.bit_leaf[name] = self.leaf["unit_source"]
+            else:
+                self.bit_leaf[name] = cells.unit_cell(self.layout, f"unit_source_{name}", bit.unit)
         self.top = CellBuilder(self.layout, design.name)
         self.router = Router(self.top)
         self.placement = placement.place(design.bits)
@@ -81,7 +89,7 @@ class Block:
     def place_matrix(self):
         kinds = {placement.DUMMY: "dummy", placement.DIODE: "bias_diode"}
         for (row, column), owner in sorted(self.placement.ring.items()):
-            leaf = self.leaf[kinds.get(owner, "unit_source")]
+            leaf = self.leaf[kinds[owner]] if owner in kinds else self.bit_leaf[owner]
             x, y = self.origin(row, column)
             self.top.place(leaf.cell, x, y)
             nets = {"VDD": "VDD", "IBIAS": "IBIAS", "X": self.bit_net(owner)}
@@ -126,13 +134,13 @@ class Block:
 
     def column_tracks(self):
         """One met2 track for each bit of each core column, down to the collection channel."""
-        stub_y = self.unit_ports["X"][1].cy
-        drain = self.unit_ports["X"][1]
         self.column_x = {name: [] for name in self.names}
         for core_column in range(placement.CORE):
             array_column = core_column + 1
             channel = self.channel(array_column)
             for name in self.placement.column_bits(core_column):
+                drain = self.bit_leaf[name].ports["X"][1]
+                stub_y = drain.cy
                 rows = [row + 1 for row, column in self.placement.units(name) if column == core_column]
                 net = self.bit_net(name)
                 top = max(rows) * self.pitch_y + stub_y

@@ -19,7 +19,7 @@ Both set up the Python environment (`.venv`, Python 3.11, numpy and klayout from
 | `make test` | unit tests |
 | `make signoff` | `signoff run signoff/dac6.toml` |
 
-`necma size --bits 6 --unit-current 1u` prints the sizing and its predicted figures, and `necma check-layout build/gds/dac6.gds` checks the block's guard rings, dummies and latch-up reach. doc/sizing.rst and doc/layout.rst describe the method, the block and the results.
+`necma size --bits 6 --unit-current 1u` prints the sizing and its predicted figures, and `necma check-layout build/gds/dac6.gds` checks the block's guard rings, dummies and latch-up reach. `necma plot-linearity` draws DNL and INL per code of every linearity sample of the last signoff run, and `necma datasheet` writes doc/datasheet.rst from it. doc/sizing.rst, doc/layout.rst and doc/benches.rst describe the method, the block and the benches.
 
 ## Tools
 
@@ -40,9 +40,10 @@ Only `SIGNOFF PASS` on the last line of `signoff run` means signed off. `SIGNOFF
 |---|---|
 | necma/ | the Python package |
 | designs/ | design records |
+| benches/ | ngspice testbenches that signoff runs |
 | signoff/ | signoff configuration, the locked limits and the pending list |
 | doc/ | reference manual and design review table |
 | studies/ | scripts behind figures quoted in the documents |
-| tests/ | unit tests, their inputs in tests/cases/ |
+| tests/ | unit tests, their inputs in tests/cases/, planted faults in tests/faults/ |
 
 `signoff/dac6.limits.toml` is a copy of the locked specification and is never edited here.
