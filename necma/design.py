@@ -1,11 +1,9 @@
 """The design record that the netlist and layout generators read."""
 
 import math
-import tomllib
 from dataclasses import dataclass
-from pathlib import Path
 
-from necma import kit
+from necma import kit, records
 
 MIN_W_UM = 0.42
 MIN_L_UM = 0.15
@@ -139,13 +137,4 @@ def parse(data, source="<record>"):
 
 
 def load(path):
-    path = Path(path)
-    if not path.is_file():
-        raise DesignError(f"design record {path} not found")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"design record {path} is not valid TOML: {error}") from None
-    except UnicodeDecodeError:
-        raise DesignError(f"design record {path} is not text") from None
-    return parse(data, str(path))
+    return parse(records.read_toml(path, "design record", DesignError), str(path))

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from necma import gmid, kit, measure
+from necma import gmid, kit, measure, records
 
 GRID_UM = kit.GRID_NM / 1000
 MIN_W_UM = 0.42
@@ -446,16 +446,7 @@ def summary(result):
 
 def goals_from_limits(path, **overrides):
     """Goals whose windows, output range, supplies and area bound are the limits file's."""
-    import tomllib
-    from pathlib import Path
-
-    path = Path(path)
-    if not path.is_file():
-        raise SizingError(f"limits file {path} not found")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"limits file {path} is not valid TOML: {error}") from None
+    data = records.read_toml(path, "limits file", SizingError)
     rows = {row.get("name"): row for row in data.get("spec", [])}
 
     def row(name):

@@ -4,12 +4,11 @@ import os
 import re
 import shutil
 import subprocess
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from necma import kit
+from necma import kit, records
 
 # a safety net against a hung simulator; a run that reaches it fails
 TIMEOUT_S = 1800
@@ -36,12 +35,7 @@ PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 def corners(limits_path):
     """The [[corner]] tables of a limits file, in their order."""
     path = Path(limits_path)
-    if not path.is_file():
-        raise SpiceError(f"limits file {path} not found")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SpiceError(f"limits file {path} is not valid TOML: {error}") from None
+    data = records.read_toml(path, "limits file", SpiceError)
     found = []
     for table in data.get("corner", []):
         try:
