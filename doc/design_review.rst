@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of dac6 was reviewed twice before design work. The first review hunted faults of ordinary operation, of limits and mode changes, and of the budgets, and showed most of them with short runs. The second review read the plan and the specification only. Each finding is kept here with the test or run that covers it. Where that test belongs to a part that is not built yet, the row says so, and the open item stays in ``signoff/pending``.
+The architecture of dac6 went through two reviews before design work. The first hunted faults of ordinary operation, of limits and mode changes, and of the budgets, and showed most of them with short runs. The second read the architecture and the specification only. Each finding is kept here with the test or run that covers it. Where that test belongs to a part that is not built yet, the row says so, and the open item stays in ``signoff/pending``.
 
 First review
 ------------
@@ -93,6 +93,6 @@ Second review
    * - R2
      - An n-tap ring around the array leaves the central units beyond the 15 um latch-up reach (LU.3).
      - high
-     - ``studies/latchup_reach.py`` draws 10 x 10 unit sources without taps at the plan's 4 x 7 um pitch inside one n-well and an n-tap ring. Magic's full DRC marks the P-diffusion of 24 of the 100 units with LU.3, where the case predicted at least 8.
+     - ``studies/latchup_reach.py`` draws 10 x 10 unit sources without taps at the architecture's first estimate of the pitch, 4 x 7 um, inside one n-well and an n-tap ring. Magic's full DRC marks the P-diffusion of 24 of the 100 units with LU.3, where the case predicted at least 8.
      - Every unit, dummy and switch pair cell carries its own n-tap on VDD below its diffusion, inside its pitch, and the outer ring stays. The same study with the unit's own tap gives no LU.3 marker.
      - ``tests/test_cells.py`` holds every P-diffusion of every cell within 15 um of an n-tap of the same cell. ``necma check-layout`` holds the same reach over the whole block, and ``tests/test_block.py::test_latch_up_reach_at_its_limit`` holds it at 14.9 and 15.1 um. Magic's LU.3 runs on dac6 and every cell in ``signoff run signoff/dac6.toml`` (drc).

@@ -1,6 +1,6 @@
 """Second review, case 2: P-diffusion reach to an n-tap ring alone.
 
-Draws a 10 x 10 matrix of unit sources at the plan's 4 x 7 um pitch inside
+Draws a 10 x 10 matrix of unit sources at the architecture's first 4 x 7 um pitch inside
 one n-well with an n-tap ring and no tap in the units, then a copy with each
 unit's own n-tap, and counts Magic's LU.3 markers (drc style full) in both.
 """

@@ -208,12 +208,12 @@ class Block:
                 box = group.extent(layer)
                 self.switch_extent = box if self.switch_extent is None else self.switch_extent.union(box)
         for name, group in self.groups.items():
-            self.route_group(name, group, y)
+            self.route_group(name, group)
 
     def pairs(self, name):
         return 1 if name == placement.REFERENCE else 2 ** int(name[1:])
 
-    def route_group(self, name, group, stack_y):
+    def route_group(self, name, group):
         net = {"X": self.bit_net(name), "IOUT": "IOUT", "IOUTB": "IOUTB"}
         middle = snap_down(group.diff.cy)
         for x, column_net, m1 in group.columns:
@@ -345,8 +345,9 @@ class Block:
     def drivers(self):
         driver = self.leaf["driver"]
         ports = driver.ports
+        well = db.Region(driver.cell.begin_shapes_rec(driver.layer("nwell"))).bbox()
         nwell_bottom = self.n_ring_box.y1 - WELL
-        driver_top = snap_down(nwell_bottom - WELL_SPACE - (ports["VDD"][1].y2 + 180))
+        driver_top = snap_down(nwell_bottom - WELL_SPACE - well.top)
         inputs = {placement.bit_name(index): f"D{index}" for index in range(self.design.bits)}
         inputs[placement.REFERENCE] = "REF"
         self.driver_boxes = []
@@ -359,7 +360,7 @@ class Block:
                 box = ports[port][1].moved(x, driver_top)
                 net = {"SW": f"SW_{name}", "SWB": f"SWB_{name}", "D": inputs[name]}.get(port, port)
                 self.router.reserve("met1", box, net)
-            self.driver_boxes.append(Box(x, driver_top, x, driver_top).union(driver.bbox().moved(x, driver_top)))
+            self.driver_boxes.append(driver.bbox().moved(x, driver_top))
             for port, y_strap in (("SW", group.sw_y), ("SWB", group.swb_y)):
                 strip = ports[port][1].moved(x, driver_top)
                 net = f"{port}_{name}"
@@ -377,13 +378,13 @@ class Block:
         last = max(box.x2 for box in self.driver_boxes)
         inner = self.n_ring_box
         self.top.rect("met1", Box(inner.x1, vdd.y1 + driver_top, last, vdd.y2 + driver_top))
+        # a met1 jumper up the left end joins the drivers' VDD to the n-tap ring
         self.top.rect("met1", Box(inner.x1, vdd.y1 + driver_top, inner.x1 + RING_WIDTH, inner.y1 + 10))
         self.driver_vss = Box(first, vss.y1 + driver_top, last, vss.y2 + driver_top)
         self.top.rect("met1", self.driver_vss)
-        # the drivers' wells in one piece, and their implant bands
-        well = Box(first, driver_top + 855 - 0, last, driver_top + ports["VDD"][1].y2 + 180)
-        self.top.rect("nwell", Box(first - 180, well.y1, last + 180, well.y2))
-        self.driver_row = Box(first - 180, driver_top - 770, last + 180, well.y2)
+        # the drivers' wells in one piece
+        self.top.rect("nwell", Box(first, driver_top + well.bottom, last, driver_top + well.top))
+        self.driver_row = Box(first, driver_top + driver.bbox().y1, last, driver_top + well.top)
 
     def p_ring(self):
         inner = self.n_ring_box.union(self.driver_row).grown(RING_GAP + WELL)
