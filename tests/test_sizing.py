@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
-from necma import cli, design, gmid, netlist, pelgrom, sizing, spice
+from necma import cli, gmid, netlist, pelgrom, sizing, spice
 
 LIMITS = ROOT / "signoff" / "dac6.limits.toml"
 TABLES = ROOT / "build" / "tables"

@@ -137,7 +137,7 @@ def neighbours(layout, top):
 def _connectivity(layout, top):
     flat = db.Layout()
     flat.dbu = layout.dbu
-    flat_top = flat.create_cell(layout.cell(top).name if isinstance(top, int) else top.name)
+    flat_top = flat.create_cell(top.name)
     flat_top.copy_tree(top)
     flat_top.flatten(True)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(flat, flat_top, []))

@@ -247,13 +247,25 @@ def via1(builder, cx, cy):
     return pad
 
 
-def via2(builder, cx, cy):
-    """via2 between met2 and met3, with landing pads on both."""
+def via2_pads(cx, cy):
+    """Cut and the narrow landing pads of a via2 between a vertical met2 and a horizontal met3."""
     half = VIA2 // 2
     cut = Box(cx - half, cy - half, cx + half, cy + half)
+    m2 = Box(cut.x1 - rule_nm("via2.4"), cut.y1 - rule_nm("via2.5"), cut.x2 + rule_nm("via2.4"), cut.y2 + rule_nm("via2.5"))
+    m3 = Box(cut.x1 - rule_nm("m3.5"), cut.y1 - rule_nm("m3.4"), cut.x2 + rule_nm("m3.5"), cut.y2 + rule_nm("m3.4"))
+    return cut, m2, m3
+
+
+def via2(builder, cx, cy, on_track=False):
+    """via2 between met2 and met3, with landing pads on both.
+
+    A pad that lands on a met3 track takes its area from the track; a via2
+    standing alone stretches its met3 to the layer's least area.
+    """
+    cut, m2, m3 = via2_pads(cx, cy)
+    if not on_track:
+        m3 = _min_area(m3, rule_area_nm2("m3.6"), vertical=True)
     builder.rect("via2", cut)
-    builder.rect("met2", cut.grown(rule_nm("via2.5")))
-    m3 = cut.grown(rule_nm("m3.5"))
-    m3 = _min_area(m3, rule_area_nm2("m3.6"), vertical=True)
+    builder.rect("met2", m2)
     builder.rect("met3", m3)
-    return m3
+    return m2, m3

@@ -86,6 +86,3 @@ class Channel:
                 self.claims[candidate].append((low, high, net))
                 return self.positions[candidate]
         raise RouteError(f"channel {self.name} has no free track for {net} from {low} to {high}")
-
-    def owners(self, index):
-        return {owner for _, _, owner in self.claims[index]}

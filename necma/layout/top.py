@@ -2,11 +2,10 @@
 
 import klayout.db as db
 
-from necma import kit
 from necma.kit import rule_nm
 from necma.layout import cells, devices, placement, switches
 from necma.layout.geometry import Box, CellBuilder, LayoutError, new_layout, nm, snap_down, snap_up
-from necma.layout.router import Channel, Router
+from necma.layout.router import Channel, RouteError, Router
 
 PITCH_Y = 2250
 TRACK_PITCH = 460
@@ -115,15 +114,14 @@ class Block:
         self.router.reserve("met2", Box(pad.x1, pad.y1, pad.x2, pad.y2), net)
 
     def via2(self, x, y, net):
-        half = devices.VIA2 // 2
-        cut = Box(x - half, y - half, x + half, y + half)
-        self.top.rect("via2", cut)
-        m2 = Box(cut.x1 - rule_nm("via2.4"), cut.y1 - rule_nm("via2.5"), cut.x2 + rule_nm("via2.4"),
-                 cut.y2 + rule_nm("via2.5"))
-        self.router.draw("met2", m2, net)
-        m3 = Box(cut.x1 - rule_nm("m3.5"), cut.y1 - rule_nm("m3.4"), cut.x2 + rule_nm("m3.5"), cut.y2 + rule_nm("m3.4"))
+        """A via2 onto a met3 track, refused where its met2 pad would meet another net."""
+        _, m2, _ = devices.via2_pads(x, y)
+        other = self.router.blocked("met2", m2, net)
+        if other is not None:
+            raise RouteError(f"a via2 of {net} at ({x}, {y}) would come too close to {other} on met2")
+        m2, m3 = devices.via2(self.top, x, y, on_track=True)
+        self.router.reserve("met2", m2, net)
         self.router.reserve("met3", m3, net)
-        self.top.rect("met3", m3)
 
     def channel(self, array_column):
         if array_column not in self.channels:
