@@ -166,6 +166,57 @@ Results
 
 The stretch row dnl_3sigma needs sigma(I)/I below 1.239%. The least unit that meets it is 1.02 / 6.0 um (sigma 1.104%), with a matrix of 2018 um2 and a drawn block of 4066 um2, which misses the stretch row area_goal (4000 um2). The record keeps the spec's design and lists this alternative under ``[prediction.dnl_3sigma_design]``.
 
+Segmented blocks
+----------------
+
+``make design-dac8s`` writes ``designs/dac8s.toml``, the record of the 8-bit segmented block, with ``necma design --bits 8 --unary-bits 6 --unit-current 1u --limits signoff/dac8s.limits.toml --order build/order/switching_order.toml``. Its six upper bits drive 63 unary cells of four units each, its two lower bits stay binary, and the record also holds the decode gate, the latch and the order table of the unary cells (doc/order.rst). ``--unary-bits`` takes an even count below the resolution, so that the unary cells fill a square grid, and 0 keeps the binary sizing of dac6, whose record is unchanged by the segmented code.
+
+The transfer of a sample follows from its 63 cell currents, in switching order, and its two bit currents. A code with U cells on and binary code B sums the first U cells and the bits set in B. A step inside a segment is a binary step, and the step into segment m replaces every binary bit by cell m, so the largest \|DNL\| is the larger of the two kinds. The endpoint INL at (U, B) is the error of the first U cells plus that of the bits set in B, so its extremes are those of the two parts added, and the largest \|DNL\| and \|INL\| come in closed form as for dac6. Each cell is drawn once as one normal error of variance 4 and each bit as one of variance 2^k, in 200,000 samples with a fixed seed. ``tests/test_segmented.py`` holds the closed form equal to a code-by-code sum and to a hand calculation on a block of two unary and one binary bit.
+
+The largest sigma(I)/I whose predicted DNL and INL yields both reach 99.7% is 1.756%, and INL sets it, with the largest \|DNL\| near 0.16 LSB at mean + 3 sigma. A segmented unit must meet that limit at every corner, not at tt alone. sigma(I)/I is taken at the operating point of each corner, at the VSD that the corner's conducting switch leaves the unit, and the largest of the seven is held to the limit. gm/ID rises in the cold corners, so ff_cold decides.
+
+The block is not drawn yet, so candidates are ranked by an estimate of its area and then by matrix area. ``segmented_block_area_um2`` adds to the matrix a fan-out channel of 16 tracks, two rows of 34 slots (20 um tall, at least two switch pairs wide), 18 line tracks for R1 to R7, C1 to C7, CLK, D1, D0 and REF, a decoder beside each row and both guard rings. A yield target whose estimated block exceeds the area row's 30,000 um2 is refused.
+
+Each slot's logic is sized from its load backwards. The driver swings the gates of its four switch pairs with 2 fF of wiring each, the latch's output inverter swings the driver's input with 2 fF, and the decode gate swings three times the latch's input with 2 fF, because the tables hold no diffusion capacitance and each diffusion on the latch's D and N nodes is taken as a gate of its own size. Every stage must swing halfway within 1 ns at every corner and is never below 0.42 um.
+
+``make design-dac8s`` gives the following, and ``necma size`` with the same options prints it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+     - note
+   * - unit source W/L
+     - 1.0 / 5.0 um
+     - gm/ID 4.92 /V at tt
+   * - switch pair W/L
+     - 0.42 / 0.5 um
+     -
+   * - driver, latch, decode gate nfet and pfet W
+     - 0.42 um each
+     - L 0.15 um, loads 13.8, 2.8 and 4.3 fF
+   * - sigma(I)/I
+     - 1.562% at ff_cold, 1.329% at tt
+     - limit 1.756%
+   * - DNL yield, INL yield
+     - 100.000%, 99.933%
+     - target 99.7%
+   * - largest \|DNL\|, \|INL\| mean + 3 sigma
+     - 0.157, 0.408 LSB
+     - stretch row inl_3sigma 0.25 LSB, not met
+   * - least saturation margin
+     - 121 mV
+     - ss_hot, vout 1.2 V
+   * - margin at 1.62 V supply
+     - -53 mV
+     - ss_hot, stretch row saturation_supply not met
+   * - matrix, block area
+     - 6145, 19,691 um2
+     - 18 x 18 unit pitches; the block is estimated
+
+The stretch row inl_3sigma needs sigma(I)/I below 0.956%. The least unit that meets it is 3.34 / 8.0 um, with an estimated block of 31,297 um2, above the area row's bound, so the record keeps the specification's design and lists the alternative under ``[prediction.inl_3sigma_design]``.
+
 Cross-checks
 ------------
 

@@ -20,7 +20,7 @@ DESIGNS = Path("designs")
 DEFAULT_LIMITS = Path("signoff/dac6.limits.toml")
 DEFAULT_TABLES = Path("build/tables")
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-NUMBER_OPTIONS = ("--unit-current", "--bits")
+NUMBER_OPTIONS = ("--unit-current", "--bits", "--unary-bits")
 
 
 def current(text):
@@ -84,8 +84,33 @@ def tables(arguments):
     return 0
 
 
+def _sized_segmented(arguments):
+    """The sizing of a segmented block, with the goals of its own limits file."""
+    folder = Path(arguments.tables)
+    corners = spice.corners(arguments.limits)
+    tables = gmid.Tables(folder)
+    for device in gmid.DEVICES:
+        for corner in corners:
+            tables.get(device, corner.name)
+    mismatch = folder / "pelgrom.json"
+    if not mismatch.is_file():
+        raise sizing.SizingError(f"mismatch record {mismatch} not found (make tables writes it)")
+    coefficients = {result.device: result for result in pelgrom.load(mismatch)}
+    if "pfet" not in coefficients:
+        raise sizing.SizingError(f"{mismatch} holds no pfet coefficient")
+    goals = sizing.goals_from_limits(arguments.limits, bits=arguments.bits, unary_bits=arguments.unary_bits,
+                                     unit_current_a=arguments.unit_current)
+    # the upper end of the interval, as for a binary block
+    a_vt = coefficients["pfet"].pooled_kit.high * 1e3
+    return sizing.size(tables, corners, goals, a_vt)
+
+
 def _sized(arguments):
     sizing.check_bits(arguments.bits)
+    sizing.check_unary_bits(arguments.unary_bits, arguments.bits)
+    if arguments.unary_bits:
+        kit.check_kit(arguments.kit)
+        return _sized_segmented(arguments)
     name = getattr(arguments, "name", None)
     request = generate.check(arguments.bits, arguments.unit_current, name, kit_name=arguments.kit)
     # the template's record lies in the same project as its limits file
@@ -101,10 +126,24 @@ def size(arguments):
 
 def design(arguments):
     sizing.check_bits(arguments.bits)
-    name = design_record.check_name(arguments.name or f"dac{arguments.bits}")
+    sizing.check_unary_bits(arguments.unary_bits, arguments.bits)
+    segmented = arguments.unary_bits > 0
+    name = design_record.check_name(arguments.name or f"dac{arguments.bits}{'s' if segmented else ''}")
     out = Path(arguments.out) if arguments.out else DESIGNS / f"{name}.toml"
+    decode = None
+    if segmented:
+        if not arguments.order:
+            raise design_record.DesignError("a segmented design needs --order, the decode table that "
+                                            "necma order writes")
+        decode = design_record.load_order(arguments.order, arguments.unary_bits)
+    elif arguments.order:
+        raise design_record.DesignError("--order is for a segmented design, and --unary-bits is 0")
     result = _sized(arguments)
-    text = sizing.record_text(result, name=name, kit_name=arguments.kit)
+    if segmented:
+        options = f"--limits {arguments.limits} --order {arguments.order}"
+        text = sizing.record_text(result, name=name, kit_name=arguments.kit, decode=decode, options=options)
+    else:
+        text = sizing.record_text(result, name=name, kit_name=arguments.kit)
     design_record.parse(tomllib.loads(text), str(out))
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
@@ -118,6 +157,9 @@ def views(arguments):
     drawn = views_writer.write(record, arguments.out)
     for name in drawn.names:
         print(f"{name}: {drawn.gds(name)}, {drawn.spice(name)}")
+    if drawn.block is None:
+        print(f"{record.name}: the block itself is not drawn yet, only its cells")
+        return 0
     print(placement.report(drawn.block.placement, drawn.block.pitch_x / 1000, drawn.block.pitch_y / 1000))
     return 0
 
@@ -184,9 +226,12 @@ def main(argv=None):
         command.add_argument("--kit", default=kit.DEFAULT_KIT)
         command.add_argument("--limits", default=str(DEFAULT_LIMITS))
         command.add_argument("--tables", default=str(DEFAULT_TABLES))
+        command.add_argument("--unary-bits", type=int, default=0,
+                             help="upper bits decoded to unary cells, 0 for a binary block")
         if name == "design":
-            command.add_argument("--name", help="the block's name, dacBITS unless given")
+            command.add_argument("--name", help="the block's name, dacBITS (dacBITSs if segmented) unless given")
             command.add_argument("--out", help="the record's path, designs/NAME.toml unless given")
+            command.add_argument("--order", help="the switching order of the unary cells, as necma order writes it")
         command.set_defaults(run=run)
 
     command = commands.add_parser("dac", help="size, draw and write a block of 4 to 8 bits for signoff")

@@ -3,14 +3,17 @@
 import math
 import re
 from dataclasses import dataclass
+from pathlib import Path
 
-from necma import kit, records
+from necma import kit, order, records
 
 MIN_W_UM = 0.42
 MIN_L_UM = 0.15
 BITS = range(4, 9)
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 LEAF_CELLS = ("unit_source", "dummy", "bias_diode", "switch_pair", "driver")
+SEGMENTED_CELLS = ("cluster", "ao21", "latch", "slot", "slot_b1", "slot_b0", "thermometer")
+SEGMENTED_TABLES = ("gate", "latch", "unary", "order")
 
 
 class DesignError(Exception):
@@ -31,6 +34,13 @@ class Bit:
 
 
 @dataclass(frozen=True)
+class Unary:
+    cells: int
+    units: int
+    unit: Device
+
+
+@dataclass(frozen=True)
 class Design:
     name: str
     kit: str
@@ -46,6 +56,17 @@ class Design:
     bit: tuple
     reference: Bit
     source: str
+    unary_bits: int = 0
+    unary: Unary | None = None
+    gate_nfet: Device | None = None
+    gate_pfet: Device | None = None
+    latch_nfet: Device | None = None
+    latch_pfet: Device | None = None
+    order: tuple | None = None
+
+    @property
+    def binary_bits(self):
+        return self.bits - self.unary_bits
 
 
 def _number(table, key, where):
@@ -94,7 +115,7 @@ def check_name(name, where=None):
                        "letters, digits and underscores")
     # spice names are case blind, so a block called Driver would redefine the driver cell
     folded = name.lower()
-    if folded in LEAF_CELLS or folded.startswith("unit_source_"):
+    if folded in LEAF_CELLS + SEGMENTED_CELLS or folded.startswith("unit_source_"):
         _refuse(where, f"name {name!r} is refused, because a leaf cell of the block has it")
     return name
 
@@ -103,6 +124,68 @@ def check_bits(bits, where=None):
     if isinstance(bits, bool) or not isinstance(bits, int) or bits not in BITS:
         _refuse(where, f"bits = {bits!r} is refused, because the generator serves {BITS[0]} to {BITS[-1]} bits")
     return bits
+
+
+def check_unary_bits(unary_bits, bits, where=None):
+    """0 for a binary record; an even count below bits, so that the unary cells fill a square grid."""
+    if isinstance(unary_bits, bool) or not isinstance(unary_bits, int) \
+            or not (unary_bits == 0 or (2 <= unary_bits < bits and unary_bits % 2 == 0)):
+        _refuse(where, f"unary_bits = {unary_bits!r} is refused, because a segmented record of {bits} bits takes "
+                       f"an even number of unary bits from 2 to {bits - 1}, and a binary record 0")
+    return unary_bits
+
+
+def check_order(rows, unary_bits, where=None):
+    """The decode table: every place of the 2^(u/2) square grid numbered once from 1 to 2^u."""
+    label = f"{where}: decode table" if where else "decode table"
+    side = 2 ** (unary_bits // 2)
+    if not isinstance(rows, list) or len(rows) != side:
+        found = f"{len(rows)} rows" if isinstance(rows, list) else repr(rows)
+        raise DesignError(f"{label}: expected {side} rows of {side} places, found {found}")
+    for index, row in enumerate(rows, start=1):
+        if not isinstance(row, list) or len(row) != side:
+            found = f"{len(row)} places" if isinstance(row, list) else repr(row)
+            raise DesignError(f"{label}: row {index} holds {found}, expected {side}")
+        for column, value in enumerate(row, start=1):
+            if isinstance(value, bool) or not isinstance(value, int):
+                raise DesignError(f"{label}: {value!r} at row {index} column {column} is not a whole number")
+    try:
+        grid = order.check_grid(rows, label)
+    except order.OrderError as error:
+        raise DesignError(str(error)) from None
+    return tuple(tuple(int(value) for value in row) for row in grid)
+
+
+def _segmented(data, where, bits, unary_bits):
+    """The tables that only a segmented record holds."""
+    binary_bits = bits - unary_bits
+    unary = _table(data, "unary", where)
+    if not isinstance(unary, dict):
+        raise DesignError(f"{where}: [unary] must be a table")
+    cells, units = 2 ** unary_bits - 1, 2 ** binary_bits
+    for key, expected in (("cells", cells), ("units", units)):
+        if unary.get(key) != expected:
+            raise DesignError(f"{where}: unary {key} = {unary.get(key)!r}, expected {expected}")
+    gate = _table(data, "gate", where)
+    latch = _table(data, "latch", where)
+    for key, table in (("gate", gate), ("latch", latch)):
+        if not isinstance(table, dict):
+            raise DesignError(f"{where}: [{key}] must be a table")
+    decode = _table(data, "order", where)
+    if not isinstance(decode, dict):
+        raise DesignError(f"{where}: [order] must be a table")
+    if not isinstance(decode.get("source"), str) or not decode["source"].strip():
+        raise DesignError(f"{where}: decode table: [order] has no source")
+    if "rows" not in decode:
+        raise DesignError(f"{where}: decode table: [order] has no rows")
+    return {
+        "unary": Unary(cells, units, _device(unary, f"{where}: unary", "unit_w_um", "unit_l_um")),
+        "gate_nfet": _device(gate, f"{where}: gate", "nfet_w_um", "nfet_l_um"),
+        "gate_pfet": _device(gate, f"{where}: gate", "pfet_w_um", "pfet_l_um"),
+        "latch_nfet": _device(latch, f"{where}: latch", "nfet_w_um", "nfet_l_um"),
+        "latch_pfet": _device(latch, f"{where}: latch", "pfet_w_um", "pfet_l_um"),
+        "order": check_order(decode["rows"], unary_bits, where),
+    }
 
 
 def parse(data, source="<record>"):
@@ -116,6 +199,15 @@ def parse(data, source="<record>"):
     except kit.KitError as error:
         raise DesignError(f"{where}: {error}") from None
     bits = check_bits(data.get("bits"), where)
+    unary_bits = check_unary_bits(data.get("unary_bits", 0), bits, where)
+    if unary_bits:
+        segmented = _segmented(data, where, bits, unary_bits)
+    else:
+        segmented = {}
+        stray = [key for key in SEGMENTED_TABLES if key in data]
+        if stray:
+            raise DesignError(f"{where}: [{stray[0]}] belongs to a segmented record, and unary_bits is 0")
+    binary_bits = bits - unary_bits
     unit_current = _number(data, "unit_current_a", where)
     vdd = _number(data, "vdd_v", where)
 
@@ -124,8 +216,8 @@ def parse(data, source="<record>"):
         raise DesignError(f"{where}: [driver] must be a table")
 
     bit_tables = data.get("bit")
-    if not isinstance(bit_tables, list) or len(bit_tables) != bits:
-        raise DesignError(f"{where}: expected {bits} [[bit]] tables, found {len(bit_tables or [])}")
+    if not isinstance(bit_tables, list) or len(bit_tables) != binary_bits:
+        raise DesignError(f"{where}: expected {binary_bits} [[bit]] tables, found {len(bit_tables or [])}")
     bit_records = []
     for position, table in enumerate(bit_tables):
         label = f"{where}: bit {position}"
@@ -158,8 +250,33 @@ def parse(data, source="<record>"):
         bit=tuple(bit_records),
         reference=reference_bit,
         source=source,
+        unary_bits=unary_bits,
+        **segmented,
     )
 
 
 def load(path):
     return parse(records.read_toml(path, "design record", DesignError), str(path))
+
+
+@dataclass(frozen=True)
+class Decode:
+    rows: tuple
+    source: str
+
+
+def load_order(path, unary_bits):
+    """The decode table of a segmented record from the switching order that necma order writes."""
+    path = Path(path)
+    if not path.is_file():
+        raise DesignError(f"decode table {path} not found (necma order writes it)")
+    data = records.read_toml(path, "decode table", DesignError)
+    table = data.get("switching_order")
+    if not isinstance(table, dict):
+        raise DesignError(f"decode table {path} holds no [switching_order] table")
+    if "rows" not in table:
+        raise DesignError(f"decode table {path}: [switching_order] has no rows")
+    rows = check_order(table["rows"], unary_bits, str(path))
+    found = [text.format(table[key]) for key, text in (("seed", "search seed {}"), ("steps", "{} steps"))
+             if key in table]
+    return Decode(rows, ", ".join(["necma order"] + found))

@@ -7,7 +7,8 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from necma import design, gmid, kit, measure, records
-from necma.layout import placement, top
+from necma.layout import cells, placement, top
+from necma.layout.geometry import new_layout
 
 GRID_UM = kit.GRID_NM / 1000
 MIN_W_UM = 0.42
@@ -40,12 +41,21 @@ class Goals:
     gm_id_step: float = 0.1
     samples: int = 200_000
     seed: int = 20261223
-
+    unary_bits: int = 0
+    inl_3sigma_lsb: float = 0.25
+    wire_per_stage_f: float = 2e-15
 
 
 def check_bits(bits):
     try:
         return design.check_bits(bits)
+    except design.DesignError as error:
+        raise SizingError(str(error)) from None
+
+
+def check_unary_bits(unary_bits, bits):
+    try:
+        return design.check_unary_bits(unary_bits, bits)
     except design.DesignError as error:
         raise SizingError(str(error)) from None
 
@@ -102,6 +112,39 @@ def block_area_um2(bits, unit, switch, nfet, pfet):
     return box.width() * box.height() / 1e6
 
 
+# estimate of the segmented block, whose top cell is not drawn yet
+
+SLOT_W_UM = 4.5                # two switch pairs side by side
+SLOT_H_UM = 20.0               # decode gate, latch, driver and two rows of switch pairs, stacked
+BINARY_SLOTS = 2               # bits 1 and 0 and the reference cell need three slots where a cluster needs one
+FANOUT_TRACKS = 16             # two drain nets from each of the eight clusters of a column
+LINE_TRACKS = 18               # R1 to R7, C1 to C7, CLK, D1, D0 and REF along the slot rows
+DECODER_W_UM = 24.0            # eight AO21 gates in a row, one decoder beside each slot row
+DECODER_GAP_UM = 2.0           # well and implant spacing between a decoder and its slot row
+RINGS_UM = 4 * (top.RING_WIDTH + top.RING_GAP) / 1000     # an n-tap and a p-tap ring on both sides
+
+
+@functools.cache
+def _pair_box_um(w_um, l_um):
+    unit = design.Device(design.MIN_W_UM, design.MIN_L_UM)
+    builder = cells.switch_pair(new_layout(), _probe(8, unit, design.Device(w_um, l_um)))
+    box = builder.cell.bbox()
+    return box.width() / 1000, box.height() / 1000
+
+
+def segmented_block_area_um2(unit, switch, slot_w_um=SLOT_W_UM, slot_h_um=SLOT_H_UM, bits=8, unary_bits=6):
+    """Estimated box of a segmented block: matrix, fan-out channel, two slot rows, decoders and rings."""
+    pitch_x, pitch_y = unit_pitch_um(unit.w_um, unit.l_um, bits)
+    rows, columns = matrix_shape(bits)
+    pair_w, _ = _pair_box_um(switch.w_um, switch.l_um)
+    slot_w = max(slot_w_um, 2 * pair_w)
+    slots = 2 ** unary_bits // 2 + BINARY_SLOTS
+    track = top.COLLECTION_PITCH / 1000
+    width = max(columns * pitch_x, slots * slot_w + DECODER_W_UM + DECODER_GAP_UM) + RINGS_UM
+    height = rows * pitch_y + FANOUT_TRACKS * track + 2 * slot_h_um + LINE_TRACKS * track + RINGS_UM
+    return width * height
+
+
 # linearity of a binary-weighted array with unit errors of one sigma
 
 def worst_of_bits(bits):
@@ -152,6 +195,8 @@ class Linearity:
             "dnl_sigma_lsb": float(dnl.std(ddof=1)),
             "dnl_3sigma_lsb": float(dnl.mean() + 3 * dnl.std(ddof=1)),
             "inl_mean_lsb": float(inl.mean()),
+            "inl_sigma_lsb": float(inl.std(ddof=1)),
+            "inl_3sigma_lsb": float(inl.mean() + 3 * inl.std(ddof=1)),
         }
 
     def largest_sigma(self, test, low=1e-4, high=0.2, steps=24):
@@ -169,13 +214,93 @@ class Linearity:
         return low
 
 
+# linearity of a segmented array: unary cells of 2^b units over b binary bits
+
+def segmented_codes(cells, bits):
+    """Output current at every code of one draw, summed code by code."""
+    cells = [float(value) for value in cells]
+    bits = [float(value) for value in bits]
+    steps = 2 ** len(bits)
+    current = []
+    for code in range((len(cells) + 1) * steps):
+        upper, lower = divmod(code, steps)
+        current.append(sum(cells[:upper]) + sum(bit for index, bit in enumerate(bits) if lower >> index & 1))
+    return np.array(current)
+
+
+def segmented_transfer(cells, bits):
+    """DNL of codes 1 on and endpoint INL of every code of one draw, in LSB, as the benches measure them."""
+    _, dnl, inl = measure.linearity(segmented_codes(cells, bits))
+    return dnl, inl
+
+
+def worst_of_segments(cells, bits):
+    """Largest |DNL| and endpoint |INL| in LSB from the unary cell and binary bit currents of each sample.
+
+    cells has one row for each sample and one column for each unary cell in
+    switching order, bits one column for each binary bit, LSB first. The
+    binary steps are the same in every segment. At the step into segment m,
+    cell m replaces every binary bit. The endpoint INL at upper code U and
+    lower code B is s(U) + e(B), the error of the first U cells plus that of
+    the bits set in B, so its extremes are those of s and e added.
+    """
+    cells = np.asarray(cells, dtype=float)
+    bits = np.asarray(bits, dtype=float)
+    steps = 2 ** bits.shape[1]
+    lsb = (cells.sum(axis=1) + bits.sum(axis=1)) / ((cells.shape[1] + 1) * steps - 1)
+    scaled_cells = cells / lsb[:, None]
+    scaled_bits = bits / lsb[:, None]
+
+    below = np.cumsum(scaled_bits, axis=1) - scaled_bits
+    inner = np.abs(scaled_bits - below - 1.0).max(axis=1, initial=0.0)
+    outer = np.abs(scaled_cells - scaled_bits.sum(axis=1)[:, None] - 1.0).max(axis=1)
+
+    segments = np.cumsum(scaled_cells - steps, axis=1)
+    errors = scaled_bits - 2.0 ** np.arange(bits.shape[1])[None, :]
+    high = np.maximum(segments.max(axis=1), 0) + np.where(errors > 0, errors, 0).sum(axis=1)
+    low = np.minimum(segments.min(axis=1), 0) + np.where(errors < 0, errors, 0).sum(axis=1)
+    return np.maximum(inner, outer), np.maximum(high, -low)
+
+
+class SegmentedLinearity(Linearity):
+    """DNL and INL of many mismatch samples of a segmented array, drawn once with a fixed seed."""
+
+    CHUNK = 20_000
+
+    def __init__(self, bits, unary_bits, samples, seed):
+        self.bits = bits
+        self.unary_bits = unary_bits
+        binary = bits - unary_bits
+        self.units = 2.0 ** np.arange(binary)
+        self.cell_units = 2.0 ** binary
+        # a cell of 2^b units and bit k are each drawn as one normal of variance 2^b and 2^k
+        rng = np.random.default_rng(seed)
+        self.cells = rng.standard_normal((samples, 2 ** unary_bits - 1)) * math.sqrt(self.cell_units)
+        self.sums = rng.standard_normal((samples, binary)) * np.sqrt(self.units)[None, :]
+
+    def worst(self, sigma):
+        found = [worst_of_segments(self.cell_units + sigma * self.cells[start:start + self.CHUNK],
+                                   self.units[None, :] + sigma * self.sums[start:start + self.CHUNK])
+                 for start in range(0, len(self.cells), self.CHUNK)]
+        return np.concatenate([dnl for dnl, _ in found]), np.concatenate([inl for _, inl in found])
+
+
+def linearity_of(goals):
+    if goals.unary_bits:
+        return SegmentedLinearity(goals.bits, goals.unary_bits, goals.samples, goals.seed)
+    return Linearity(goals.bits, goals.samples, goals.seed)
+
+
 def required_sigma(goals, linearity):
     def meets(sigma):
         figures = linearity.figures(sigma, goals.dnl_limit, goals.inl_limit)
         return figures["dnl_yield"] >= goals.target_yield and figures["inl_yield"] >= goals.target_yield
 
     def meets_stretch(sigma):
-        return linearity.figures(sigma, goals.dnl_limit, goals.inl_limit)["dnl_3sigma_lsb"] <= goals.dnl_3sigma_lsb
+        figures = linearity.figures(sigma, goals.dnl_limit, goals.inl_limit)
+        if goals.unary_bits:
+            return figures["inl_3sigma_lsb"] <= goals.inl_3sigma_lsb
+        return figures["dnl_3sigma_lsb"] <= goals.dnl_3sigma_lsb
 
     return linearity.largest_sigma(meets), linearity.largest_sigma(meets_stretch)
 
@@ -301,6 +426,8 @@ class Choice:
     core_area_um2: float
     block_area_um2: float
     margins: list = field(default_factory=list)
+    sigma_corner: str = "tt"
+    corner_sigmas: list = field(default_factory=list)
 
 
 def _unit_candidates(table, goals):
@@ -325,45 +452,102 @@ def _sigma(table, goals, a_vt_mv_um, w_um, l_um, vds):
     return math.sqrt((point.gm_id * a_vt) ** 2 + a_beta ** 2) / math.sqrt(w_um * l_um), point
 
 
-def search(tables, corners, goals, a_vt_mv_um, sigma_limit):
-    """The least core area whose sigma and saturation margin meet the goals."""
+@dataclass(frozen=True)
+class CornerSigma:
+    corner: str
+    sigma: float
+    gm_id: float
+    vds: float
+
+
+def corner_sigmas(tables, corners, goals, a_vt_mv_um, w_um, l_um, found):
+    """sigma(I)/I of the unit at each corner, at the vds that the corner's switches leave it."""
+    spread = []
+    for corner in corners:
+        points = [item for item in found if item.corner == corner.name]
+        vds = goals.vdd - sum(item.x for item in points) / len(points)
+        sigma, point = _sigma(tables.get("pfet", corner.name), goals, a_vt_mv_um, w_um, l_um, vds=vds)
+        spread.append(CornerSigma(corner.name, sigma, point.gm_id, vds))
+    return spread
+
+
+def widest(spread):
+    """The corner of greatest sigma; equal sigmas are ordered by corner name."""
+    if not spread:
+        raise SizingError("no corner to take the unit's sigma from")
+    return min(spread, key=lambda item: (-round(item.sigma, 12), item.corner))
+
+
+def _estimate(goals, w_um, l_um, switch_w_um=None):
+    switch = design.Device(switch_w_um or min(goals.switch_widths_um), goals.switch_l_um)
+    return segmented_block_area_um2(design.Device(w_um, l_um), switch, bits=goals.bits, unary_bits=goals.unary_bits)
+
+
+def _candidate(tables, corners, goals, a_vt_mv_um, sigma_limit, area, l_um, w_um):
+    """The unit with the narrowest switch that meets the goals, or None."""
     typical = tables.get("pfet", "tt")
-    candidates = sorted({(core_area_um2(w_um, l_um, goals.bits), l_um, w_um)
-                         for l_um, w_um in _unit_candidates(typical, goals)})
-    for area, l_um, w_um in candidates:
+    try:
+        sigma, _ = _sigma(typical, goals, a_vt_mv_um, w_um, l_um, vds=0.5)
+    except gmid.TableError:
+        return None
+    # a loose first test at a nominal vds; the figure is taken again below
+    if sigma > 1.05 * sigma_limit:
+        return None
+    unit = {"w_um": w_um, "l_um": l_um}
+    for switch_w in goals.switch_widths_um:
         try:
-            sigma, _ = _sigma(typical, goals, a_vt_mv_um, w_um, l_um, vds=0.5)
-        except gmid.TableError:
+            found = margins(tables, corners, goals, unit, switch_w)
+        except (SizingError, gmid.TableError):
             continue
-        # a loose first test at a nominal vds; the figure is taken again below
-        if sigma > 1.05 * sigma_limit:
+        least = worst(found, lambda item: item.margin_v)
+        if least.margin_v < goals.margin_v:
             continue
-        unit = {"w_um": w_um, "l_um": l_um}
-        for switch_w in goals.switch_widths_um:
+        if goals.unary_bits:
+            # the segmented unit must meet the limit at its worst corner, not at tt alone
             try:
-                found = margins(tables, corners, goals, unit, switch_w)
-            except (SizingError, gmid.TableError):
-                continue
-            least = worst(found, lambda item: item.margin_v)
-            if least.margin_v < goals.margin_v:
-                continue
-            nominal = [item for item in found if item.corner == "tt"]
-            vds = goals.vdd - sum(item.x for item in nominal) / len(nominal)
-            sigma, point = _sigma(typical, goals, a_vt_mv_um, w_um, l_um, vds=vds)
-            if sigma > sigma_limit:
-                break
-            # the block's area needs the drivers, which size() draws it with
-            return Choice(w_um, l_um, point.gm_id, sigma, switch_w, least, area, math.nan, found)
+                spread = corner_sigmas(tables, corners, goals, a_vt_mv_um, w_um, l_um, found)
+            except gmid.TableError:
+                return None
+            top_corner = widest(spread)
+            if top_corner.sigma > sigma_limit:
+                return None
+            typical_gm_id = next(item.gm_id for item in spread if item.corner == "tt")
+            return Choice(w_um, l_um, typical_gm_id, top_corner.sigma, switch_w, least, area, math.nan, found,
+                          top_corner.corner, spread)
+        nominal = [item for item in found if item.corner == "tt"]
+        vds = goals.vdd - sum(item.x for item in nominal) / len(nominal)
+        sigma, point = _sigma(typical, goals, a_vt_mv_um, w_um, l_um, vds=vds)
+        if sigma > sigma_limit:
+            return None
+        # the block's area needs the drivers, which size() draws it with
+        return Choice(w_um, l_um, point.gm_id, sigma, switch_w, least, area, math.nan, found)
+    return None
+
+
+def search(tables, corners, goals, a_vt_mv_um, sigma_limit):
+    """The least area whose sigma and saturation margin meet the goals.
+
+    A binary unit is ranked by its core area. A segmented unit is ranked by
+    the block estimate and then by its core area, because the slot rows can
+    be wider than the matrix, and units of one row pitch then share an estimate.
+    """
+    typical = tables.get("pfet", "tt")
+    units = {(l_um, w_um) for l_um, w_um in _unit_candidates(typical, goals)}
+    if goals.unary_bits:
+        candidates = sorted((round(_estimate(goals, w_um, l_um), 6), core_area_um2(w_um, l_um, goals.bits),
+                             l_um, w_um) for l_um, w_um in units)
+    else:
+        candidates = sorted((core_area_um2(w_um, l_um, goals.bits), None, l_um, w_um) for l_um, w_um in units)
+    for rank, core, l_um, w_um in candidates:
+        found = _candidate(tables, corners, goals, a_vt_mv_um, sigma_limit, core or rank, l_um, w_um)
+        if found is not None:
+            return found
     raise SizingError(f"no unit of {amps(goals.unit_current_a)} meets sigma(I)/I <= {100 * sigma_limit:.3f}% "
                       f"with a saturation margin of {1000 * goals.margin_v:.0f} mV at every corner")
 
 
-def drivers(tables, corners, goals, switch_w_um):
-    """Inverter widths that charge the MSB's switch gates within the edge time at every corner."""
-    pairs = 2 ** (goals.bits - 1)
-    typical = tables.get("pfet", "tt")
-    gate = typical.at_vgs(goals.switch_l_um, switch_w_um, goals.vdd, vds=0.5).cgg_per_um * switch_w_um
-    load = pairs * (gate + goals.wire_per_pair_f)
+def inverter(tables, corners, goals, load):
+    """Least nfet and pfet widths that swing load by half the supply within the edge time at every corner."""
     swing = goals.vdd / 2
     widths = {}
     for device in ("nfet", "pfet"):
@@ -380,28 +564,70 @@ def drivers(tables, corners, goals, switch_w_um):
     return {"load_f": load, "nfet_w_um": widths["nfet"], "pfet_w_um": widths["pfet"]}
 
 
+def drivers(tables, corners, goals, switch_w_um, pairs=None):
+    """Inverter widths that charge the largest bit's switch gates within the edge time at every corner."""
+    pairs = pairs or 2 ** (goals.bits - 1)
+    typical = tables.get("pfet", "tt")
+    gate = typical.at_vgs(goals.switch_l_um, switch_w_um, goals.vdd, vds=0.5).cgg_per_um * switch_w_um
+    return inverter(tables, corners, goals, pairs * (gate + goals.wire_per_pair_f))
+
+
+def input_f(tables, goals, nfet_w_um, pfet_w_um):
+    """Gate capacitance of one nfet and one pfet of the logic length at tt, fully on."""
+    total = 0.0
+    for device, w_um in (("nfet", nfet_w_um), ("pfet", pfet_w_um)):
+        point = tables.get(device, "tt").at_vgs(goals.driver_l_um, w_um, goals.vdd, vds=goals.vdd / 2)
+        total += point.cgg_per_um * w_um
+    return total
+
+
+def slot_drive(tables, corners, goals, switch_w_um):
+    """Driver, latch and decode gate of a unary slot, each sized for the stage after it."""
+    driver = drivers(tables, corners, goals, switch_w_um, pairs=2 ** (goals.bits - goals.unary_bits))
+    latch = inverter(tables, corners, goals,
+                     input_f(tables, goals, driver["nfet_w_um"], driver["pfet_w_um"]) + goals.wire_per_stage_f)
+    # The tables hold no diffusion capacitance, so every diffusion on the latch's D and N nodes is taken as a
+    # gate of its own size. While CLK is high the gate drives D, and through the transmission gate N, which
+    # carries both sides of that gate, the feedback inverter's two drains and the forward inverter's gates.
+    gate = inverter(tables, corners, goals,
+                    3 * input_f(tables, goals, latch["nfet_w_um"], latch["pfet_w_um"]) + goals.wire_per_stage_f)
+    return {"driver": driver, "latch": latch, "gate": gate}
+
+
 def size(tables, corners, goals, a_vt_mv_um):
     check_bits(goals.bits)
+    check_unary_bits(goals.unary_bits, goals.bits)
+    if "tt" not in {corner.name for corner in corners}:
+        raise SizingError("the corners hold no tt, at which the unit's gm/ID and the switch loads are read")
     least, greatest = served_currents(tables, corners, goals)
     if not least <= goals.unit_current_a <= greatest:
         raise SizingError(f"a unit current of {amps(goals.unit_current_a)} is refused, because the tables give "
                           f"the switch pair an operating point at every corner, supply and vout only from "
                           f"{amps(least)} to {amps(greatest)}")
-    linearity = Linearity(goals.bits, goals.samples, goals.seed)
+    linearity = linearity_of(goals)
     sigma_limit, sigma_stretch = required_sigma(goals, linearity)
     choice = search(tables, corners, goals, a_vt_mv_um, sigma_limit)
-    drive = drivers(tables, corners, goals, choice.switch_w_um)
+    slot = None
+    if goals.unary_bits:
+        slot = slot_drive(tables, corners, goals, choice.switch_w_um)
+        drive = slot["driver"]
+    else:
+        drive = drivers(tables, corners, goals, choice.switch_w_um)
     nfet = design.Device(drive["nfet_w_um"], goals.driver_l_um)
     pfet = design.Device(drive["pfet_w_um"], goals.driver_l_um)
 
     def drawn(found):
-        found.block_area_um2 = block_area_um2(goals.bits, design.Device(found.w_um, found.l_um),
-                                              design.Device(found.switch_w_um, goals.switch_l_um), nfet, pfet)
+        if goals.unary_bits:
+            found.block_area_um2 = _estimate(goals, found.w_um, found.l_um, found.switch_w_um)
+        else:
+            found.block_area_um2 = block_area_um2(goals.bits, design.Device(found.w_um, found.l_um),
+                                                  design.Device(found.switch_w_um, goals.switch_l_um), nfet, pfet)
         return found
 
     drawn(choice)
     if choice.block_area_um2 > goals.max_block_area_um2:
-        raise SizingError(f"the yield target {goals.target_yield} needs a block of about "
+        kind = "an estimated block" if goals.unary_bits else "a block"
+        raise SizingError(f"the yield target {goals.target_yield} needs {kind} of about "
                           f"{choice.block_area_um2:.0f} um2, above the bound {goals.max_block_area_um2:.0f} um2")
     figures = linearity.figures(choice.sigma, goals.dnl_limit, goals.inl_limit)
     try:
@@ -421,6 +647,7 @@ def size(tables, corners, goals, a_vt_mv_um):
         "stretch": stretch,
         "supply_margin": worst(supply, lambda item: item.margin_v),
         "drivers": drive,
+        "slot": slot,
     }
 
 
@@ -440,7 +667,12 @@ def _size(value_um):
     return f"{round(value_um, 3):.3f}".rstrip("0").rstrip(".") if value_um % 1 else f"{value_um:.1f}"
 
 
-def record_text(result, name="dac6", kit_name=kit.DEFAULT_KIT, command="design"):
+def record_text(result, name="dac6", kit_name=kit.DEFAULT_KIT, command="design", decode=None, options=""):
+    """The design record; a segmented one also takes its decode table and the command's further options."""
+    if result["goals"].unary_bits:
+        if decode is None:
+            raise SizingError("a segmented record needs its decode table")
+        return _segmented_record_text(result, name, kit_name, command, decode, options)
     goals = result["goals"]
     choice = result["choice"]
     figures = result["figures"]
@@ -506,6 +738,103 @@ def record_text(result, name="dac6", kit_name=kit.DEFAULT_KIT, command="design")
     return "\n".join(lines) + "\n"
 
 
+def _device_lines(table, nfet_w_um, pfet_w_um, l_um):
+    return [f"[{table}]", f"nfet_w_um = {_size(nfet_w_um)}", f"nfet_l_um = {_size(l_um)}",
+            f"pfet_w_um = {_size(pfet_w_um)}", f"pfet_l_um = {_size(l_um)}", ""]
+
+
+def _segmented_record_text(result, name, kit_name, command, decode, options):
+    goals = result["goals"]
+    choice = result["choice"]
+    figures = result["figures"]
+    slot = result["slot"]
+    unit_w, unit_l = _size(choice.w_um), _size(choice.l_um)
+    binary = goals.bits - goals.unary_bits
+    places = 2 ** goals.unary_bits
+    call = f"necma {command} --bits {goals.bits} --unary-bits {goals.unary_bits} " \
+           f"--unit-current {1e6 * goals.unit_current_a:g}u --name {name}"
+    lines = [
+        f"# {name} design record, generated by necma.sizing from the gm/ID tables and",
+        "# mismatch coefficients that make tables builds, with the command",
+        f"# {call}",
+    ]
+    if options:
+        lines.append(f"#   {options}")
+    lines += [
+        f"# The decode table [order] is the switching order from {decode.source}.",
+        "# necma views reads it and never writes it.",
+        "",
+        f'name = "{name}"',
+        f'kit = "{kit_name}"',
+        f"bits = {goals.bits}",
+        f"unary_bits = {goals.unary_bits}",
+        f"unit_current_a = {goals.unit_current_a:g}",
+        f"vdd_v = {goals.vdd:g}",
+        "",
+    ]
+    for table in ("unit_source", "dummy", "bias_diode"):
+        lines += [f"[{table}]", f"w_um = {unit_w}", f"l_um = {unit_l}", ""]
+    lines += ["[switch_pair]", f"w_um = {_size(choice.switch_w_um)}", f"l_um = {_size(goals.switch_l_um)}", ""]
+    for table, key in (("driver", "driver"), ("gate", "gate"), ("latch", "latch")):
+        lines += _device_lines(table, slot[key]["nfet_w_um"], slot[key]["pfet_w_um"], goals.driver_l_um)
+    lines += ["[reference]", "units = 1", f"unit_w_um = {unit_w}", f"unit_l_um = {unit_l}", ""]
+    for index in range(binary):
+        lines += ["[[bit]]", f"index = {index}", f"units = {2 ** index}", f"unit_w_um = {unit_w}",
+                  f"unit_l_um = {unit_l}", ""]
+    lines += ["[unary]", f"cells = {places - 1}", f"units = {2 ** binary}", f"unit_w_um = {unit_w}",
+              f"unit_l_um = {unit_l}", ""]
+    width = len(str(places))
+    rows = ",\n".join("  [" + ", ".join(str(value).rjust(width) for value in row) + "]" for row in decode.rows)
+    lines += ["# the cluster grid, row 1 at the top: a place's number is the step at which its unary cell",
+              f"# switches on, and {places} marks the cluster of the binary bits and the reference cell",
+              "[order]", f'source = "{decode.source}"', f"rows = [\n{rows},\n]", ""]
+
+    least = choice.margin
+    supply = result["supply_margin"]
+    lines += [
+        "[prediction]",
+        f"a_vt_mv_um = {_f(result['a_vt_mv_um'])}",
+        f"unit_gm_id = {_f(choice.gm_id)}",
+        f"sigma_i_pct = {_f(100 * choice.sigma)}",
+        f'sigma_corner = "{choice.sigma_corner}"',
+        f"sigma_limit_pct = {_f(100 * result['sigma_limit'])}",
+        f"target_yield = {_f(goals.target_yield)}",
+        f"dnl_yield = {_f(figures['dnl_yield'], 5)}",
+        f"inl_yield = {_f(figures['inl_yield'], 5)}",
+        f"dnl_mean_lsb = {_f(figures['dnl_mean_lsb'])}",
+        f"dnl_3sigma_lsb = {_f(figures['dnl_3sigma_lsb'])}",
+        f"inl_mean_lsb = {_f(figures['inl_mean_lsb'])}",
+        f"inl_3sigma_lsb = {_f(figures['inl_3sigma_lsb'])}",
+        f"margin_mv = {_f(1000 * least.margin_v)}",
+        f'margin_corner = "{least.corner}"',
+        f"margin_vout = {least.vout:g}",
+        f"supply_margin_mv = {_f(1000 * supply.margin_v)}",
+        f"supply_margin_vdd = {supply.vdd:g}",
+        f"core_area_um2 = {_f(choice.core_area_um2)}",
+        f"block_area_um2 = {_f(choice.block_area_um2)}",
+        'block_area_basis = "estimate of necma.sizing.segmented_block_area_um2, before the block is drawn"',
+        f"driver_load_ff = {_f(1e15 * slot['driver']['load_f'])}",
+        f"latch_load_ff = {_f(1e15 * slot['latch']['load_f'])}",
+        f"gate_load_ff = {_f(1e15 * slot['gate']['load_f'])}",
+        "",
+        "[prediction.corner_sigma_pct]",
+    ]
+    lines += [f"{item.corner} = {_f(100 * item.sigma)}" for item in choice.corner_sigmas]
+    lines += ["", "[prediction.corner_margin_mv]"]
+    for corner in dict.fromkeys(item.corner for item in choice.margins):
+        value = min(item.margin_v for item in choice.margins if item.corner == corner)
+        lines.append(f"{corner} = {_f(1000 * value)}")
+    stretch = result["stretch"]
+    lines += ["", "[prediction.inl_3sigma_design]", f"sigma_limit_pct = {_f(100 * result['sigma_stretch'])}"]
+    if stretch is None:
+        lines.append('status = "no unit meets it within the tables"')
+    else:
+        lines += [f"unit_w_um = {_size(stretch.w_um)}", f"unit_l_um = {_size(stretch.l_um)}",
+                  f"sigma_i_pct = {_f(100 * stretch.sigma)}", f"core_area_um2 = {_f(stretch.core_area_um2)}",
+                  f"block_area_um2 = {_f(stretch.block_area_um2)}"]
+    return "\n".join(lines) + "\n"
+
+
 def summary(result):
     """The chosen sizes and predicted figures as a table."""
     goals = result["goals"]
@@ -514,29 +843,53 @@ def summary(result):
     drive = result["drivers"]
     supply = result["supply_margin"]
     least, greatest = result["served_a"]
-    rows, columns = matrix_shape(goals.bits)
+    matrix_rows, matrix_columns = matrix_shape(goals.bits)
+    segmented = goals.unary_bits > 0
+    load = "slot" if segmented else "MSB"
     rows = [
         ("unit current", amps(goals.unit_current_a), f"switch operating points {amps(least)} to {amps(greatest)}"),
         ("unit source W/L", f"{_size(choice.w_um)} / {_size(choice.l_um)} um", f"gm/ID {choice.gm_id:.2f} /V at tt"),
         ("switch pair W/L", f"{_size(choice.switch_w_um)} / {_size(goals.switch_l_um)} um", ""),
         ("driver nfet, pfet W", f"{_size(drive['nfet_w_um'])}, {_size(drive['pfet_w_um'])} um",
-         f"L {_size(goals.driver_l_um)} um, MSB load {1e15 * drive['load_f']:.0f} fF"),
+         f"L {_size(goals.driver_l_um)} um, {load} load {1e15 * drive['load_f']:.0f} fF"),
+    ]
+    if segmented:
+        binary = goals.bits - goals.unary_bits
+        rows.insert(2, ("unary cells", f"{2 ** goals.unary_bits - 1} x {2 ** binary} units",
+                        f"{binary} binary bits below them"))
+        for label, key in (("latch nfet, pfet W", "latch"), ("decode gate nfet, pfet W", "gate")):
+            part = result["slot"][key]
+            rows.append((label, f"{_size(part['nfet_w_um'])}, {_size(part['pfet_w_um'])} um",
+                         f"L {_size(goals.driver_l_um)} um, load {1e15 * part['load_f']:.1f} fF"))
+    limit = f"limit {100 * result['sigma_limit']:.3f} % for the yield target"
+    rows += [
         ("A_VT (pfet)", f"{result['a_vt_mv_um']:.3f} mV um", ""),
-        ("sigma(I)/I", f"{100 * choice.sigma:.3f} %", f"limit {100 * result['sigma_limit']:.3f} % for the yield target"),
+        ("sigma(I)/I", f"{100 * choice.sigma:.3f} %",
+         f"at {choice.sigma_corner}, the worst corner, {limit}" if segmented else limit),
         ("DNL yield", f"{100 * figures['dnl_yield']:.3f} %",
          f"window {goals.dnl_limit} LSB, target {100 * goals.target_yield:.1f} %"),
         ("INL yield", f"{100 * figures['inl_yield']:.3f} %", f"window {goals.inl_limit} LSB"),
-        ("largest |DNL| mean + 3 sigma", f"{figures['dnl_3sigma_lsb']:.3f} LSB", f"stretch {goals.dnl_3sigma_lsb} LSB"),
+    ]
+    if segmented:
+        rows += [("largest |DNL| mean + 3 sigma", f"{figures['dnl_3sigma_lsb']:.3f} LSB", ""),
+                 ("largest |INL| mean + 3 sigma", f"{figures['inl_3sigma_lsb']:.3f} LSB",
+                  f"stretch {goals.inl_3sigma_lsb} LSB")]
+    else:
+        rows.append(("largest |DNL| mean + 3 sigma", f"{figures['dnl_3sigma_lsb']:.3f} LSB",
+                     f"stretch {goals.dnl_3sigma_lsb} LSB"))
+    how = "estimated before the block is drawn" if segmented else "drawn by the generator"
+    rows += [
         ("least saturation margin", f"{1000 * choice.margin.margin_v:.0f} mV",
          f"{choice.margin.corner}, vout {choice.margin.vout:g} V, goal {1000 * goals.margin_v:.0f} mV"),
         ("margin at supply stretch", f"{1000 * supply.margin_v:.0f} mV", f"{supply.corner}, vdd {supply.vdd:g} V"),
-        ("matrix area", f"{choice.core_area_um2:.0f} um2", f"{rows} x {columns} unit pitches, dummies included"),
-        ("block area", f"{choice.block_area_um2:.0f} um2",
-         f"drawn by the generator, bound {goals.max_block_area_um2:.0f} um2"),
+        ("matrix area", f"{choice.core_area_um2:.0f} um2",
+         f"{matrix_rows} x {matrix_columns} unit pitches, dummies included"),
+        ("block area", f"{choice.block_area_um2:.0f} um2", f"{how}, bound {goals.max_block_area_um2:.0f} um2"),
     ]
     stretch = result["stretch"]
     if stretch is not None:
-        rows.append(("for dnl_3sigma", f"{_size(stretch.w_um)} / {_size(stretch.l_um)} um",
+        name = "inl_3sigma" if segmented else "dnl_3sigma"
+        rows.append((f"for {name}", f"{_size(stretch.w_um)} / {_size(stretch.l_um)} um",
                      f"sigma {100 * stretch.sigma:.3f} %, core {stretch.core_area_um2:.0f} um2, "
                      f"block {stretch.block_area_um2:.0f} um2"))
     width = [max(len(row[column]) for row in rows) for column in range(3)]
@@ -556,15 +909,20 @@ def goals_from_limits(path, **overrides):
     def pair(value):
         return tuple(float(item) for item in (value if isinstance(value, list) else [value]))
 
+    # a binary block's stretch is dnl_3sigma and a segmented one's inl_3sigma
+    stretches = [name for name in ("dnl_3sigma", "inl_3sigma") if name in rows]
+    if not stretches:
+        raise SizingError(f"limits file {path} has no row dnl_3sigma or inl_3sigma")
     try:
         values = {
             "dnl_limit": float(row("dnl_yield")["at"]["dnl_limit"]),
             "inl_limit": float(row("inl_yield")["at"]["inl_limit"]),
             "vout": pair(row("saturation")["at"]["vout"]),
             "stretch_vdd": pair(row("saturation_supply")["at"]["vdd"]),
-            "dnl_3sigma_lsb": float(row("dnl_3sigma")["max"]),
             "max_block_area_um2": float(row("area")["max"]),
         }
+        for name in stretches:
+            values[f"{name}_lsb"] = float(rows[name]["max"])
     except (KeyError, TypeError, ValueError) as error:
         raise SizingError(f"limits file {path}: a row lacks {error}") from None
     values.update(overrides)

@@ -4,7 +4,7 @@ import tomllib
 import numpy as np
 import pytest
 
-from necma import order, paper_values
+from necma import design, order, paper_values
 
 from conftest import ROOT
 
@@ -340,3 +340,8 @@ def test_unit_gm_id_needs_the_prediction(tmp_path):
     path.write_text("name = 'x'\n")
     with pytest.raises(order.OrderError, match="no \\[prediction\\] unit_gm_id"):
         order.unit_gm_id(path)
+
+
+def test_dac8s_record_takes_the_order_of_the_study(study):
+    written = tomllib.loads(order.record_text(study.own))["switching_order"]
+    assert design.load(ROOT / "designs" / "dac8s.toml").order == tuple(tuple(row) for row in written["rows"])
