@@ -5,7 +5,7 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from necma import kit, lef, netlist
+from necma import kit, lef, netlist, segmented
 from necma.layout import cells, gds, top
 from necma.layout.geometry import new_layout
 
@@ -33,6 +33,8 @@ def _device(record, bit):
 def write(record, out):
     """Every view of the record's block into out/gds, out/spice and out/lef; a failure leaves out as it was."""
     kit.kit_path(record.kit)
+    if getattr(record, "unary_bits", 0):
+        return write_segmented(record, out)
     out = Path(out)
     own = netlist.own_bits(record)
     names = ([cells.cell_name(record.name, leaf) for leaf in cells.CELLS]
@@ -70,3 +72,45 @@ def write(record, out):
             os.replace(staging / folder / file, out / folder / file)
 
     return Views(names, out, block)
+
+
+def segmented_layouts():
+    from necma.layout import cluster, logic, slot, thermometer
+
+    return {
+        "unit_source": cells.unit_source,
+        "dummy": cells.dummy,
+        "bias_diode": cells.bias_diode,
+        "switch_pair": cells.switch_pair,
+        "driver": cells.driver,
+        "cluster": cluster.cluster,
+        "ao21": logic.ao21,
+        "latch": logic.latch,
+        "slot": slot.slot,
+        "slot_b1": slot.slot_b1,
+        "slot_b0": slot.slot_b0,
+        "thermometer": thermometer.thermometer,
+    }
+
+
+def write_segmented(record, out):
+    """Layout and schematic of every cell of a segmented block; the block itself is not drawn yet."""
+    out = Path(out)
+    layouts = segmented_layouts()
+    names = [cells.cell_name(record.name, leaf) for leaf in segmented.LEAVES]
+    out.parent.mkdir(parents=True, exist_ok=True)
+
+    with tempfile.TemporaryDirectory(prefix=f".{out.name or 'views'}-", dir=out.parent) as staging:
+        staging = Path(staging)
+        for leaf in segmented.LEAVES:
+            layout = new_layout()
+            builder = layouts[leaf](layout, record)
+            gds.write(layout, builder.cell, staging / "gds" / f"{builder.cell.name}.gds")
+            segmented.write(leaf, record, staging / "spice")
+
+        for folder, suffix in (("gds", ".gds"), ("spice", ".spice")):
+            (out / folder).mkdir(parents=True, exist_ok=True)
+            for name in names:
+                os.replace(staging / folder / f"{name}{suffix}", out / folder / f"{name}{suffix}")
+
+    return Views(names, out, None)
