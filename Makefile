@@ -3,11 +3,14 @@ VENV := .venv
 RUN := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
 DESIGN := designs/dac6.toml
 CONFIG := signoff/dac6.toml
+DESIGN8S := designs/dac8s.toml
+ORDER := build/order/switching_order.toml
 
 TABLES := build/tables
 TABLE_SOURCES := necma/gmid.py necma/pelgrom.py necma/spice.py signoff/dac6.limits.toml
 
-.PHONY: venv tables design views dac dac5 test signoff signoff-dac5 crossings check clean
+.PHONY: venv tables design views dac dac5 test signoff signoff-dac5 crossings order design-dac8s views-dac8s \
+	signoff-dac8s check clean
 
 venv: $(VENV)/installed
 
@@ -46,7 +49,23 @@ dac5: venv tables
 signoff-dac5: dac5
 	signoff run build/dac5/signoff/dac5.toml
 
-check: test signoff signoff-dac5
+# the segmented block; its record takes the switching order of the order study
+order: $(ORDER)
+
+$(ORDER): necma/order.py | venv
+	$(RUN) -m necma order --out build/order
+
+design-dac8s: tables order
+	$(RUN) -m necma design --bits 8 --unary-bits 6 --unit-current 1u --limits signoff/dac8s.limits.toml \
+		--order $(ORDER) --out $(DESIGN8S)
+
+views-dac8s: venv
+	$(RUN) -m necma views --design $(DESIGN8S) --out build
+
+signoff-dac8s: views-dac8s
+	signoff run signoff/dac8s.toml
+
+check: test signoff signoff-dac5 signoff-dac8s
 
 clean:
 	rm -rf build

@@ -115,25 +115,25 @@ dac8s review
      - high
      - For 42 of the 63 unary cells the on condition reads R(a+1) as well as R(a) and C(b). A two-input R(a) AND C(b) gives 8 uA at code 64 instead of 64 uA, and 12 uA at code 36 instead of 36 uA.
      - Each slot has an AO21 gate on R(a+1), R(a) and C(b).
-     - Not built yet. A transistor-level logic test of the decoder over all 64 unary states, dnl_corners and the fault decoder_stuck come with the dac8s cells and block. Open under ``dac8s:*``.
+     - ``tests/test_decoding.py::test_decoder_at_transistor_level`` runs both thermometer decoders and the 63 decode gates and latches of the schematic at tt over all 64 unary states with CLK high, and finds exactly m cells on at state m. ``test_two_input_gate_fails_as_the_review_says`` gives 8 and 12 cells at codes 64 and 36 for the two-input gate (doc/dac8s.rst). dnl_corners and the fault decoder_stuck come with the dac8s block, open as ``dac8s:spec:dnl_corners``.
    * - DS2
      - Sweeps of 256 codes at 40 samples do not fit CI's hour on 2 cores.
      - high
      - A netlist of dac8s's device count takes 33 s for a 256-code DC sweep and 113 s for a 700 ns transient, so the benches as planned for dac6 add up to about 52 minutes on 2 cores before DRC, LVS and dac6.
      - The linearity samples sweep the 64 unary and 3 binary states and sum the 256 codes, which is exact with held outputs. Transfer keeps the full sweep at the corners, and both steps share one transient.
-     - Not built yet. A test holding one sample's summed transfer equal to its full sweep comes with the dac8s benches, and every dac8s closing note quotes CI's time. Open under ``dac8s:*``.
+     - Not built yet. A test holding one sample's summed transfer equal to its full sweep comes with the dac8s benches, open with ``dac8s:spec:dnl_yield``. Every dac8s closing note quotes CI's time on 2 cores.
    * - DS3
      - Row and column lines race at the major carry.
      - medium
      - From code 127 to 128 the lines C1 to C7 fall while R4 rises. A skew between them turns 7 cells (28 LSB) on or off for that time, and 1 LSB ns of glitch allows only 36 ps of skew.
      - Each slot has a latch between its gate and its driver, transparent while CLK is high, and bits 1 and 0 pass through gates and latches of the same kind.
-     - Not built yet. The step bench's glitch figure (stretch row glitch) comes with the dac8s block. Open under ``dac8s:*``.
+     - The latch dac8s_latch is drawn and signed off with the slots (``signoff run signoff/dac8s.toml``), and the logic test holds every latch output through a change of every input with CLK low. The step bench's glitch figure (stretch row glitch) comes with the dac8s block, open with ``dac8s:spec:settling_carry``.
    * - DS4
      - The floorplan does not fit at dac6's pitch.
      - medium
      - Nine drain tracks in one channel widen the pitch to 8.31 um, and a cluster column of 12.94 um must feed eight slots of 2.17 um each in one row.
      - The drains of a cluster are split over the channels on its two sides, a fan-out channel runs under the matrix, and the slots stand in two rows.
-     - Not built yet. The area rows of dac8s come with its block. Open under ``dac8s:*``.
+     - dac8s_cluster splits its drains into XA and XB on its two sides, and the three slot kinds share a 4.25 um outline, so 32 slots in a row span 136 um, inside the 143.5 um of the core and its dummy ring at the cluster pitch of 7.97 um (doc/dac8s.rst). The area rows come with the block, open as ``dac8s:spec:area``.
    * - DS5
      - The stretch area row's text did not match its number.
      - low

@@ -1,0 +1,154 @@
+dac8s
+=====
+
+dac8s is the 8-bit segmented DAC of NECMA. Its six upper bits switch 63 unary cells of four unit sources each, in the order of the order study (doc/order.rst), and its two lower bits and the reference cell stay binary. Full scale is 255 unit currents into IOUT and IOUTB. The cells of the block are drawn from the design record ``designs/dac8s.toml`` and signed off one by one. The top level, with its matrix, fan-out channel, slot rows and benches, is not drawn yet, and every row of the specification stays open in ``signoff/pending`` until it is.
+
+Design record
+-------------
+
+``make design-dac8s`` writes the record with ``necma design --bits 8 --unary-bits 6 --unit-current 1u --limits signoff/dac8s.limits.toml --order build/order/switching_order.toml``, and the record's first lines say so. The method is given in doc/sizing.rst (Segmented blocks). ``tests/test_dac8s_record.py`` writes a fresh record from the tables and holds the committed one equal to it, and ``tests/test_order.py`` holds its order table equal to the one the study chooses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - W / L (um)
+     - sized for
+   * - unit source, dummy, bias diode
+     - 1.0 / 5.0
+     - sigma(I)/I of 1.562% at ff_cold against a limit of 1.756%
+   * - switch pair
+     - 0.42 / 0.5
+     - 121 mV of saturation margin at ss_hot, vout 1.2 V
+   * - driver nfet, pfet
+     - 0.42 / 0.15 each
+     - four switch pairs, 13.8 fF
+   * - latch nfet, pfet
+     - 0.42 / 0.15 each
+     - the driver's input, 2.8 fF
+   * - decode gate nfet, pfet
+     - 0.42 / 0.15 each
+     - the latch's D and N nodes, 4.3 fF
+
+The order table numbers the 8 x 8 grid of clusters, row 1 at the top. The number of a place is the step at which its unary cell switches on, and the place numbered 64 holds bits 1 and 0 and the reference cell.
+
+Predicted figures
+-----------------
+
+These come from ``make design-dac8s`` and are written under ``[prediction]`` in the record. The yields are those of 200,000 mismatch samples through the segmented transfer at the sigma(I)/I of the worst corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - predicted
+     - limit
+   * - DNL yield, window 0.5 LSB
+     - 100.000%
+     - 95% (dnl_yield), sizing target 99.7%
+   * - INL yield, window 0.5 LSB
+     - 99.933%
+     - 95% (inl_yield), sizing target 99.7%
+   * - largest \|DNL\| mean, mean + 3 sigma
+     - 0.096, 0.157 LSB
+     -
+   * - largest \|INL\| mean, mean + 3 sigma
+     - 0.213, 0.408 LSB
+     - 0.25 LSB (stretch row inl_3sigma, not met)
+   * - least saturation margin
+     - 121 mV at ss_hot
+     - 0 mV (saturation)
+   * - margin at 1.62 V
+     - -53 mV at ss_hot
+     - 0 mV (stretch row saturation_supply, not met)
+   * - block area
+     - 19,691 um2, estimated
+     - 30,000 um2 (area), 12,000 um2 (stretch row area_goal)
+
+Cells
+-----
+
+Every cell has its own GDS and schematic, written by ``make views-dac8s`` (``necma views --design designs/dac8s.toml --out build``) into ``build/gds`` and ``build/spice``. Each schematic file holds the subcircuits of the cells it places, so that it stands alone. Every port is labelled on the metal given below, over a shape of that metal.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - contains
+     - ports
+     - W x H (um)
+   * - dac8s_unit_source, dac8s_dummy, dac8s_bias_diode
+     - the unit pfet, as in dac6
+     - VDD, IBIAS, X (met1)
+     - 5.89 x 2.29
+   * - dac8s_cluster
+     - four unit sources at the matrix pitch, the left column draining to XA and the right to XB
+     - VDD, IBIAS (met1), XA, XB (met2)
+     - 16.12 x 4.54
+   * - dac8s_switch_pair, dac8s_driver
+     - as in dac6
+     - met1
+     - 2.17 x 1.71, 1.99 x 2.94
+   * - dac8s_ao21
+     - Y = (A and B) or C, an AOI21 and an inverter
+     - VDD, VSS, A, B, C, Y (met1)
+     - 2.85 x 3.54
+   * - dac8s_latch
+     - clock inverter, transmission gate, forward inverter, clocked feedback inverter and output inverter
+     - VDD, VSS, D, CLK, Q (met1)
+     - 3.71 x 4.62
+   * - dac8s_slot
+     - decode gate, latch, driver and four switch pairs in parallel
+     - VDD, VSS, IOUT, IOUTB (met1), A, B, C, CLK, X (met2)
+     - 4.25 x 15.50
+   * - dac8s_slot_b1, dac8s_slot_b0
+     - the slot with B tied to VDD, C to VSS, and two or one switch pairs
+     - VDD, VSS, IOUT, IOUTB (met1), D, CLK, X (met2)
+     - 4.25 x 15.50
+   * - dac8s_thermometer
+     - eight decode gates in a row
+     - VDD, VSS (met1), I0, I1, I2, T1 to T7 (met2)
+     - 22.17 x 3.54
+
+The latch is transparent while CLK is high and holds while CLK is low. The data inputs change while CLK is low, and the rising edge of CLK releases every slot at once, so the row and column lines cannot race at the major carry (design review, DS3). The binary slots pass bits 1 and 0 through a gate and a latch of the same kind, so that their edges arrive with those of the unary cells. slot_b0 also serves the reference cell.
+
+The three slot kinds share one outline, so that they abut in a row. VDD, VSS, IOUT and IOUTB run across the whole width of every slot. The data and clock pads reach the lower edge and X the upper edge. The slot stands inside the sizing's estimate of 4.5 x 20 um.
+
+Decoder
+-------
+
+Each thermometer decoder takes three bits I2, I1, I0 (D7, D6, D5 for the rows and D4, D3, D2 for the columns) and makes T(j), high while the three bits, as a number, are j or more.
+
+.. list-table::
+   :header-rows: 1
+
+   * - output
+     - gate
+   * - S (internal)
+     - I1 or I0
+   * - T1
+     - I0 or T2
+   * - T2
+     - I1 or I2
+   * - T3
+     - (I1 and I0) or I2
+   * - T4
+     - I2
+   * - T5
+     - I2 and S
+   * - T6
+     - I2 and I1
+   * - T7
+     - T6 and I0
+
+The row decoder makes R1 to R7 and the column decoder C1 to C7. The decode gate of unary cell m = 8a + b takes A = R(a), B = C(b) and C = R(a + 1), with R(0) = C(0) = VDD and R(8) = VSS, so it computes R(a + 1) or (R(a) and C(b)). The gate needs all three inputs (design review, DS1), because a two-input R(a) and C(b) would turn on 8 cells at code 64 and 12 at code 36 (``test_two_input_gate_fails_as_the_review_says``). Cell m here is the m-th cell to switch on, and the order table places it in the grid.
+
+Logic test
+----------
+
+``tests/test_decoding.py::test_decoder_at_transistor_level`` runs ``necma.decoding`` on the schematic netlist of both decoders and 63 decode gates and latches, at tt, 27 C and 1.8 V, in one ngspice transient. The six upper bits step through all 64 states, 5 ns each with CLK high, and the 63 latch outputs are read 1 ns before each change. At state m exactly cells 1 to m must be above 1.6 V and every other below 0.2 V. Then four states are held with CLK low while the inputs change to states in which every bit differs (21 and 42, 0 and 63, each way), and the outputs must not move. The test passes with no fault, in 90 s on one core. An output between the two levels, a cell too many or too few, the right count on a wrong cell, and a missing or garbled output file each fail in the short tests beside it.
+
+Sign-off
+--------
+
+``make signoff-dac8s`` runs ``signoff run signoff/dac8s.toml``, which CI runs whole. drc, lvs and pex pass on all twelve cells, and lock passes. The block is listed with no layout, so its lef and area are not judged, and the spec rows fail because their benches are not written yet. Each of them stands in ``signoff/pending``, and the verdict is SIGNOFF OPEN. The fault decoder_stuck and the stretch rows come with the block.
