@@ -196,3 +196,49 @@ def decode_chain(design):
     lines.append(".ends")
     children = "".join(subcircuit(leaf, design) for leaf in ("ao21", "latch", "thermometer"))
     return children + "\n".join(lines) + "\n"
+
+
+# the block
+
+def top_ports(design):
+    data = [f"D{index}" for index in range(design.bits)]
+    return ["VDD", "VSS", "IBIAS"] + data + ["CLK", "REF", "IOUT", "IOUTB"]
+
+
+def cell_net(cell):
+    return f"X{cell}"
+
+
+# the cluster numbered 64 by the order table: its left column is bit 1, its right column bit 0 and the reference
+BINARY_CLUSTER = (("b1", 2, "D1", "slot_b1"), ("b0", 1, "D0", "slot_b0"), ("ref", 1, "REF", "slot_b0"))
+
+
+def block(design):
+    """The whole array from the record: every unit and dummy its own instance, a slot for every cell."""
+    side = 2 ** (design.unary_bits // 2)
+    dummies = (2 * side + 2) ** 2 - (2 * side) ** 2 - 1
+    name = {leaf: _name(design, leaf) for leaf in LEAVES}
+    lines = [f".subckt {design.name} {' '.join(top_ports(design))}", f"XDIODE VDD IBIAS {name['bias_diode']}"]
+    lines += [f"XDUMMY{index} VDD {name['dummy']}" for index in range(dummies)]
+    lines += decoders(design)
+    for cell in range(1, 2 ** design.unary_bits):
+        a, b, c = slot_inputs(cell)
+        net = cell_net(cell)
+        lines.append(f"XC{cell} VDD IBIAS {net} {net} {name['cluster']}")
+        lines.append(f"XSL{cell} VDD VSS {a} {b} {c} CLK {net} IOUT IOUTB {name['slot']}")
+    for bit, units, data, slot_kind in BINARY_CLUSTER:
+        for index in range(units):
+            lines.append(f"XU{bit}_{index} VDD IBIAS X_{bit} {name['unit_source']}")
+        lines.append(f"XSL{bit} VDD VSS {data} CLK X_{bit} IOUT IOUTB {name[slot_kind]}")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def write_block(design, folder):
+    """The block's subcircuit after every cell subcircuit it calls, so that the file stands alone."""
+    path = Path(folder) / f"{design.name}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"* {design.name}, written by necma.segmented from {design.source}\n"
+                    "* every subcircuit of the block is in this file; the kit's transistors come from its "
+                    "model library\n" + "".join(subcircuit(leaf, design) for leaf in LEAVES) + block(design))
+    return path

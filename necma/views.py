@@ -94,7 +94,7 @@ def segmented_layouts():
 
 
 def write_segmented(record, out):
-    """Layout and schematic of every cell of a segmented block; the block itself is not drawn yet."""
+    """Layout and schematic of every cell of a segmented block, and the schematic of the block."""
     out = Path(out)
     layouts = segmented_layouts()
     names = [cells.cell_name(record.name, leaf) for leaf in segmented.LEAVES]
@@ -107,10 +107,12 @@ def write_segmented(record, out):
             builder = layouts[leaf](layout, record)
             gds.write(layout, builder.cell, staging / "gds" / f"{builder.cell.name}.gds")
             segmented.write(leaf, record, staging / "spice")
+        segmented.write_block(record, staging / "spice")
 
         for folder, suffix in (("gds", ".gds"), ("spice", ".spice")):
             (out / folder).mkdir(parents=True, exist_ok=True)
             for name in names:
                 os.replace(staging / folder / f"{name}{suffix}", out / folder / f"{name}{suffix}")
+        os.replace(staging / "spice" / f"{record.name}.spice", out / "spice" / f"{record.name}.spice")
 
     return Views(names, out, None)
