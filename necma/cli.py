@@ -157,9 +157,6 @@ def views(arguments):
     drawn = views_writer.write(record, arguments.out)
     for name in drawn.names:
         print(f"{name}: {drawn.gds(name)}, {drawn.spice(name)}")
-    if drawn.block is None:
-        print(f"{record.name}: the block itself is not drawn yet, only its cells")
-        return 0
     print(placement.report(drawn.block.placement, drawn.block.pitch_x / 1000, drawn.block.pitch_y / 1000))
     return 0
 

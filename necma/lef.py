@@ -21,6 +21,7 @@ PORTS = (
     (re.compile(r"VSS"), "INOUT", "GROUND"),
     (re.compile(r"IBIAS"), "INPUT", "ANALOG"),
     (re.compile(r"D\d+"), "INPUT", "SIGNAL"),
+    (re.compile(r"CLK"), "INPUT", "SIGNAL"),
     (re.compile(r"REF"), "INPUT", "SIGNAL"),
     (re.compile(r"IOUT"), "OUTPUT", "ANALOG"),
     (re.compile(r"IOUTB"), "OUTPUT", "ANALOG"),

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from necma import kit, lef, netlist, segmented
-from necma.layout import cells, gds, top
+from necma.layout import cells, gds, segmented_top, top
 from necma.layout.geometry import new_layout
 
 
@@ -94,10 +94,10 @@ def segmented_layouts():
 
 
 def write_segmented(record, out):
-    """Layout and schematic of every cell of a segmented block, and the schematic of the block."""
+    """Layout and schematic of every cell of a segmented block and of the block, and the block's abstract."""
     out = Path(out)
     layouts = segmented_layouts()
-    names = [cells.cell_name(record.name, leaf) for leaf in segmented.LEAVES]
+    names = [cells.cell_name(record.name, leaf) for leaf in segmented.LEAVES] + [record.name]
     out.parent.mkdir(parents=True, exist_ok=True)
 
     with tempfile.TemporaryDirectory(prefix=f".{out.name or 'views'}-", dir=out.parent) as staging:
@@ -107,12 +107,18 @@ def write_segmented(record, out):
             builder = layouts[leaf](layout, record)
             gds.write(layout, builder.cell, staging / "gds" / f"{builder.cell.name}.gds")
             segmented.write(leaf, record, staging / "spice")
+
+        # the block, and its abstract from the GDS just written
+        layout, builder, block = segmented_top.build(record)
+        drawn = gds.write(layout, builder.cell, staging / "gds" / f"{record.name}.gds")
         segmented.write_block(record, staging / "spice")
+        lef.write(drawn, staging / "lef" / f"{record.name}.lef",
+                  source=f"{record.name}.gds, drawn by necma.views from {record.source}")
 
-        for folder, suffix in (("gds", ".gds"), ("spice", ".spice")):
+        moves = [(folder, f"{name}{suffix}") for folder, suffix in (("gds", ".gds"), ("spice", ".spice"))
+                 for name in names] + [("lef", f"{record.name}.lef")]
+        for folder, file in moves:
             (out / folder).mkdir(parents=True, exist_ok=True)
-            for name in names:
-                os.replace(staging / folder / f"{name}{suffix}", out / folder / f"{name}{suffix}")
-        os.replace(staging / "spice" / f"{record.name}.spice", out / "spice" / f"{record.name}.spice")
+            os.replace(staging / folder / file, out / folder / file)
 
-    return Views(names, out, None)
+    return Views(names, out, block)

@@ -60,7 +60,11 @@ def _holes(region):
 
 
 def _instances(layout, top):
-    """Every instance in the top cell whose devices are drawn as the unit's: units, dummies and the diode."""
+    """Every instance whose devices are drawn as the unit's, at any depth: units, dummies and the diode.
+
+    Each comes as its cell's name, its place in the top cell and its cell. A
+    cell of another geometry, such as a cluster of units, is searched in turn.
+    """
     unit = cell_name(top.name, UNIT)
     reference = next((cell for cell in layout.each_cell() if cell.name == unit), None)
     if reference is None:
@@ -68,24 +72,28 @@ def _instances(layout, top):
     geometry = _geometry(layout, reference)
     alike = {}
     placed = []
-    for instance in top.each_inst():
-        cell = layout.cell(instance.cell_index)
-        if cell.name not in alike:
-            alike[cell.name] = _same(geometry, _geometry(layout, cell))
-        if not alike[cell.name]:
-            continue
-        trans = instance.trans
-        if trans.rot != 0 or trans.is_mirror() or instance.is_regular_array():
-            raise CheckError(f"{cell.name} at {trans.disp} is rotated, mirrored or arrayed")
-        placed.append((cell.name, trans.disp.x, trans.disp.y, instance))
+
+    def search(parent, above):
+        for instance in parent.each_inst():
+            cell = layout.cell(instance.cell_index)
+            if cell.name not in alike:
+                alike[cell.name] = _same(geometry, _geometry(layout, cell))
+            trans = above * instance.trans
+            if not alike[cell.name]:
+                search(cell, trans)
+                continue
+            if trans.rot != 0 or trans.is_mirror() or instance.is_regular_array():
+                raise CheckError(f"{cell.name} at {trans.disp} is rotated, mirrored or arrayed")
+            placed.append((cell.name, trans.disp.x, trans.disp.y, cell))
+
+    search(top, db.Trans())
     return placed
 
 
 def ring_around_gates(layout, top):
     n_tap = (_region(layout, top, "tap") & _region(layout, top, "nwell")).merged()
     gates = db.Region()
-    for name, x, y, instance in _instances(layout, top):
-        cell = layout.cell(instance.cell_index)
+    for name, x, y, cell in _instances(layout, top):
         gates += (_region(layout, cell, "poly") & _region(layout, cell, "diff")).moved(x, y)
     if gates.is_empty():
         return Finding("n-tap ring", False, "no unit, dummy or diode gate was found")
@@ -128,7 +136,7 @@ def neighbours(layout, top):
     pitch_y = min(b - a for a, b in zip(ys, ys[1:]))
     at = {(x, y): name for name, x, y, _ in placed}
     missing = []
-    for name, x, y, instance in units:
+    for name, x, y, _ in units:
         for dx, dy in ((pitch_x, 0), (-pitch_x, 0), (0, pitch_y), (0, -pitch_y)):
             if (x + dx, y + dy) not in at:
                 missing.append(f"({x + dx}, {y + dy}) beside the unit at ({x}, {y}) holds no device of the unit's geometry")
@@ -142,6 +150,14 @@ def _connectivity(layout, top):
     flat.dbu = layout.dbu
     flat_top = flat.create_cell(top.name)
     flat_top.copy_tree(top)
+    # only the block's own labels name its nets; a placed cell's port label, such as a
+    # decode input tied to VDD, would otherwise rename the net it joins
+    for cell in flat.each_cell():
+        if cell.cell_index() != flat_top.cell_index():
+            for metal in ("li", "met1", "met2", "met3"):
+                index = flat.find_layer(*kit.LAYERS[f"{metal}.label"])
+                if index is not None:
+                    cell.clear(index)
     flat_top.flatten(True)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(flat, flat_top, []))
     layers = {}
@@ -184,8 +200,7 @@ def dummies_on_vdd(layout, top):
     if vdd is None:
         return Finding("dummies", False, "no net is labelled VDD")
     faults = []
-    for name, x, y, instance in placed:
-        cell = layout.cell(instance.cell_index)
+    for name, x, y, cell in placed:
         diffusion = _region(layout, cell, "diff")
         gate = _region(layout, cell, "poly")
         terminals = {
