@@ -81,3 +81,34 @@ The post script (``necma.measure selfcal``) reads the currents from readings.txt
      - the largest \|recovered - direct\| over the bits, in LSB
 
 The bench prints recovery_error_lsb and the recovered and direct error of every bit (recovered_bK_lsb, direct_bK_lsb). ``tests/faults/selfcal_no_reference.patch`` drops the reference cell from the recursion, and ``tests/test_selfcal.py`` shows the figure passing on a committed sample's readings and failing under the patch.
+
+dac8s
+-----
+
+The decks of dac8s are benches/dac8s_transfer.sp, dac8s_linearity.sp and dac8s_step.sp, written by ``python -m necma.benches designs/dac8s.toml benches`` with their default conditions taken unscaled from signoff/dac8s.limits.toml. They carry the block's name because they stand beside dac6's decks, which the same command leaves as they are. Every deck selects ngspice's KLU solver, which sweeps a netlist of this size in about two thirds of the time of the default solver.
+
+The transfer deck is dac6's with CLK held high, so that every latch is transparent, and the code swept from 0 to 255. Its figures are those of dac6 over 256 codes.
+
+The linearity deck holds both outputs and CLK as the transfer deck does, and makes the code from two sources, code = 4 unary + binary. It sweeps the 64 unary states with the binary bits low into unary.txt, then the four binary states with every unary cell off into binary.txt. The post script (``necma.measure linearity unary.txt --binary binary.txt``) adds them into every code, I(4u + k) = U(u) + B(k) - B(0), which is exact while both outputs are held, because each cell's current then flows alone. The decoder is still driven through every unary state. tests/test_dac8s_benches.py holds the sum of one mismatch sample of the schematic equal to the same sample's sweep of all 256 codes within 1e-3 LSB.
+
+The step deck runs both steps in one transient. The code steps from 0 to 128 at the first release, back to 127 at the second and to 128 at the third, which is the major carry. Before each release CLK falls, and the data inputs change 2 ns later while it is low. The rising edge of CLK at the release lets every latch take its new state at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - instant
+     - time
+   * - first release
+     - 20 ns
+   * - second release
+     - tsettle + 30 ns
+   * - third release (major carry)
+     - tsettle + 70 ns
+   * - end of the run
+     - 2 tsettle + 80 ns
+
+The mark rises to 1 with the first release and to 2 at tsettle after it, and to 3 from 2 ns later. It rises to 4 at 10 ns before the third release, to 5 with it and to 6 at tsettle after it. The post script (``necma.measure step steps.txt``) cuts the run into the half-scale window, up to the mark's rise through 2.5, and the major carry's window, from its rise through 3.5, and measures each window as dac6's step. The glitch figure of the major carry therefore includes what CLK and the data couple into IOUT while CLK is low.
+
+The compliance bench is dac6's command with designs/dac8s.toml, and finds 256 current sources. In the schematic the sources sit inside the cluster cells, so necma.compliance expands every subcircuit that the block places and names a device by its path (XC32.XU3.XM1) and an inner net by the path of its cell.
+
+The decks run under ``signoff/dac8s-benches.toml`` (``make signoff-dac8s-benches``), outside CI, and not under ``signoff/dac8s.toml``, because they do not fit CI's hour. A 256-code DC sweep of the schematic takes 123 to 377 s on one core over the corners, and 587 s on the extracted block at tt, where Newton falls back to gmin stepping at 223 of the 256 points. The whole set of runs that the rows call for (14 transfer, 80 linearity, 14 step and 42 compliance runs, and the transfer runs again under the fault decoder_stuck) comes to about 230 CPU minutes on the schematic, against the 33 s sweep that the design review (DS2) assumed. KLU takes a third off each sweep. A larger iteration limit, no gmin stepping and a Gray-code order of the codes, in which one data input changes at each step, left the sweep within 20% of its time.

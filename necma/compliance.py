@@ -55,38 +55,63 @@ def _lines(text):
 
 
 def read_netlist(path, top):
-    """Ports and kit transistors of the subcircuit top in a flat extracted netlist."""
+    """Ports and kit transistors of the subcircuit top, with every subcircuit that it places expanded.
+
+    An extracted netlist is flat. A schematic places cells, so a device inside one
+    is named by its path (XC1.XU0.XM1) and an inner net by the path of its cell,
+    as ngspice names them under xdut.
+    """
     path = Path(path)
     if not path.is_file():
         raise ComplianceError(f"netlist {path} not found")
     text = path.read_text(errors="replace")
-    ports, devices, inside = None, [], False
+    subcircuits, current = {}, None
     for line in _lines(text):
         fields = line.split()
         keyword = fields[0].lower()
         if keyword == ".subckt":
-            inside = len(fields) > 1 and fields[1] == top
-            if inside:
-                ports = fields[2:]
+            current = fields[1].lower() if len(fields) > 1 else None
+            if current is not None:
+                subcircuits[current] = (fields[2:], [])
             continue
         if keyword == ".ends":
-            inside = False
+            current = None
             continue
-        if not inside or keyword[0] != "x":
-            continue
-        nodes = [field for field in fields[1:] if "=" not in field]
-        if len(nodes) < 5:
-            raise ComplianceError(f"{path}: unparsed instance {line!r}")
-        model = nodes[-1]
-        if model.startswith("sky130_fd_pr__") and len(nodes) != 5:
-            raise ComplianceError(f"{path}: a kit transistor needs four terminals: {line!r}")
-        if model == PFET:
-            devices.append(Device(fields[0], *nodes[:4], model))
-    if ports is None:
+        if current is not None and keyword[0] == "x":
+            subcircuits[current][1].append(line)
+    if top.lower() not in subcircuits:
         raise ComplianceError(f"{path} holds no subcircuit {top}")
+    ports = subcircuits[top.lower()][0]
+    devices = []
+    _expand(path, subcircuits, top.lower(), {port: port for port in ports}, "", devices, ())
     if not devices:
         raise ComplianceError(f"{path}: subcircuit {top} holds no {PFET}")
     return ports, devices
+
+
+def _expand(path, subcircuits, name, nets, prefix, devices, parents):
+    if name in parents:
+        raise ComplianceError(f"{path}: subcircuit {name} places itself")
+    for line in subcircuits[name][1]:
+        fields = line.split()
+        nodes = [field for field in fields[1:] if "=" not in field]
+        if len(nodes) < 2:
+            raise ComplianceError(f"{path}: unparsed instance {line!r}")
+        model, terminals = nodes[-1], [nets.get(node, prefix + node) for node in nodes[:-1]]
+        if model.lower() in subcircuits and not model.startswith("sky130_fd_pr__"):
+            ports = subcircuits[model.lower()][0]
+            if len(ports) != len(terminals):
+                raise ComplianceError(f"{path}: {fields[0]} places {model} with {len(terminals)} nets for its "
+                                      f"{len(ports)} ports")
+            _expand(path, subcircuits, model.lower(), dict(zip(ports, terminals)), f"{prefix}{fields[0]}.",
+                    devices, parents + (name,))
+            continue
+        if len(nodes) < 5:
+            raise ComplianceError(f"{path}: unparsed instance {line!r}")
+        if model.startswith("sky130_fd_pr__") and len(nodes) != 5:
+            raise ComplianceError(f"{path}: a kit transistor needs four terminals: {line!r}")
+        if model == PFET:
+            devices.append(Device(prefix + fields[0], *terminals, model))
 
 
 def current_sources(devices):
@@ -220,7 +245,8 @@ def main(argv=None):
             run = folder / f"vout_{vout:g}"
             text = deck(Path(header).resolve(), Path(netlist).resolve(), ports, selected, arguments.vdd, vout,
                         record.unit_current_a, record.name)
-            spice.run(text, run, outputs=("op.txt",))
+            # HSPICE mode, as in the sign-off runs, expands the kit's models for 2,500 transistors in 15 s, not 220 s
+            spice.run(text, run, outputs=("op.txt",), init=("set ngbehavior=hsa",))
             results[vout] = read_op(run / "op.txt")
         found = margins(results[arguments.vout], ports, selected)
         worst = least(found)

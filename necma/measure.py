@@ -35,9 +35,20 @@ def read_transfer(path, codes=None):
     Without codes, the count is taken from the data and must be that of a
     resolution the generator serves.
     """
+    current = read_sweep(path)
+    if codes is None:
+        if resolution(len(current)) is None:
+            raise MeasureError(f"transfer data {path} holds {len(current)} codes, which is not 2^N for {_served()}")
+    elif len(current) != codes:
+        raise MeasureError(f"transfer data {path} holds {len(current)} codes, expected {codes}")
+    return current
+
+
+def read_sweep(path, what="transfer data"):
+    """Output current at each step of a wrdata file of a sweep from 0 in steps of 1."""
     path = Path(path)
     if not path.is_file():
-        raise MeasureError(f"transfer data {path} not found")
+        raise MeasureError(f"{what} {path} not found")
     rows = []
     for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
         fields = line.split()
@@ -53,16 +64,38 @@ def read_transfer(path, codes=None):
             raise MeasureError(f"{path}:{number}: value is not finite")
         rows.append((code, current))
     if not rows:
-        raise MeasureError(f"transfer data {path} is empty")
-    if codes is None:
-        if resolution(len(rows)) is None:
-            raise MeasureError(f"transfer data {path} holds {len(rows)} codes, which is not 2^N for {_served()}")
-    elif len(rows) != codes:
-        raise MeasureError(f"transfer data {path} holds {len(rows)} codes, expected {codes}")
+        raise MeasureError(f"{what} {path} is empty")
     for expected, (code, _) in enumerate(rows):
         if abs(code - expected) > 1e-6:
-            raise MeasureError(f"transfer data {path}: row {expected} is code {code:g}, expected {expected}")
+            raise MeasureError(f"{what} {path}: row {expected} is code {code:g}, expected {expected}")
     return np.array([current for _, current in rows])
+
+
+def summed(unary, binary):
+    """Every code of a segmented block from its unary states and its binary states.
+
+    Code u 2^b + k is unary state u with binary state k. While both outputs are
+    held, each cell's current flows alone, so the two sweeps add, less the
+    current at code 0 that both of them hold.
+    """
+    unary, binary = np.asarray(unary, dtype=float), np.asarray(binary, dtype=float)
+    if len(binary) < 2 or len(binary) & (len(binary) - 1):
+        raise MeasureError(f"the binary sweep holds {len(binary)} states, which is not 2^b for b of 1 or more")
+    if resolution(len(unary) * len(binary)) is None or len(unary) < 2:
+        raise MeasureError(f"{len(unary)} unary by {len(binary)} binary states are not 2^N codes for {_served()}")
+    return (unary[:, None] + (binary - binary[0])[None, :]).ravel()
+
+
+def read_segments(unary_path, binary_path, design=None):
+    """The summed transfer from the two sweeps of a segmented block's linearity bench."""
+    unary = read_sweep(unary_path, "unary sweep")
+    binary = read_sweep(binary_path, "binary sweep")
+    if design is not None:
+        for found, states, kind in ((unary, 2 ** design.unary_bits, "unary"),
+                                    (binary, 2 ** design.binary_bits, "binary")):
+            if len(found) != states:
+                raise MeasureError(f"the {kind} sweep holds {len(found)} states, expected {states}")
+    return summed(unary, binary)
 
 
 def linearity(current):
@@ -138,11 +171,11 @@ def read_codes(path):
     return np.array(dnl), np.array(inl)
 
 
-def _design_bits(path):
+def _design(path):
     from necma import design
 
     try:
-        return design.load(path).bits
+        return design.load(path)
     except design.DesignError as error:
         raise MeasureError(str(error)) from None
 
@@ -272,8 +305,28 @@ def step(time, output, mark, start, final, lsb, tau):
     return Step(error, settle, settled, float(deviation.max()), area)
 
 
-def step_figures(folder, rload, cload, bits=None):
-    """Figures of a step run; without bits, the resolution is that of the highest code in levels.txt."""
+def windows(time, output, mark):
+    """The half-scale step and the major carry of a clocked step run, each with its mark from 0 to 2.
+
+    The mark rises through 0 to 2 over the half-scale step, is 3 while the code
+    goes back below the carry, and rises through 4 to 6 over the major carry.
+    """
+    end = crossing(time, mark, 2.5)
+    begin = crossing(time, mark, 3.5)
+    first = time < end
+    second = time > begin
+    if first.sum() < 3 or second.sum() < 3:
+        raise MeasureError("a step window holds fewer than three points")
+    return ((time[first], output[first], mark[first]),
+            (time[second], output[second], mark[second] - 4.0))
+
+
+def step_figures(folder, rload, cload, bits=None, wave=None):
+    """Figures of a step run; without bits, the resolution is that of the highest code in levels.txt.
+
+    wave names the one waveform of a clocked step run, which holds both steps;
+    without it, the half-scale step and the major carry are in half.txt and carry.txt.
+    """
     levels = read_levels(folder / "levels.txt")
     if bits is None:
         bits = resolution(max(levels) + 1)
@@ -288,8 +341,12 @@ def step_figures(folder, rload, cload, bits=None):
     tau = spice_number(rload) * spice_number(cload)
     if not tau > 0:
         raise MeasureError(f"rload {rload} and cload {cload} give no time constant")
-    half_step = step(*read_wave(folder / "half.txt"), levels[0], levels[half], lsb, tau)
-    carry = step(*read_wave(folder / "carry.txt"), levels[half - 1], levels[half], lsb, tau)
+    if wave is None:
+        half_wave, carry_wave = read_wave(folder / "half.txt"), read_wave(folder / "carry.txt")
+    else:
+        half_wave, carry_wave = windows(*read_wave(folder / wave))
+    half_step = step(*half_wave, levels[0], levels[half], lsb, tau)
+    carry = step(*carry_wave, levels[half - 1], levels[half], lsb, tau)
     return {
         "half_error_lsb": half_step.error_lsb,
         "carry_error_lsb": carry.error_lsb,
@@ -370,7 +427,10 @@ def selfcal_figures(values, bits):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m necma.measure")
     parser.add_argument("bench", choices=("transfer", "linearity", "step", "selfcal"))
-    parser.add_argument("data", nargs="?", help="wrdata file of the code sweep, relative to the run folder")
+    parser.add_argument("data", nargs="?", help="wrdata file of the code sweep, relative to the run folder; for a "
+                                                "segmented block, that of the unary states (linearity) or of both "
+                                                "steps (step)")
+    parser.add_argument("--binary", help="wrdata file of the binary states of a segmented block's linearity bench")
     parser.add_argument("--dnl-limit", type=float)
     parser.add_argument("--inl-limit", type=float)
     parser.add_argument("--rload", help="the step bench's load resistance, as the condition gives it")
@@ -380,7 +440,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        bits = None if arguments.design is None else _design_bits(arguments.design)
+        record = None if arguments.design is None else _design(arguments.design)
+        bits = None if record is None else record.bits
         if arguments.bench == "selfcal":
             if bits is None:
                 raise MeasureError("the selfcal bench needs --design")
@@ -393,13 +454,21 @@ def main(argv=None):
         elif arguments.bench == "step":
             if arguments.rload is None or arguments.cload is None:
                 raise MeasureError("the step bench needs --rload and --cload")
-            found = step_figures(folder, arguments.rload, arguments.cload, bits)
+            found = step_figures(folder, arguments.rload, arguments.cload, bits, arguments.data)
             names = ("half_error_lsb", "carry_error_lsb", "half_settle_ns", "carry_settle_ns", "glitch_peak_lsb",
                      "glitch_lsb_ns")
         else:
             if arguments.data is None:
                 raise MeasureError(f"the {arguments.bench} bench needs its data file")
-            current = read_transfer(folder / arguments.data, None if bits is None else 2 ** bits)
+            if arguments.binary is None:
+                current = read_transfer(folder / arguments.data, None if bits is None else 2 ** bits)
+            elif arguments.bench != "linearity":
+                raise MeasureError("only the linearity bench sums a binary sweep")
+            else:
+                current = read_segments(folder / arguments.data, folder / arguments.binary,
+                                        record if record is not None and record.unary_bits else None)
+                if bits is not None and len(current) != 2 ** bits:
+                    raise MeasureError(f"the sweeps add up to {len(current)} codes, expected {2 ** bits}")
             found = figures(current)
             write_codes(folder / "codes.csv", current)
             if arguments.bench == "transfer":

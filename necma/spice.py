@@ -64,13 +64,13 @@ def ngspice():
     return path
 
 
-def run(deck, folder, outputs=()):
-    """Run one deck in its own folder; every file in outputs must appear."""
+def run(deck, folder, outputs=(), init=()):
+    """Run one deck in its own folder; every file in outputs must appear; init adds .spiceinit lines."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for name in outputs:
         (folder / name).unlink(missing_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / ".spiceinit").write_text("".join(f"{line}\n" for line in ("set num_threads=1", *init)))
     deck_path = folder / "run.sp"
     deck_path.write_text(deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1")

@@ -1,0 +1,485 @@
+import math
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+import pytest
+
+from conftest import ROOT
+from necma import benches, compliance, design, measure, segmented, spice
+
+LIMITS = ROOT / "signoff" / "dac8s.limits.toml"
+UNIT = 1e-6
+
+
+@pytest.fixture(scope="module")
+def dac8s():
+    return design.load(ROOT / "designs" / "dac8s.toml")
+
+
+@pytest.fixture(scope="module")
+def conditions():
+    return benches.own_conditions(LIMITS)
+
+
+# the decks
+
+def test_conditions_from_the_limits():
+    assert benches.own_conditions(LIMITS) == benches.Conditions(vout="0.75", rload="3.7k", cload="1p",
+                                                                tsettle="200n")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[[spec]]\nname = \"settling_half\"\nat = {rload = \"3.7k\", cload = \"1p\", tsettle = \"200n\"}\n",
+     "row self_measurement has no condition vout"),
+    ("[[spec]]\nname = \"self_measurement\"\nat = {vout = 0.75}\n[[spec]]\nname = \"settling_half\"\n"
+     "at = {rload = \"3.7k\", tsettle = \"200n\"}\n", "row settling_half has no condition cload"),
+    ("[[spec]]\nname = \"self_measurement\"\nat = {vout = [0.3, 1.2]}\n", "is not one value"),
+    ("[[spec\nname = 1\n", "is not valid TOML"),
+])
+def test_garbled_limits_fail(tmp_path, text, message):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(benches.BenchError, match=message):
+        benches.own_conditions(path)
+
+
+def test_missing_limits_fail(tmp_path):
+    with pytest.raises(benches.BenchError, match="not found"):
+        benches.own_conditions(tmp_path / "absent.toml")
+
+
+@pytest.mark.parametrize("name", benches.SEGMENTED_NAMES)
+def test_committed_decks_equal_fresh_ones(name, dac8s, conditions):
+    fresh = benches.text(name, dac8s, conditions, source="designs/dac8s.toml")
+    assert (ROOT / "benches" / f"dac8s_{name}.sp").read_text() == fresh
+
+
+def test_write_command_leaves_the_dac6_decks_as_committed(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    assert benches.main(["designs/dac8s.toml", str(tmp_path)]) == 0
+    assert sorted(path.name for path in tmp_path.iterdir()) == \
+        ["dac8s_linearity.sp", "dac8s_step.sp", "dac8s_transfer.sp"]
+    assert benches.main(["designs/dac6.toml", str(tmp_path)]) == 0
+    for name in benches.NAMES:
+        committed = subprocess.run(["git", "show", f"HEAD:benches/{name}.sp"], cwd=ROOT, capture_output=True,
+                                   text=True)
+        assert committed.returncode == 0, committed.stderr
+        assert (tmp_path / f"{name}.sp").read_text() == committed.stdout
+        assert (ROOT / "benches" / f"{name}.sp").read_text() == committed.stdout
+
+
+def test_write_command_with_garbled_limits_fails(tmp_path, capsys):
+    limits = tmp_path / "limits.toml"
+    limits.write_text("kind = \"analog\"\n")
+    assert benches.main([str(ROOT / "designs" / "dac8s.toml"), str(tmp_path / "out"), "--limits",
+                         str(limits)]) == 1
+    assert "has no condition vout" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
+
+
+def test_sweeps_hold_clk_high_and_every_code(dac8s, conditions):
+    transfer = benches.text("transfer", dac8s, conditions)
+    linearity = benches.text("linearity", dac8s, conditions)
+    for text in (transfer, linearity):
+        assert "xdut vdd vss ibias d0 d1 d2 d3 d4 d5 d6 d7 clk ref iout ioutb dac8s" in text
+        assert "vclk clk 0 {vdd}" in text and "vref ref 0 0" in text
+        assert "vout iout 0 {vout}" in text and "voutb ioutb 0 {vout}" in text
+    assert "dc vcode 0 255 1\nwrdata transfer.txt i(vout)" in transfer
+    assert "bcode code 0 v = 4 * v(unary) + v(binary)" in linearity
+    assert "dc vunary 0 63 1\nwrdata unary.txt i(vout)\ndc vbinary 0 3 1\nwrdata binary.txt i(vout)" in linearity
+
+
+# the clocked step deck, its times evaluated as ngspice would
+
+PARAMETERS = {"tstep": 20e-9, "tedge": 1e-9, "tgap": 10e-9, "trest": 40e-9, "tsettle": 200e-9, "vdd": 1.8}
+
+
+def _value(text, values):
+    text = text.strip("{}")
+    text = re.sub(r"(\d)n\b", r"\1e-9", re.sub(r"(\d)p\b", r"\1e-12", text))
+    return eval(text, {"floor": math.floor}, dict(values))
+
+
+def _points(line, values):
+    fields = re.findall(r"\{[^}]*\}|\S+", re.search(r"pwl\((.*)\)", line).group(1))
+    return [(_value(time, values), _value(level, values)) for time, level in zip(fields[::2], fields[1::2])]
+
+
+def _bits(code, values, name):
+    return {f"{name}{index}": code >> index & 1 for index in range(8)}
+
+
+def _deck(dac8s, conditions, tsettle=200e-9):
+    text = benches.text("step", dac8s, conditions)
+    values = dict(PARAMETERS, tsettle=tsettle)
+    for name, code in (("from", 0), ("to", 128), ("back", 127)):
+        values.update(_bits(code, values, name))
+    lines = {line.split()[0]: line for line in text.splitlines() if re.match(r"(vd\d|vclk|vmark) ", line)}
+    return text, values, lines
+
+
+def _level(points, time):
+    return float(np.interp(time, [point[0] for point in points], [point[1] for point in points]))
+
+
+@pytest.mark.parametrize("tsettle", [50e-9, 200e-9])
+def test_step_data_change_while_clk_is_low(dac8s, conditions, tsettle):
+    text, values, lines = _deck(dac8s, conditions, tsettle)
+    clock = _points(lines["vclk"], values)
+    releases = [20e-9, 20e-9 + tsettle + 10e-9, 20e-9 + tsettle + 50e-9]
+    for release in releases:
+        # CLK is low from 5 ns before the release to its rising edge
+        for time in np.linspace(release - 5e-9, release, 11):
+            assert _level(clock, time) == pytest.approx(0.0)
+        assert _level(clock, release + 1e-9) == pytest.approx(1.8)
+    codes = [0, 128, 127, 128]
+    for index in range(8):
+        data = _points(lines[f"vd{index}"], values)
+        changes = [time for (time, level), (_, after) in zip(data, data[1:]) if level != after]
+        assert all(release - 5e-9 < time < release - 1e-9 for time in changes
+                   for release in [min(releases, key=lambda value: abs(value - time))])
+        for position, release in enumerate(releases):
+            assert _level(data, release) == pytest.approx(1.8 * (codes[position + 1] >> index & 1))
+            assert _level(data, release - 6e-9) == pytest.approx(1.8 * (codes[position] >> index & 1))
+    # the run ends 10 ns after the major carry's tsettle
+    stop = _value(re.search(r"\.tran 0\.1n (\{[^}]*\})", text).group(1), values)
+    assert stop == pytest.approx(releases[2] + tsettle + 10e-9)
+
+
+def test_step_mark_opens_both_windows(dac8s, conditions):
+    _, values, lines = _deck(dac8s, conditions)
+    mark = _points(lines["vmark"], values)
+    time = np.linspace(0, mark[-1][0], 47001)
+    level = np.array([_level(mark, moment) for moment in time])
+    assert measure.crossing(time, level, 0.5) == pytest.approx(20.5e-9)
+    assert measure.crossing(time, level, 1.5) == pytest.approx(220e-9, abs=1e-11)
+    assert measure.crossing(time, level, 2.5) == pytest.approx(222e-9, abs=1e-11)
+    assert measure.crossing(time, level, 3.5) == pytest.approx(260e-9, abs=1e-11)
+    assert measure.crossing(time, level, 4.5) == pytest.approx(270.5e-9)
+    assert measure.crossing(time, level, 5.5) == pytest.approx(470e-9, abs=1e-11)
+
+
+# the summed transfer
+
+def test_summed_transfer_by_hand():
+    # unary cells of 4.1, 3.9 and 4.2 units, binary bits of 1.02 and 1.97 units, 0.3 units off
+    unary = np.array([0.3, 4.4, 8.3, 12.5]) * UNIT
+    binary = np.array([0.3, 1.32, 2.27, 3.29]) * UNIT
+    current = measure.summed(unary, binary)
+    assert len(current) == 16
+    assert current[0] == pytest.approx(0.3 * UNIT)
+    assert current[6] == pytest.approx((4.4 + 1.97) * UNIT)
+    assert current[13] == pytest.approx((12.5 + 1.02) * UNIT)
+    assert current[15] == pytest.approx((12.5 + 2.99) * UNIT)
+
+
+@pytest.mark.parametrize("unary, code, dnl", [
+    # LSB 15.1/15; the steps into codes 8 and 12 are 1.6 and 0.5 units, or 0.5 and 1.6
+    ([0, 4, 8.6, 12.1], 8, 1.6 * 15 / 15.1 - 1),
+    ([0, 4, 7.5, 12.1], 12, 1.6 * 15 / 15.1 - 1),
+])
+def test_summed_transfer_worst_step_in_both_orders(unary, code, dnl):
+    found = measure.figures(measure.summed(np.array(unary) * UNIT, np.arange(4) * UNIT))
+    assert found["dnl_code"] == code
+    assert found["dnl_lsb"] == pytest.approx(dnl)
+
+
+@pytest.mark.parametrize("unary, binary, message", [
+    (64, 3, "3 states, which is not 2\\^b"),
+    (64, 1, "1 states, which is not 2\\^b"),
+    (2, 4, "2 unary by 4 binary states are not 2\\^N codes"),
+    (128, 4, "128 unary by 4 binary states are not 2\\^N codes"),
+    (63, 4, "63 unary by 4 binary states are not 2\\^N codes"),
+])
+def test_summed_counts_past_each_limit_fail(unary, binary, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.summed(np.arange(unary) * 4 * UNIT, np.arange(binary) * UNIT)
+
+
+def test_summed_counts_at_each_limit_pass():
+    assert len(measure.summed(np.arange(4) * 4 * UNIT, np.arange(4) * UNIT)) == 16
+    assert len(measure.summed(np.arange(64) * 4 * UNIT, np.arange(4) * UNIT)) == 256
+
+
+def _sweep(path, current, step=1.0):
+    path.write_text("".join(f" {index * step:.8e}  {value:.10e}\n" for index, value in enumerate(current)))
+
+
+def _post(folder, *arguments):
+    result = subprocess.run([sys.executable, "-m", "necma.measure", *arguments], cwd=ROOT, capture_output=True,
+                            text=True, env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"})
+    return result, dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+
+
+def _stuck_cell(folder):
+    # unary cell 32 never switches on, as under decoder_stuck
+    unary = np.array([4 * state - (4 if state >= 32 else 0) for state in range(64)], dtype=float) * UNIT
+    _sweep(folder / "unary.txt", unary)
+    _sweep(folder / "binary.txt", np.arange(4) * UNIT)
+
+
+LINEARITY = ("linearity", "unary.txt", "--binary", "binary.txt", "--dnl-limit", "0.5", "--inl-limit", "0.5")
+
+
+def test_post_script_sums_the_sweeps(tmp_path):
+    _stuck_cell(tmp_path)
+    for design_arguments in ([], ["--design", str(ROOT / "designs" / "dac8s.toml")]):
+        result, printed = _post(tmp_path, *LINEARITY, *design_arguments)
+        assert result.returncode == 0, result.stderr
+        # I(c) = c, less 4 from code 128: LSB 251/255, DNL(128) = -3 x 255/251 - 1
+        assert float(printed["dnl_lsb"]) == pytest.approx(3 * 255 / 251 + 1, rel=1e-5)
+        assert printed["dnl_pass"] == "0"
+        assert "worst DNL at code 128" in result.stdout
+    dnl, _ = measure.read_codes(tmp_path / "codes.csv")
+    assert len(dnl) == 255
+
+
+@pytest.mark.parametrize("name, text, message", [
+    ("binary.txt", None, "binary sweep .* not found"),
+    ("unary.txt", None, "unary sweep .* not found"),
+    ("binary.txt", "", "binary sweep .* is empty"),
+    ("binary.txt", " 0 0\n 1 1e-6\n 2 x\n 3 3e-6\n", "unparsed line"),
+    ("binary.txt", " 0 0\n 1 1e-6\n 2 nan\n 3 3e-6\n", "not finite"),
+    ("binary.txt", " 0 0\n 2 1e-6\n 1 2e-6\n 3 3e-6\n", "row 1 is code 2"),
+    ("unary.txt", "".join(f" {state} {4e-6 * state}\n" for state in range(63)), "holds 63 states, expected 64"),
+])
+def test_missing_or_garbled_sweeps_fail(tmp_path, name, text, message):
+    _stuck_cell(tmp_path)
+    if text is None:
+        (tmp_path / name).unlink()
+    else:
+        (tmp_path / name).write_text(text)
+    result, printed = _post(tmp_path, *LINEARITY, "--design", str(ROOT / "designs" / "dac8s.toml"))
+    assert result.returncode == 1
+    assert re.search(message, result.stderr), result.stderr
+    assert printed == {}
+
+
+def test_binary_sweep_only_for_the_linearity_bench(tmp_path):
+    _stuck_cell(tmp_path)
+    result, _ = _post(tmp_path, "transfer", "unary.txt", "--binary", "binary.txt")
+    assert result.returncode == 1 and "only the linearity bench" in result.stderr
+
+
+# the clocked step run
+
+LSB = 3.7e-3
+TAU = 3.7e-9
+RELEASES = (20e-9, 230e-9, 270e-9)
+HALF_END, CARRY_START = 222e-9, 260e-9
+TIME = np.linspace(0, 480e-9, 48001)
+
+
+def _mark(time):
+    first, _, third = RELEASES
+    points = [(0, 0), (first, 0), (first + 1e-9, 1), (first + 200e-9, 1), (first + 200.01e-9, 2),
+              (HALF_END, 2), (HALF_END + 1e-11, 3), (CARRY_START, 3), (CARRY_START + 1e-11, 4),
+              (third, 4), (third + 1e-9, 5), (third + 200e-9, 5), (third + 200.01e-9, 6)]
+    return np.interp(time, [point[0] for point in points], [point[1] for point in points])
+
+
+def _pole(time, start, final, release):
+    edge = release + 0.5e-9
+    return np.where(time < edge, start, final + (start - final) * np.exp(-np.clip(time - edge, 0, None) / TAU))
+
+
+def _steps(time):
+    """0 to 128 LSB at the first release, to 127 at the second and back to 128 at the third."""
+    output = _pole(time, 0.0, 128 * LSB, RELEASES[0])
+    output = np.where(time < RELEASES[1] + 0.5e-9, output, _pole(time, 128 * LSB, 127 * LSB, RELEASES[1]))
+    return np.where(time < RELEASES[2] + 0.5e-9, output, _pole(time, 127 * LSB, 128 * LSB, RELEASES[2]))
+
+
+def _step_folder(folder, output, mark=None):
+    mark = _mark(TIME) if mark is None else mark
+    (folder / "levels.txt").write_text("".join(f"code_{code} = {code * LSB:.9e}\n" for code in (0, 255, 127, 128)))
+    (folder / "steps.txt").write_text("".join(f" {t:.9e} {v:.9e} {t:.9e} {m:.9e}\n"
+                                              for t, v, m in zip(TIME, output, mark)))
+    return folder
+
+
+def test_step_windows_of_one_run(tmp_path):
+    found = measure.step_figures(_step_folder(tmp_path, _steps(TIME)), "3.7k", "1p", wave="steps.txt")
+    # a single pole settles 128 LSB to half an LSB in tau ln(256) and 1 LSB in tau ln(2)
+    assert found["half_settle_ns"] == pytest.approx(3.7 * math.log(256), rel=5e-3)
+    assert found["carry_settle_ns"] == pytest.approx(3.7 * math.log(2), rel=5e-3)
+    assert found["half_error_lsb"] == pytest.approx(0.0, abs=1e-6)
+    assert found["carry_error_lsb"] == pytest.approx(0.0, abs=1e-6)
+    # the tail of the step back to 127, exp(-29.5 / 3.7) LSB where the window opens 10.5 ns ahead of the
+    # major carry, adds 1.2e-3 LSB ns
+    assert found["glitch_lsb_ns"] == pytest.approx(3.7 * math.exp(-29.5 / 3.7) * (1 - math.exp(-10.5 / 3.7)),
+                                                   rel=0.01)
+    assert found["settled"]
+
+
+def _triangle(time, start, height):
+    return np.interp(time, [start, start + 1e-9, start + 2e-9], [0, height, 0], left=0, right=0)
+
+
+@pytest.mark.parametrize("dip_first", [True, False])
+def test_glitch_of_the_major_carry_in_both_orders(tmp_path, dip_first):
+    # a dip of 2 LSB and a peak of 1 LSB, each 2 ns wide, after the third release; a peak of
+    # 5 LSB after the first release, which the carry's figure must leave out
+    edge = RELEASES[2] + 0.5e-9
+    heights = (-2 * LSB, LSB) if dip_first else (LSB, -2 * LSB)
+    output = _steps(TIME) + _triangle(TIME, edge, heights[0]) + _triangle(TIME, edge + 3e-9, heights[1])
+    output += _triangle(TIME, RELEASES[0] + 2e-9, 5 * LSB)
+    found = measure.step_figures(_step_folder(tmp_path, output), "3.7k", "1p", wave="steps.txt")
+    # 2 LSB x 2 ns / 2 + 1 LSB x 2 ns / 2
+    assert found["glitch_lsb_ns"] == pytest.approx(3.0, rel=1e-3)
+    assert found["glitch_peak_lsb"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_glitch_before_the_release_counts(tmp_path):
+    # feedthrough of 1 LSB for 2 ns while CLK is low ahead of the major carry
+    output = _steps(TIME) + _triangle(TIME, RELEASES[2] - 5e-9, -LSB)
+    found = measure.step_figures(_step_folder(tmp_path, output), "3.7k", "1p", wave="steps.txt")
+    assert found["glitch_lsb_ns"] == pytest.approx(1.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("error_lsb, passes", [(0.49, True), (0.51, False)])
+def test_carry_error_at_the_window(tmp_path, error_lsb, passes):
+    output = _steps(TIME) + np.where(TIME > RELEASES[2] + 0.5e-9, error_lsb * LSB, 0.0)
+    found = measure.step_figures(_step_folder(tmp_path, output), "3.7k", "1p", wave="steps.txt")
+    assert found["carry_error_lsb"] == pytest.approx(error_lsb, rel=1e-3)
+    assert (found["carry_error_lsb"] <= 0.5) is passes
+    assert found["half_error_lsb"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_post_script_prints_the_step_figures(tmp_path):
+    _step_folder(tmp_path, _steps(TIME))
+    result, printed = _post(tmp_path, "step", "steps.txt", "--rload", "3.7k", "--cload", "1p", "--design",
+                            str(ROOT / "designs" / "dac8s.toml"))
+    assert result.returncode == 0, result.stderr
+    assert sorted(printed) == ["carry_error_lsb", "carry_settle_ns", "glitch_lsb_ns", "glitch_peak_lsb",
+                               "half_error_lsb", "half_settle_ns"]
+    assert float(printed["half_settle_ns"]) == pytest.approx(3.7 * math.log(256), rel=5e-3)
+
+
+@pytest.mark.parametrize("change, message", [
+    ("missing", "waveform .* not found"),
+    ("garbled", "unparsed line"),
+    ("short", "the mark never rises through 3.5"),
+    ("before tsettle", "the mark never rises through 1.5"),
+    ("levels", "lacks code 128"),
+])
+def test_missing_or_garbled_step_output_fails(tmp_path, change, message):
+    _step_folder(tmp_path, _steps(TIME))
+    if change == "missing":
+        (tmp_path / "steps.txt").unlink()
+    elif change == "garbled":
+        with (tmp_path / "steps.txt").open("a") as stream:
+            stream.write(" 4.8e-07 0.47 4.8e-07 six\n")
+    elif change in ("short", "before tsettle"):
+        # a run cut before the major carry, or before its tsettle
+        end = CARRY_START - 1e-9 if change == "short" else RELEASES[2] + 100e-9
+        keep = TIME < end
+        lines = (tmp_path / "steps.txt").read_text().splitlines()
+        (tmp_path / "steps.txt").write_text("\n".join(line for line, kept in zip(lines, keep) if kept) + "\n")
+    else:
+        (tmp_path / "levels.txt").write_text("code_0 = 0\ncode_255 = 0.94\ncode_127 = 0.47\n")
+    result, printed = _post(tmp_path, "step", "steps.txt", "--rload", "3.7k", "--cload", "1p", "--design",
+                            str(ROOT / "designs" / "dac8s.toml"))
+    assert result.returncode == 1
+    assert re.search(message, result.stderr), result.stderr
+    assert printed == {}
+
+
+# compliance on the schematic, whose sources sit inside the cluster cells
+
+def test_compliance_finds_256_sources_in_the_schematic(tmp_path, dac8s):
+    path = segmented.write_block(dac8s, tmp_path)
+    ports, devices = compliance.read_netlist(path, "dac8s")
+    assert ports == segmented.top_ports(dac8s)
+    found = compliance.check_count(compliance.current_sources(devices), 256)
+    names = {device.name for device in found}
+    assert "XC1.XU0.XM1" in names and "XUref_0.XM1" in names and "XUb1_1.XM1" in names
+    cell = next(device for device in found if device.name == "XC32.XU3.XM1")
+    assert cell.other() == "X32"
+    assert compliance.probe(cell) == "@m.xdut.xc32.xu3.xm1.msky130_fd_pr__pfet_01v8"
+
+
+def test_compliance_names_inner_nets_by_their_cell(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text("\n".join([
+        ".subckt leaf VDD IBIAS X", f"XM1 n IBIAS VDD VDD {compliance.PFET} w=1 l=5",
+        f"XM2 X VSS n VDD {compliance.PFET} w=1 l=5", ".ends",
+        ".subckt blk VDD VSS IBIAS IOUT", "XA VDD IBIAS IOUT leaf", ".ends", ""]))
+    ports, devices = compliance.read_netlist(path, "blk")
+    found = compliance.current_sources(devices)
+    assert [device.name for device in found] == ["XA.XM1"]
+    assert compliance.node(found[0].other()) == "v(xdut.xa.n)"
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt leaf A B\nXL A B leaf\n.ends\n.subckt blk VDD IBIAS\nXA VDD IBIAS leaf\n.ends\n", "places itself"),
+    (".subckt leaf A B C\n.ends\n.subckt blk VDD IBIAS\nXA VDD IBIAS leaf\n.ends\n", "with 2 nets for its 3 ports"),
+])
+def test_garbled_hierarchy_fails(tmp_path, text, message):
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    with pytest.raises(compliance.ComplianceError, match=message):
+        compliance.read_netlist(path, "blk")
+
+
+# one mismatch sample of the schematic: the summed linearity sweeps against every code
+
+SEED = 7
+# ngspice expands the kit's models for a netlist of this size about fifteen times faster in
+# its HSPICE mode, which is also the mode of the sign-off runs
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
+
+
+def _simulate(deck, folder, output):
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "run.sp").write_text(deck)
+    result = subprocess.run([spice.ngspice(), "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                            timeout=spice.TIMEOUT_S)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log[-3000:]
+    assert not re.search(r"^\s*error\b|no such vector|singular matrix", log, re.I | re.M), log[-3000:]
+    assert (folder / output).is_file(), log[-3000:]
+    return folder
+
+
+def test_summed_sample_equals_its_full_sweep(tmp_path, dac8s, conditions):
+    schematic = segmented.write_block(dac8s, tmp_path / "spice")
+    head = ["* one mismatch sample", spice.model_line("tt", mismatch=True), f".option seed={SEED}", ".temp 27",
+            ".param vdd=1.8", ".param vout=0.3", f".include {schematic}"]
+    jobs = []
+    for name, output in (("linearity", "binary.txt"), ("transfer", "transfer.txt")):
+        deck = "\n".join(head) + "\n" + benches.text(name, dac8s, conditions).split("\n", 1)[1]
+        deck = deck.replace(".param vout=0.75\n", "")
+        jobs.append((deck, tmp_path / name, output))
+    with ThreadPoolExecutor(max_workers=min(2, spice.cores())) as pool:
+        folders = list(pool.map(lambda job: _simulate(*job), jobs))
+
+    summed = measure.read_segments(folders[0] / "unary.txt", folders[0] / "binary.txt", dac8s)
+    full = measure.read_transfer(folders[1] / "transfer.txt", 256)
+    lsb = (full[-1] - full[0]) / 255
+    # the sample has mismatch, and the sum holds it
+    assert measure.figures(full)["inl_lsb"] > 0.02
+    assert np.max(np.abs(summed - full)) / lsb < 1e-3
+
+
+# the fault decoder_stuck
+
+def test_fault_patch_holds_the_gate_of_cell_32_off(tmp_path, dac8s):
+    patch = ROOT / "tests" / "faults" / "decoder_stuck.patch"
+    assert patch.read_text().splitlines()[0].lower().startswith("deliberate test bug")
+    shutil.copytree(ROOT / "necma", tmp_path / "necma", ignore=shutil.ignore_patterns("__pycache__"))
+    result = subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    program = ("from necma import segmented\n"
+               "print(' '.join(','.join(segmented.slot_inputs(cell)) for cell in range(1, 64)))\n")
+    found = subprocess.run([sys.executable, "-c", program], cwd=tmp_path, capture_output=True, text=True,
+                           env={"PYTHONPATH": str(tmp_path), "PATH": "/usr/bin:/bin"})
+    assert found.returncode == 0, found.stderr
+    patched = [tuple(lines.split(",")) for lines in found.stdout.split()]
+    assert patched[31] == ("VSS", "VDD", "VSS")
+    assert patched[:31] + patched[32:] == [segmented.slot_inputs(cell) for cell in range(1, 64) if cell != 32]

@@ -6,7 +6,7 @@ NECMA generates SKY130 current-steering DAC arrays from a resolution and a unit 
 
 ```
 make dac      # builds the views of the default design dac6 under build/
-make check    # runs the unit tests, then signoff run on dac6, on the generated dac5 and on the cells of dac8s
+make check    # runs the unit tests, then signoff run on dac6, on the generated dac5 and on dac8s
 ```
 
 Both set up the Python environment (`.venv`, Python 3.11, with numpy, klayout and matplotlib from PyPI) on a fresh machine. `make check` also builds the gm/ID tables and mismatch coefficients that the tests need, in about 3.5 minutes on two cores. CI runs `.ci/run`, which calls `make check` and prints `signoff/pending` at the end.
@@ -20,10 +20,11 @@ Both set up the Python environment (`.venv`, Python 3.11, with numpy, klayout an
 | `make signoff` | `signoff run signoff/dac6.toml` |
 | `make dac5`, `make signoff-dac5` | `necma dac --bits 5 --unit-current 2u` into build/dac5, and its signoff run |
 | `make design-dac8s` | writes designs/dac8s.toml, the segmented block's record, with the order of `necma order` |
-| `make views-dac8s`, `make signoff-dac8s` | layout and schematic of every cell of dac8s, and `signoff run signoff/dac8s.toml` |
+| `make views-dac8s`, `make signoff-dac8s` | layout and schematic of dac8s and its cells, and `signoff run signoff/dac8s.toml` |
+| `make signoff-dac8s-benches` | the benches of dac8s and the fault decoder_stuck (`signoff/dac8s-benches.toml`), outside CI, about four CPU hours |
 | `make crossings` | the specification's rows at the crossings of its ranges, outside CI (doc/crossings.rst) |
 
-The command `necma` is installed in the environment as `.venv/bin/necma`, which the lines below use. After `make check`, `.venv/bin/necma size --bits 6 --unit-current 1u` prints the sizing and its predicted figures (4 to 8 bits are served), and `.venv/bin/necma check-layout build/gds/dac6.gds` checks the block's guard rings, dummies and latch-up reach. `.venv/bin/necma design --bits N --unit-current I` writes the record of another block to `designs/dacN.toml`, or to `designs/NAME.toml` with `--name NAME`, where NAME is a letter followed by letters, digits or underscores. `.venv/bin/necma plot-linearity` draws DNL and INL per code of every linearity sample of the last signoff run, and `.venv/bin/necma datasheet` writes doc/datasheet.rst from it, with a port table and a picture of the layout beside it (`--from`, `--design` and `--config` name another block's run, record and configuration). Each block's LEF abstract is written beside its GDS (build/lef/dac6.lef, build/NAME/lef/NAME.lef), and its schematic is one file that includes every leaf subcircuit. `.venv/bin/necma dac --bits N --unit-current I [--name NAME]` sizes, draws and writes a block of 4 to 8 bits into build/NAME (dacN unless given), with its testbenches, limits, signoff configuration and a datasheet stub, and prints the command that signs it off (doc/generate.rst). `.venv/bin/necma order` prints the switching-order study of dac8s against the paper on magic-square layout and writes the chosen order to build/order (doc/order.rst). dac8s, the 8-bit segmented block, has its cells drawn and signed off, and its top level is not drawn yet (doc/dac8s.rst). `.venv/bin/necma report` prints the arithmetic of the report on self-correcting converters beside its printed values (doc/converter.rst). doc/sizing.rst, doc/layout.rst and doc/benches.rst describe the method, the block and the benches.
+The command `necma` is installed in the environment as `.venv/bin/necma`, which the lines below use. After `make check`, `.venv/bin/necma size --bits 6 --unit-current 1u` prints the sizing and its predicted figures (4 to 8 bits are served), and `.venv/bin/necma check-layout build/gds/dac6.gds` checks the block's guard rings, dummies and latch-up reach. `.venv/bin/necma design --bits N --unit-current I` writes the record of another block to `designs/dacN.toml`, or to `designs/NAME.toml` with `--name NAME`, where NAME is a letter followed by letters, digits or underscores. `.venv/bin/necma plot-linearity` draws DNL and INL per code of every linearity sample of the last signoff run, and `.venv/bin/necma datasheet` writes doc/datasheet.rst from it, with a port table and a picture of the layout beside it (`--from`, `--design` and `--config` name another block's run, record and configuration). Each block's LEF abstract is written beside its GDS (build/lef/dac6.lef, build/NAME/lef/NAME.lef), and its schematic is one file that includes every leaf subcircuit. `.venv/bin/necma dac --bits N --unit-current I [--name NAME]` sizes, draws and writes a block of 4 to 8 bits into build/NAME (dacN unless given), with its testbenches, limits, signoff configuration and a datasheet stub, and prints the command that signs it off (doc/generate.rst). `.venv/bin/necma order` prints the switching-order study of dac8s against the paper on magic-square layout and writes the chosen order to build/order (doc/order.rst). dac8s, the 8-bit segmented block, is drawn and passes drc, lvs and pex in CI, and its benches run outside CI (doc/dac8s.rst). `.venv/bin/necma report` prints the arithmetic of the report on self-correcting converters beside its printed values (doc/converter.rst). doc/sizing.rst, doc/layout.rst and doc/benches.rst describe the method, the block and the benches.
 
 ## Tools
 
