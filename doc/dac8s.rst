@@ -1,7 +1,7 @@
 dac8s
 =====
 
-dac8s is the 8-bit segmented DAC of NECMA. Its six upper bits switch 63 unary cells of four unit sources each, in the order of the order study (doc/order.rst), and its two lower bits and the reference cell stay binary. Full scale is 255 unit currents into IOUT and IOUTB. The cells of the block are drawn from the design record ``designs/dac8s.toml`` and signed off one by one. The top level, with its matrix, fan-out channel, slot rows and benches, is not drawn yet, and every row of the specification stays open in ``signoff/pending`` until it is.
+dac8s is the 8-bit segmented DAC of NECMA. Its six upper bits switch 63 unary cells of four unit sources each, in the order of the order study (doc/order.rst), and its two lower bits and the reference cell stay binary. Full scale is 255 unit currents into IOUT and IOUTB. The block and every cell of it are drawn from the design record ``designs/dac8s.toml``.
 
 Design record
 -------------
@@ -114,6 +114,41 @@ The latch is transparent while CLK is high and holds while CLK is low. The data 
 
 The three slot kinds share one outline, so that they abut in a row. VDD, VSS, IOUT and IOUTB run across the whole width of every slot. The data and clock pads reach the lower edge and X the upper edge. The slot stands inside the sizing's estimate of 4.5 x 20 um.
 
+Block
+-----
+
+``make views-dac8s`` draws the block (``necma.layout.segmented_top``) beside its cells, with its schematic (``necma.segmented.block``, every unit its own instance) and its LEF abstract (``build/lef/dac8s.lef``). The block is 172.7 x 88.1 um, 15,210 um2.
+
+The core is 16 x 16 units, an 8 x 8 grid of clusters placed as the order table numbers them, in a full ring of 67 dummies and the bias diode. The diode stands in the ring row nearest the switches, under the IBIAS spine. The binary cluster at place 64 holds four unit sources: bit 1 down its left column, bit 0 at the bottom and the reference cell at the top of its right column. An n-tap ring on VDD surrounds the matrix and a p-tap ring on VSS the whole block.
+
+Each cluster joins its XA and XB drains on met3 across its lower row, and the joined net runs down a channel track beside the cluster. The channels end in a fan-out channel of met3 tracks under the matrix, which brings each drain to the X pad of its slot. The 66 slots (63 unary, bit 1, bit 0 and the reference cell) stand in two rows of 33, the lower row mirrored and shifted by half a slot, so that both rows face the 19 met1 input lines between them (R1 to R7, C1 to C7, CLK, VDD, VSS, D0, D1, REF and the decoder inputs). The row decoder stands above the lines and the column decoder below them, at the right end of the rows. IOUT and IOUTB run on met3.
+
+Every net is drawn by the project's router, which refuses a net with no free track. The slots follow the drain lines across the matrix, so a slot can sit up to about 2 um off its cluster's column, and the reference cell's slot stands among the next column's, because the binary cluster's column holds ten drain nets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - metal
+     - edge
+   * - VDD
+     - met2
+     - top
+   * - IBIAS
+     - met3
+     - top
+   * - VSS
+     - met1
+     - right, the p-tap ring
+   * - D0 to D7, CLK, REF
+     - met2
+     - right
+   * - IOUT, IOUTB
+     - met3
+     - left
+
+``tests/test_segmented_top.py`` extracts the nets of the drawn block and holds that the drains of every cluster reach the slot that decodes the cluster's step, which lvs cannot see, because the clusters are alike. ``necma check-layout build/gds/dac8s.gds`` finds both rings, every unit with its neighbours and the dummies, and the latch-up reach, as for dac6.
+
 Decoder
 -------
 
@@ -151,4 +186,70 @@ Logic test
 Sign-off
 --------
 
-``make signoff-dac8s`` runs ``signoff run signoff/dac8s.toml``, which CI runs whole. drc, lvs and pex pass on all twelve cells, and lock passes. The block is listed with no layout, so its lef and area are not judged, and the spec rows fail because their benches are not written yet. Each of them stands in ``signoff/pending``, and the verdict is SIGNOFF OPEN. The fault decoder_stuck and the stretch rows come with the block.
+``make signoff-dac8s`` runs ``signoff run signoff/dac8s.toml``, which CI runs whole. drc, lvs and pex pass on the block and all twelve cells, lef passes on ``build/lef/dac8s.lef``, and lock passes. That configuration lists no bench, because the runs that the rows call for take about four CPU hours (doc/benches.rst, dac8s), so every row of the specification fails there and stands in ``signoff/pending`` with its best figure, and the verdict is SIGNOFF OPEN. The area row is judged on the drawn block and met.
+
+The benches and the fault decoder_stuck are listed in ``signoff/dac8s-benches.toml`` (``make signoff-dac8s-benches``). The figures below come from ``signoff sim signoff/dac8s-benches.toml transfer``, ``step`` and ``compliance`` on the extracted block at every corner, and from ``signoff sim ... --schematic`` of the same configuration for linearity. No whole ``signoff run`` of that configuration has been made.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - limit
+     - run
+   * - full_scale
+     - 253.23 to 254.40 uA over the 14 corner and vout runs
+     - 216.75 to 293.25 uA
+     - transfer, extracted
+   * - dnl_corners, inl_corners
+     - 0.0027, 0.0027 LSB at ss_hot, vout 0.3 V
+     - 0.5 LSB
+     - transfer, extracted
+   * - dnl_yield, inl_yield
+     - 1.0, 1.0 (largest \|DNL\| 0.108, \|INL\| 0.348 LSB)
+     - 0.95
+     - linearity, schematic, tt, 40 samples at each vout
+   * - settling_half
+     - 0.351 LSB at ff_hot
+     - 0.5 LSB
+     - step, extracted
+   * - settling_carry
+     - 0.305 LSB at ff_hot
+     - 0.5 LSB
+     - step, extracted
+   * - saturation
+     - 122.2 mV at ss_hot, vout 1.2 V
+     - 0 mV
+     - compliance, extracted
+   * - area
+     - 15,210 um2
+     - 30,000 um2
+     - ``signoff run signoff/dac8s.toml``
+   * - self_measurement
+     - not built
+     - 0.05 LSB
+     -
+   * - inl_3sigma (stretch)
+     - 0.368 LSB, not met
+     - 0.25 LSB
+     - linearity, schematic
+   * - settling_fast (stretch)
+     - 0.361 LSB at ff_hot
+     - 0.5 LSB
+     - step, extracted
+   * - glitch (stretch)
+     - 18.4 to 73.6 LSB ns, not met
+     - 1 LSB ns
+     - step, extracted
+   * - saturation_supply (stretch)
+     - -49.9 mV at ss_hot, 1.62 V, not met
+     - 0 mV
+     - compliance, extracted
+   * - area_goal (stretch)
+     - 15,210 um2, not met
+     - 12,000 um2
+     - ``signoff run signoff/dac8s.toml``
+
+The saturation margin of 122.2 mV lies within 1 mV of the sizing's 121.5 mV at the same corner and vout. The settling errors and the glitch are largest in the hot corners and come from the bias net. The step couples into IBIAS through the gate-drain capacitance of the 256 sources, and the net recovers over microseconds. On the schematic at tt the glitch's peak is 0.09 LSB, and a 100 pF capacitor from IBIAS to VDD in the testbench brought the glitch to 0.74 LSB ns and the settling error to 0.002 LSB. The block has no such capacitor yet.
+
+The fault decoder_stuck (``tests/faults/decoder_stuck.patch``) gives its slot VSS on A and C, in the schematic and in the layout, whose router wires the gate from the same table. Under it the transfer bench on the schematic finds DNL = -4.05 LSB at code 128 at all 14 corner and vout runs, against 1.2e-8 LSB without it, so dnl_corners fails as it must. signoff's faults check itself was not run to its verdict, because it reruns the clean specification.

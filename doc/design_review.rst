@@ -115,25 +115,25 @@ dac8s review
      - high
      - For 42 of the 63 unary cells the on condition reads R(a+1) as well as R(a) and C(b). A two-input R(a) AND C(b) gives 8 uA at code 64 instead of 64 uA, and 12 uA at code 36 instead of 36 uA.
      - Each slot has an AO21 gate on R(a+1), R(a) and C(b).
-     - ``tests/test_decoding.py::test_decoder_at_transistor_level`` runs both thermometer decoders and the 63 decode gates and latches of the schematic at tt over all 64 unary states with CLK high, and finds exactly m cells on at state m. ``test_two_input_gate_fails_as_the_review_says`` gives 8 and 12 cells at codes 64 and 36 for the two-input gate (doc/dac8s.rst). dnl_corners and the fault decoder_stuck come with the dac8s block, open as ``dac8s:spec:dnl_corners``.
+     - ``tests/test_decoding.py::test_decoder_at_transistor_level`` runs both thermometer decoders and the 63 decode gates and latches of the schematic at tt over all 64 unary states with CLK high, and finds exactly m cells on at state m. ``test_two_input_gate_fails_as_the_review_says`` gives 8 and 12 cells at codes 64 and 36 for the two-input gate (doc/dac8s.rst). Under the fault decoder_stuck the transfer bench finds DNL = -4.05 LSB at code 128 at all 14 corner and vout runs on the schematic, which fails dnl_corners. The benches run outside CI, and dnl_corners stays open as ``dac8s:spec:dnl_corners`` (doc/dac8s.rst).
    * - DS2
      - Sweeps of 256 codes at 40 samples do not fit CI's hour on 2 cores.
      - high
      - A netlist of dac8s's device count takes 33 s for a 256-code DC sweep and 113 s for a 700 ns transient, so the benches as planned for dac6 add up to about 52 minutes on 2 cores before DRC, LVS and dac6.
      - The linearity samples sweep the 64 unary and 3 binary states and sum the 256 codes, which is exact with held outputs. Transfer keeps the full sweep at the corners, and both steps share one transient.
-     - Not built yet. A test holding one sample's summed transfer equal to its full sweep comes with the dac8s benches, open with ``dac8s:spec:dnl_yield``. Every dac8s closing note quotes CI's time on 2 cores.
+     - ``tests/test_dac8s_benches.py::test_summed_sample_equals_its_full_sweep`` holds one mismatch sample's summed transfer equal to its full 256-code sweep within 8.7e-7 LSB. The finding's budget was not met: a 256-code sweep takes 123 to 377 s on one core on the schematic and 587 s on the extracted block, because ngspice expands the kit's binned models for every one of the 2,548 transistors, and the runs of the rows come to about four CPU hours. The benches run under ``signoff/dac8s-benches.toml``, outside CI, and every row stays in ``signoff/pending`` (doc/benches.rst, doc/dac8s.rst).
    * - DS3
      - Row and column lines race at the major carry.
      - medium
      - From code 127 to 128 the lines C1 to C7 fall while R4 rises. A skew between them turns 7 cells (28 LSB) on or off for that time, and 1 LSB ns of glitch allows only 36 ps of skew.
      - Each slot has a latch between its gate and its driver, transparent while CLK is high, and bits 1 and 0 pass through gates and latches of the same kind.
-     - The latch dac8s_latch is drawn and signed off with the slots (``signoff run signoff/dac8s.toml``), and the logic test holds every latch output through a change of every input with CLK low. The step bench's glitch figure (stretch row glitch) comes with the dac8s block, open with ``dac8s:spec:settling_carry``.
+     - The latch dac8s_latch is drawn and signed off with the slots (``signoff run signoff/dac8s.toml``), and the logic test holds every latch output through a change of every input with CLK low. The step bench gives a glitch of 18.4 to 73.6 LSB ns on the extracted block (``signoff sim signoff/dac8s-benches.toml step``), far above the stretch row's 1 LSB ns. It comes from the bias net, not from the race, whose peak is 0.09 LSB on the schematic (doc/dac8s.rst).
    * - DS4
      - The floorplan does not fit at dac6's pitch.
      - medium
      - Nine drain tracks in one channel widen the pitch to 8.31 um, and a cluster column of 12.94 um must feed eight slots of 2.17 um each in one row.
      - The drains of a cluster are split over the channels on its two sides, a fan-out channel runs under the matrix, and the slots stand in two rows.
-     - dac8s_cluster splits its drains into XA and XB on its two sides, and the three slot kinds share a 4.25 um outline, so 32 slots in a row span 136 um, inside the 143.5 um of the core and its dummy ring at the cluster pitch of 7.97 um (doc/dac8s.rst). The area rows come with the block, open as ``dac8s:spec:area``.
+     - dac8s_cluster splits its drains into XA and XB on its two sides, and the three slot kinds share a 4.25 um outline, so 32 slots in a row span 136 um, inside the 143.5 um of the core and its dummy ring at the cluster pitch of 7.97 um (doc/dac8s.rst). The block is 15,210 um2, which meets the area row (30,000 um2) in ``signoff run signoff/dac8s.toml`` and misses the stretch row area_goal (12,000 um2).
    * - DS5
      - The stretch area row's text did not match its number.
      - low
