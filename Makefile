@@ -10,7 +10,7 @@ TABLES := build/tables
 TABLE_SOURCES := necma/gmid.py necma/pelgrom.py necma/spice.py signoff/dac6.limits.toml
 
 .PHONY: venv tables design views dac dac5 test signoff signoff-dac5 crossings order design-dac8s views-dac8s \
-	signoff-dac8s signoff-dac8s-benches check clean
+	signoff-dac8s signoff-dac8s-benches signoff-dac8s-selfcal check clean
 
 venv: $(VENV)/installed
 
@@ -68,6 +68,10 @@ signoff-dac8s: views-dac8s
 # the benches of dac8s, outside CI: about four CPU hours
 signoff-dac8s-benches: views-dac8s
 	signoff run signoff/dac8s-benches.toml
+
+# the self-measurement of dac8s, outside CI: 40 samples, each about 5 CPU minutes on the schematic
+signoff-dac8s-selfcal: views-dac8s
+	signoff run signoff/dac8s-selfcal.toml
 
 check: test signoff signoff-dac5 signoff-dac8s
 

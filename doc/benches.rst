@@ -85,7 +85,7 @@ The bench prints recovery_error_lsb and the recovered and direct error of every 
 dac8s
 -----
 
-The decks of dac8s are benches/dac8s_transfer.sp, dac8s_linearity.sp and dac8s_step.sp, written by ``python -m necma.benches designs/dac8s.toml benches`` with their default conditions taken unscaled from signoff/dac8s.limits.toml. They carry the block's name because they stand beside dac6's decks, which the same command leaves as they are. Every deck selects ngspice's KLU solver, which sweeps a netlist of this size in about two thirds of the time of the default solver.
+The decks of dac8s are benches/dac8s_transfer.sp, dac8s_linearity.sp, dac8s_step.sp and dac8s_selfcal.sp, written by ``python -m necma.benches designs/dac8s.toml benches`` with their default conditions taken unscaled from signoff/dac8s.limits.toml. They carry the block's name because they stand beside dac6's decks, which the same command leaves as they are. The step deck selects ngspice's KLU solver, which runs the transient of a netlist of this size in about two thirds of the time of the default solver. The DC decks keep the default solver. With KLU and the capacitors of the extracted block, Newton did not converge from the previous code's solution at any of the first 32 codes of a transfer sweep, not in 2,000 iterations either, and every code fell back on gmin stepping (run at tt, vout 0.3 V, with pivrel 0.1, 0.5 and 0.9 and with rshunt 1e12 alike). The default solver converges at 31 iterations a code over the same 32 codes, and without gmin stepping on most codes.
 
 The transfer deck is dac6's with CLK held high, so that every latch is transparent, and the code swept from 0 to 255. Its figures are those of dac6 over 256 codes.
 
@@ -111,4 +111,6 @@ The mark rises to 1 with the first release and to 2 at tsettle after it, and to 
 
 The compliance bench is dac6's command with designs/dac8s.toml, and finds 256 current sources. In the schematic the sources sit inside the cluster cells, so necma.compliance expands every subcircuit that the block places and names a device by its path (XC32.XU3.XM1) and an inner net by the path of its cell.
 
-The decks run under ``signoff/dac8s-benches.toml`` (``make signoff-dac8s-benches``), outside CI, and not under ``signoff/dac8s.toml``, because they do not fit CI's hour. A 256-code DC sweep of the schematic takes 123 to 377 s on one core over the corners, and 587 s on the extracted block at tt, where Newton falls back to gmin stepping at 223 of the 256 points. The whole set of runs that the rows call for (14 transfer, 80 linearity, 14 step and 42 compliance runs, and the transfer runs again under the fault decoder_stuck) comes to about 230 CPU minutes on the schematic, against the 33 s sweep that the design review (DS2) assumed. KLU takes a third off each sweep. A larger iteration limit, no gmin stepping and a Gray-code order of the codes, in which one data input changes at each step, left the sweep within 20% of its time.
+The self-measurement deck compares each unary cell with bits 1 and 0 and the reference cell together, 4 units against 4, and bits 1 and 0 as dac6's deck does. For unary cell j the first reading puts cells 1 to j on IOUT and the group on IOUTB, and the second puts cells 1 to j - 1 and the group on IOUT and cell j on IOUTB. The cells below j add the same current to IOUT in both readings, and the cells above j the same to IOUTB, so both cancel from the correction, as the bits above k do in dac6. Both outputs are loaded by rload. The direct readings follow with the outputs held at vout, cells 1 to j on IOUT for every j, so that cell j's own current is the step from j - 1 to j. All 197 readings are points of two DC sweeps of one index, which selects the code and REF of each through two table sources, so that every reading starts from the solution of the one before. On the schematic at tt this takes 5 min 20 s, against about 14 min for one operating point a reading as dac6's deck takes them. The post script (``necma.measure selfcal --design designs/dac8s.toml``) recovers bits 0 and 1 as in dac6, then each unary cell as the group's current plus its correction, and prints recovery_error_lsb over the 63 cells and 2 bits with every cell's recovered and direct error.
+
+The decks run under ``signoff/dac8s-benches.toml`` (``make signoff-dac8s-benches``), outside CI, and not under ``signoff/dac8s.toml``, because they do not fit CI's hour. A 256-code DC sweep of the schematic takes 123 to 377 s on one core over the corners, and 587 s on the extracted block at tt, where Newton falls back to gmin stepping at 223 of the 256 points. The whole set of runs that the rows call for (14 transfer, 80 linearity, 14 step and 42 compliance runs, and the transfer runs again under the fault decoder_stuck) comes to about 230 CPU minutes on the schematic, against the 33 s sweep that the design review (DS2) assumed. KLU takes a third off each sweep of the schematic, but on the extracted block it fails as described above, and the default solver brings the extracted sweep at tt from 587 s to 326 s. A larger iteration limit, no gmin stepping and a Gray-code order of the codes, in which one data input changes at each step, left the sweep within 20% of its time.

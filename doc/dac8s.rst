@@ -226,9 +226,9 @@ The benches and the fault decoder_stuck are listed in ``signoff/dac8s-benches.to
      - 30,000 um2
      - ``signoff run signoff/dac8s.toml``
    * - self_measurement
-     - not built
+     - 0.00056 LSB, 2 samples
      - 0.05 LSB
-     -
+     - selfcal, schematic, tt
    * - inl_3sigma (stretch)
      - 0.368 LSB, not met
      - 0.25 LSB
@@ -253,3 +253,10 @@ The benches and the fault decoder_stuck are listed in ``signoff/dac8s-benches.to
 The saturation margin of 122.2 mV lies within 1 mV of the sizing's 121.5 mV at the same corner and vout. The settling errors and the glitch are largest in the hot corners and come from the bias net. The step couples into IBIAS through the gate-drain capacitance of the 256 sources, and the net recovers over microseconds. On the schematic at tt the glitch's peak is 0.09 LSB, and a 100 pF capacitor from IBIAS to VDD in the testbench brought the glitch to 0.74 LSB ns and the settling error to 0.002 LSB. The block has no such capacitor yet.
 
 The fault decoder_stuck (``tests/faults/decoder_stuck.patch``) gives its slot VSS on A and C, in the schematic and in the layout, whose router wires the gate from the same table. Under it the transfer bench on the schematic finds DNL = -4.05 LSB at code 128 at all 14 corner and vout runs, against 1.2e-8 LSB without it, so dnl_corners fails as it must. signoff's faults check itself was not run to its verdict, because it reruns the clean specification.
+
+Self-measurement
+----------------
+
+Each unary cell is measured against bits 1 and 0 and the reference cell together, 4 units against 4, with the two swapped readings of dac6 and both outputs loaded by rload (3.7 kOhm). Bits 0 and 1 are measured as in dac6. The recursion of the report on self-correcting converters gives bits 0 and 1 from the reference cell, and each unary cell as the group of the two bits and the reference cell plus its correction current. ``necma.measure`` does both with the same code as dac6, and the direct error of each cell comes from the step in IOUT as that cell switches on with the outputs held at vout (doc/benches.rst, dac8s).
+
+``signoff sim`` of the selfcal deck on the schematic at tt with two mismatch samples gave a largest gap of 0.00045 and 0.00056 LSB between the recovered and the direct errors, against the row's 0.05 LSB. The largest direct error of a unary cell in those samples is 0.123 LSB (u24 of sample 1), so the recovery follows each cell to within a two-hundredth of its largest error. Each sample takes about 10 minutes on one core. The row calls for 40 samples on the extracted block, which were not run, and it stays in ``signoff/pending``. The map of the 8 x 8 cluster grid over 40 samples and the table of the worst cells, which the datasheet is to carry, are not made yet for the same reason. The configuration is ``signoff/dac8s-selfcal.toml`` (``make signoff-dac8s-selfcal``).

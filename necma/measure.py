@@ -391,32 +391,62 @@ def recover(corrections, reference):
     return errors
 
 
-def selfcal_figures(values, bits):
-    """Recovered and direct error of every bit, in LSB, and the largest gap between them."""
-    names = ["direct_off", "direct_ref"] + [f"direct_b{index}" for index in range(bits)]
-    for index in range(bits):
-        names += [f"{reading}_{output}_b{index}" for reading in ("first", "second") for output in ("iout", "ioutb")]
+def recover_unary(binary, reference, corrections):
+    """Error of each unary cell against the group of the binary bits and the reference cell.
+
+    A unary cell equals the binary bits, the reference cell and its correction
+    (the group is 2^b units for b binary bits), so it takes the binary bits'
+    currents from recover() and the same value of the reference cell.
+    """
+    group = sum(binary) + reference
+    return [group + value - 2 ** len(binary) * reference for value in corrections]
+
+
+def cell_names(bits, unary_bits=0):
+    """The cells of the self-measurement in reading order: binary bits b0 up, then unary cells u1 up."""
+    names = [f"b{index}" for index in range(bits - unary_bits)]
+    return names + [f"u{cell}" for cell in range(1, 2 ** unary_bits if unary_bits else 1)]
+
+
+def selfcal_figures(values, bits, unary_bits=0):
+    """Recovered and direct error of every cell, in LSB, and the largest gap between them."""
+    binary = bits - unary_bits
+    cells = cell_names(bits, unary_bits)
+    names = ["direct_off", "direct_ref"] + [f"direct_{cell}" for cell in cells]
+    for cell in cells:
+        names += [f"{reading}_{output}_{cell}" for reading in ("first", "second") for output in ("iout", "ioutb")]
     absent = [name for name in names if name not in values]
     if absent:
-        raise MeasureError(f"the readings lack {', '.join(absent)}")
+        shown = ", ".join(absent[:6]) + (f" and {len(absent) - 6} more" if len(absent) > 6 else "")
+        raise MeasureError(f"the readings lack {shown}")
 
     offset = values["direct_off"]
-    group = [values[f"direct_b{index}"] - offset for index in range(bits)]
     reference = values["direct_ref"] - offset
-    lsb = sum(group) / (2 ** bits - 1)
+    currents = [values[f"direct_b{index}"] - offset for index in range(binary)]
+    previous = values["direct_off"]
+    for cell in cells[binary:]:
+        currents.append(values[f"direct_{cell}"] - previous)
+        previous = values[f"direct_{cell}"]
+    lsb = sum(currents) / (2 ** bits - 1)
     if not lsb > 0:
-        raise MeasureError(f"the bits carry no current (LSB {lsb:.3e} A)")
-    direct = [current - 2 ** index * reference for index, current in enumerate(group)]
+        raise MeasureError(f"the cells carry no current (LSB {lsb:.3e} A)")
+    weights = [2 ** index for index in range(binary)] + [2 ** binary] * (len(cells) - binary)
+    direct = [current - weight * reference for current, weight in zip(currents, weights)]
 
-    corrections = [correction(values[f"first_iout_b{index}"], values[f"first_ioutb_b{index}"],
-                              values[f"second_iout_b{index}"], values[f"second_ioutb_b{index}"])
-                   for index in range(bits)]
-    recovered = recover(corrections, reference)
+    corrections = [correction(values[f"first_iout_{cell}"], values[f"first_ioutb_{cell}"],
+                              values[f"second_iout_{cell}"], values[f"second_ioutb_{cell}"])
+                   for cell in cells]
+    recovered = recover(corrections[:binary], reference)
+    if unary_bits:
+        found = [error + 2 ** index * reference for index, error in enumerate(recovered)]
+        recovered += recover_unary(found, reference, corrections[binary:])
     gaps = [(found - measured) / lsb for found, measured in zip(recovered, direct)]
-    worst_bit, gap = worst(gaps)
+    worst_index, gap = worst(gaps)
     return {
         "recovery_error_lsb": abs(gap),
-        "worst_bit": worst_bit,
+        "worst_bit": worst_index,
+        "worst_cell": cells[worst_index],
+        "cells": cells,
         "lsb_a": lsb,
         "recovered_lsb": [value / lsb for value in recovered],
         "direct_lsb": [value / lsb for value in direct],
@@ -445,11 +475,11 @@ def main(argv=None):
         if arguments.bench == "selfcal":
             if bits is None:
                 raise MeasureError("the selfcal bench needs --design")
-            found = selfcal_figures(read_readings(folder / "readings.txt"), bits)
-            for index in range(bits):
-                found[f"recovered_b{index}_lsb"] = found["recovered_lsb"][index]
-                found[f"direct_b{index}_lsb"] = found["direct_lsb"][index]
-            names = ["recovery_error_lsb"] + [f"{kind}_b{index}_lsb" for index in range(bits)
+            found = selfcal_figures(read_readings(folder / "readings.txt"), bits, record.unary_bits)
+            for index, cell in enumerate(found["cells"]):
+                found[f"recovered_{cell}_lsb"] = found["recovered_lsb"][index]
+                found[f"direct_{cell}_lsb"] = found["direct_lsb"][index]
+            names = ["recovery_error_lsb"] + [f"{kind}_{cell}_lsb" for cell in found["cells"]
                                               for kind in ("recovered", "direct")]
         elif arguments.bench == "step":
             if arguments.rload is None or arguments.cload is None:
@@ -485,7 +515,7 @@ def main(argv=None):
     for name in names:
         print(f"{name} = {found[name]:.6g}")
     if arguments.bench == "selfcal":
-        print(f"largest gap at bit {found['worst_bit']}, LSB {found['lsb_a'] * 1e6:.6g} uA")
+        print(f"largest gap at {found['worst_cell']}, LSB {found['lsb_a'] * 1e6:.6g} uA")
     elif arguments.bench == "step":
         print(f"LSB {found['lsb_mv']:.6g} mV into the load, tau {found['tau_ns']:.6g} ns"
               + ("" if found["settled"] else "; a step did not settle within the run, so its time is the run's"))

@@ -62,7 +62,7 @@ def test_write_command_leaves_the_dac6_decks_as_committed(tmp_path, monkeypatch)
     monkeypatch.chdir(ROOT)
     assert benches.main(["designs/dac8s.toml", str(tmp_path)]) == 0
     assert sorted(path.name for path in tmp_path.iterdir()) == \
-        ["dac8s_linearity.sp", "dac8s_step.sp", "dac8s_transfer.sp"]
+        ["dac8s_linearity.sp", "dac8s_selfcal.sp", "dac8s_step.sp", "dac8s_transfer.sp"]
     assert benches.main(["designs/dac6.toml", str(tmp_path)]) == 0
     for name in benches.NAMES:
         committed = subprocess.run(["git", "show", f"HEAD:benches/{name}.sp"], cwd=ROOT, capture_output=True,
@@ -431,19 +431,8 @@ def test_garbled_hierarchy_fails(tmp_path, text, message):
 SEED = 7
 # ngspice expands the kit's models for a netlist of this size about fifteen times faster in
 # its HSPICE mode, which is also the mode of the sign-off runs
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
-
-
 def _simulate(deck, folder, output):
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "run.sp").write_text(deck)
-    result = subprocess.run([spice.ngspice(), "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                            timeout=spice.TIMEOUT_S)
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log[-3000:]
-    assert not re.search(r"^\s*error\b|no such vector|singular matrix", log, re.I | re.M), log[-3000:]
-    assert (folder / output).is_file(), log[-3000:]
+    spice.run(deck, folder, (output,), init=("set ngbehavior=hsa",))
     return folder
 
 
