@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from necma import design, lef, measure, plots, records
+from necma import benches, design, lef, measure, plots, records
 from necma.layout import picture
 
 
@@ -798,23 +798,27 @@ def settling(run):
                        f"{longest['glitch_peak_lsb']:.2f}", f"{longest['glitch_lsb_ns']:.1f}"])
     half = max(runs[times[0]]["half_settle_ns"] for runs in by_corner.values())
     glitch = max(by_corner, key=lambda corner: by_corner[corner][times[0]]["glitch_lsb_ns"])
+    _, top, below, half_code = benches.step_codes(run.record.bits)
     lines = _heading("Settling")
     lines += [
         f"The step bench loads each output with {rload} and {cload} to VSS (a time constant of {tau_ns:.3g} ns) and "
-        "steps the code from 0 to 32 and from 31 to 32, the major carry, through the block's own drivers. The "
-        "error is \\|v(IOUT) - V(32)\\| at tsettle after the data edge, in LSB of (V(63) - V(0)) / 63 into the same "
-        "load. Settling times count from the middle of the data edge until the output stays within 0.5 LSB. The "
+        f"steps the code from 0 to {half_code} and from {below} to {half_code}, the major carry, through the block's "
+        f"own drivers. The error is \\|v(IOUT) - V({half_code})\\| at tsettle after the data edge, in LSB of "
+        f"(V({top}) - V(0)) / {top} into the same load. Settling times count from the middle of the data edge until "
+        "the output stays within 0.5 LSB. The "
         "glitch is the major carry's departure from a single-pole step of the same size, as its peak and as its "
         f"area (Benches, Step). Times and glitch are those of the {times[0]} runs.",
         "",
     ]
-    lines += rst_table(["corner"] + [f"error 0 to 32 at {tsettle} (LSB)" for tsettle in times]
-                    + [f"error 31 to 32 at {tsettle} (LSB)" for tsettle in times]
-                    + ["settling 0 to 32 (ns)", "settling 31 to 32 (ns)", "glitch peak (LSB)", "glitch area (LSB ns)"],
+    half_step, carry = f"0 to {half_code}", f"{below} to {half_code}"
+    lines += rst_table(["corner"] + [f"error {half_step} at {tsettle} (LSB)" for tsettle in times]
+                    + [f"error {carry} at {tsettle} (LSB)" for tsettle in times]
+                    + [f"settling {half_step} (ns)", f"settling {carry} (ns)", "glitch peak (LSB)",
+                       "glitch area (LSB ns)"],
                     body)
     lines += [
         f"The half-scale step settles within {half:.1f} ns at every corner, where a single pole of the load alone "
-        f"takes tau ln(64) = {tau_ns * math.log(64):.1f} ns. The largest glitch is "
+        f"takes tau ln({top + 1}) = {tau_ns * math.log(top + 1):.1f} ns. The largest glitch is "
         f"{by_corner[glitch][times[0]]['glitch_lsb_ns']:.1f} LSB ns with a peak of "
         f"{by_corner[glitch][times[0]]['glitch_peak_lsb']:.2f} LSB, at {glitch}.",
         "",

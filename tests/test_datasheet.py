@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
-from necma import datasheet, measure, plots
+from necma import datasheet, design, measure, plots
 
 RUN = "build/signoff/dac6"
 LINEARITY = "tt_dnl_limit_0.5_inl_limit_0.5_vout_{vout}"
@@ -327,3 +327,20 @@ def test_missing_layout_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(datasheet, "layout_path", lambda run: root / "build" / "gds" / "dac6.gds")
     with pytest.raises(Exception, match="not found"):
         _render(root)
+
+
+@pytest.mark.parametrize("record, half, below, top", [
+    ("designs/dac6.toml", 32, 31, 63),
+    ("tests/cases/design_dac5.toml", 16, 15, 31),
+])
+def test_settling_names_the_codes_of_its_resolution(tmp_path, record, half, below, top):
+    root = _project(tmp_path)
+    _step_runs(root)
+    run = datasheet.load(root / RUN, root / "designs" / "dac6.toml", root)
+    # the run stands for a block of the record's resolution
+    run.record = design.load(ROOT / record)
+    text = "\n".join(datasheet.settling(run))
+    assert f"from 0 to {half} and from {below} to {half}" in text
+    assert f"(V({top}) - V(0)) / {top}" in text
+    assert f"settling {below} to {half} (ns)" in text
+    assert f"tau ln({top + 1})" in text
