@@ -69,7 +69,7 @@ signoff-dac8s: views-dac8s
 signoff-dac8s-benches: views-dac8s
 	signoff run signoff/dac8s-benches.toml
 
-# the self-measurement of dac8s, outside CI: 40 samples, each about 5 CPU minutes on the schematic
+# the self-measurement of dac8s, outside CI: 40 samples, each about 10 CPU minutes on the schematic
 signoff-dac8s-selfcal: views-dac8s
 	signoff run signoff/dac8s-selfcal.toml
 

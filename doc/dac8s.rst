@@ -259,4 +259,39 @@ Self-measurement
 
 Each unary cell is measured against bits 1 and 0 and the reference cell together, 4 units against 4, with the two swapped readings of dac6 and both outputs loaded by rload (3.7 kOhm). Bits 0 and 1 are measured as in dac6. The recursion of the report on self-correcting converters gives bits 0 and 1 from the reference cell, and each unary cell as the group of the two bits and the reference cell plus its correction current. ``necma.measure`` does both with the same code as dac6, and the direct error of each cell comes from the step in IOUT as that cell switches on with the outputs held at vout (doc/benches.rst, dac8s).
 
-``signoff sim`` of the selfcal deck on the schematic at tt with two mismatch samples gave a largest gap of 0.00045 and 0.00056 LSB between the recovered and the direct errors, against the row's 0.05 LSB. The largest direct error of a unary cell in those samples is 0.123 LSB (u24 of sample 1), so the recovery follows each cell to within a two-hundredth of its largest error. Each sample takes about 10 minutes on one core. The row calls for 40 samples on the extracted block, which were not run, and it stays in ``signoff/pending``. The map of the 8 x 8 cluster grid over 40 samples and the table of the worst cells, which the datasheet is to carry, are not made yet for the same reason. The configuration is ``signoff/dac8s-selfcal.toml`` (``make signoff-dac8s-selfcal``).
+``signoff sim`` of the selfcal deck on the schematic at tt with two mismatch samples gave a largest gap of 0.00045 and 0.00056 LSB between the recovered and the direct errors, against the row's 0.05 LSB. The largest direct error of a unary cell in those samples is 0.123 LSB (u24 of sample 1), so the recovery follows each cell to within a two-hundredth of its largest error. Each sample takes about 10 minutes on one core. The row calls for 40 samples on the extracted block, which were not run, and it stays in ``signoff/pending``. The map below and the table of the worst cells are drawn by ``necma plot-selfcal --runs build/signoff/selfcal_sample/spec/selfcal`` from those two schematic samples, not from the 40 extracted samples that the datasheet is to carry. Each cluster shows the error of larger magnitude of its two samples, at its place in the order table, and the place numbered 64 shows the binary bit of larger error.
+
+.. image:: dac8s_selfcal_map.png
+   :alt: recovered and direct error of every cluster of dac8s
+   :width: 100%
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - sample
+     - recovered (LSB)
+     - direct (LSB)
+     - gap (LSB)
+   * - u35
+     - 1
+     - 0.0585
+     - 0.0580
+     - 0.00056
+   * - u53
+     - 1
+     - 0.1016
+     - 0.1021
+     - -0.00046
+   * - u42
+     - 2
+     - -0.0698
+     - -0.0702
+     - 0.00045
+   * - u58
+     - 2
+     - -0.0876
+     - -0.0880
+     - 0.00039
+
+The gap does not follow the size of the error, since u43 at -0.103 LSB and u59 at -0.008 LSB show gaps of -0.00036 and -0.00039 LSB. The configuration is ``signoff/dac8s-selfcal.toml`` (``make signoff-dac8s-selfcal``).

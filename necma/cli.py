@@ -182,6 +182,16 @@ def plot_linearity(arguments):
     return 0
 
 
+def plot_selfcal(arguments):
+    record = design_record.load(arguments.design)
+    path, rows = plots.draw_selfcal(arguments.runs, record, arguments.out)
+    print(path)
+    print("cell  sample  recovered (LSB)  direct (LSB)  gap (LSB)")
+    for cell, sample, recovered, direct, gap in rows:
+        print(f"{cell}  {sample}  {recovered:.4f}  {direct:.4f}  {gap:.5f}")
+    return 0
+
+
 def check_layout(arguments):
     findings = check.check(arguments.gds)
     for finding in findings:
@@ -251,6 +261,13 @@ def main(argv=None):
     command.add_argument("--runs", default="build/signoff/dac6/spec/linearity")
     command.add_argument("--out", default="build/plots")
     command.set_defaults(run=plot_linearity)
+
+    command = commands.add_parser("plot-selfcal", help="draw the recovered and direct error of every cell of a "
+                                                       "segmented block's self-measurement on its cluster grid")
+    command.add_argument("--runs", default="build/signoff/dac8s-selfcal/spec/selfcal")
+    command.add_argument("--design", default="designs/dac8s.toml")
+    command.add_argument("--out", default="build/plots")
+    command.set_defaults(run=plot_selfcal)
 
     command = commands.add_parser("check-layout", help="check the guard rings, dummies and latch-up reach of a block")
     command.add_argument("gds")

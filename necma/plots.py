@@ -61,3 +61,89 @@ def draw(runs, out):
         plt.close(figure)
         written.append(path)
     return written
+
+
+def selfcal_cells(runs, record):
+    """Recovered and direct error of every cell in every self-measurement sample under runs, in LSB.
+
+    Returns the cell names and, for each sample folder, its recovered errors,
+    direct errors and gaps, in the order of the cells.
+    """
+    runs = Path(runs)
+    if not runs.is_dir():
+        raise measure.MeasureError(f"run folder {runs} not found; run the selfcal bench first")
+    folders = sorted((folder for folder in runs.iterdir() if SAMPLE.match(folder.name) and folder.is_dir()),
+                     key=lambda folder: (SAMPLE.match(folder.name).group("where"),
+                                         int(SAMPLE.match(folder.name).group("sample"))))
+    if not folders:
+        raise measure.MeasureError(f"{runs} holds no sample folders; run the selfcal bench first")
+    cells, found = None, {}
+    for folder in folders:
+        figures = measure.selfcal_figures(measure.read_readings(folder / "readings.txt"), record.bits,
+                                          record.unary_bits)
+        cells = figures["cells"]
+        gaps = [found_value - direct for found_value, direct in zip(figures["recovered_lsb"], figures["direct_lsb"])]
+        found[folder.name] = (figures["recovered_lsb"], figures["direct_lsb"], gaps)
+    return cells, found
+
+
+def worst_cells(cells, found, count=8):
+    """Rows of the cells with the largest |gap| over the samples: cell, sample, recovered, direct, gap."""
+    rows = []
+    for index, cell in enumerate(cells):
+        sample, (recovered, direct, gaps) = max(found.items(), key=lambda item: abs(item[1][2][index]))
+        rows.append((cell, sample, recovered[index], direct[index], gaps[index]))
+    return sorted(rows, key=lambda row: abs(row[4]), reverse=True)[:count]
+
+
+def cell_grid(cells, values, order):
+    """An 8 x 8 grid of each unary cell's value at its place in the order table; the binary place holds the
+    value of the binary bit of larger magnitude."""
+    by_cell = dict(zip(cells, values))
+    binary = [value for cell, value in by_cell.items() if cell.startswith("b")]
+    grid = []
+    for row in order:
+        line = []
+        for number in row:
+            if number == len(order) * len(order[0]):
+                line.append(max(binary, key=abs) if binary else float("nan"))
+            else:
+                line.append(by_cell[f"u{number}"])
+        grid.append(line)
+    return grid
+
+
+def draw_selfcal(runs, record, out):
+    """selfcal_map.png: the largest |recovered| and |direct| error of each cluster over the samples, on the grid
+    of the order table."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    if not record.order:
+        raise measure.MeasureError(f"the design record of {record.name} has no order table")
+    cells, found = selfcal_cells(runs, record)
+    largest = []
+    for part in (0, 1):
+        largest.append([max((values[part][index] for values in found.values()), key=abs)
+                        for index in range(len(cells))])
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    figure, axes = plt.subplots(1, 2, figsize=(9, 4.2))
+    limit = max(abs(value) for values in largest for value in values)
+    for axis, values, title in zip(axes, largest, ("recovered", "direct")):
+        grid = cell_grid(cells, values, record.order)
+        image = axis.imshow(grid, cmap="coolwarm", vmin=-limit, vmax=limit)
+        for row, line in enumerate(record.order):
+            for column, number in enumerate(line):
+                axis.text(column, row, f"{grid[row][column]:.3f}", ha="center", va="center", fontsize=5.5)
+        axis.set_title(f"{title} error (LSB)")
+        axis.set_xticks(range(len(record.order[0])), [str(index + 1) for index in range(len(record.order[0]))])
+        axis.set_yticks(range(len(record.order)), [str(index + 1) for index in range(len(record.order))])
+    figure.colorbar(image, ax=axes, shrink=0.8)
+    figure.suptitle(f"{record.name}: error of largest magnitude of each cluster over {len(found)} samples")
+    path = out / "selfcal_map.png"
+    figure.savefig(path, dpi=130)
+    plt.close(figure)
+    return path, worst_cells(cells, found)
