@@ -1,6 +1,5 @@
 import math
 import re
-import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -8,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, patched_copy
 from necma import benches, compliance, design, measure, segmented, spice
 
 LIMITS = ROOT / "signoff" / "dac8s.limits.toml"
@@ -461,9 +460,7 @@ def test_summed_sample_equals_its_full_sweep(tmp_path, dac8s, conditions):
 def test_fault_patch_holds_the_gate_of_cell_32_off(tmp_path, dac8s):
     patch = ROOT / "tests" / "faults" / "decoder_stuck.patch"
     assert patch.read_text().splitlines()[0].lower().startswith("deliberate test bug")
-    shutil.copytree(ROOT / "necma", tmp_path / "necma", ignore=shutil.ignore_patterns("__pycache__"))
-    result = subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
+    patched_copy(tmp_path, patch.name)
     program = ("from necma import segmented\n"
                "print(' '.join(','.join(segmented.slot_inputs(cell)) for cell in range(1, 64)))\n")
     found = subprocess.run([sys.executable, "-c", program], cwd=tmp_path, capture_output=True, text=True,

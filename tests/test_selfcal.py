@@ -4,7 +4,7 @@ import sys
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, patched_copy
 from necma import measure
 
 BITS = 6
@@ -125,12 +125,7 @@ def test_fault_without_the_reference_fails_the_row(tmp_path):
     shutil.copyfile(CASES / "selfcal_readings.txt", folder / "readings.txt")
     clean = _post(folder)
     assert clean.returncode == 0, clean.stderr
-    copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "necma", copy / "necma")
-    patch = shutil.which("patch")
-    assert patch, "patch is not on PATH"
-    subprocess.run([patch, "-p1", "-s", "-i", str(ROOT / "tests" / "faults" / "selfcal_no_reference.patch")],
-                   cwd=copy, check=True)
+    copy = patched_copy(tmp_path / "copy", "selfcal_no_reference.patch")
     faulty = _post(folder, copy)
     assert faulty.returncode == 0, faulty.stderr
 
