@@ -234,31 +234,21 @@ def _reading(name, code, reference, first=False):
             f"let {name} = i(vout)", f"print {name} {'>' if first else '>>'} readings.txt"]
 
 
-def _paired(name, first_code, second_code, first):
-    lines = []
-    for reading, code, reference in (("first", first_code, 0), ("second", second_code, 1)):
-        lines += _reading(f"{reading}_iout_{name}", code, reference, first=first and reading == "first")
-        lines += [f"let {reading}_ioutb_{name} = i(voutb)", f"print {reading}_ioutb_{name} >> readings.txt"]
-    return lines
-
-
 def selfcal(record, conditions, source=None):
     if segmented(record):
         return _swept_selfcal(record, conditions, source)
-    binary = record.bits
     lines = _head(record, "self-measurement, one mismatch sample", source)
     lines += [f".param vout={conditions.vout} rload={conditions.rload}",
               "* load 1: each output into rload to VSS; load 0: each output held at vout",
               ".param load=1", _instance(record)] + _supplies(record)
     lines += ["rout iout nout {load > 0.5 ? rload : 1m}", "vout nout 0 {load > 0.5 ? 0 : vout}",
-              "routb ioutb noutb {load > 0.5 ? rload : 1m}", "voutb noutb 0 {load > 0.5 ? 0 : vout}"]
-    lines += [""]
+              "routb ioutb noutb {load > 0.5 ? rload : 1m}", "voutb noutb 0 {load > 0.5 ? 0 : vout}", ""]
     lines += ["* code to data inputs as in the transfer bench, and REF from its own select"] + _code_inputs(record)
     lines += ["vsref sref 0 0", "bref ref 0 v = {vdd} * v(sref)", ""]
 
     lines += [".control",
               "* bit k on IOUT against the bits below and REF on IOUTB, then swapped; bits above k stay low"]
-    for index in range(binary):
+    for index in range(record.bits):
         weight = 2 ** index
         for reading, code, reference in (("first", weight, 0), ("second", weight - 1, 1)):
             lines += _reading(f"{reading}_iout_b{index}", code, reference, first=not index and reading == "first")
@@ -266,7 +256,7 @@ def selfcal(record, conditions, source=None):
                       f"print {reading}_ioutb_b{index} >> readings.txt"]
     lines += ["", "* every group alone into IOUT, both outputs held at vout", "alterparam load=0", "reset"]
     lines += _reading("direct_off", 0, 0)
-    for index in range(binary):
+    for index in range(record.bits):
         lines += _reading(f"direct_b{index}", 2 ** index, 0)
     lines += _reading("direct_ref", 0, 1)
     lines += [".endc", ".end"]

@@ -405,7 +405,7 @@ def recover_unary(binary, reference, corrections):
 def cell_names(bits, unary_bits=0):
     """The cells of the self-measurement in reading order: binary bits b0 up, then unary cells u1 up."""
     names = [f"b{index}" for index in range(bits - unary_bits)]
-    return names + [f"u{cell}" for cell in range(1, 2 ** unary_bits if unary_bits else 1)]
+    return names + [f"u{cell}" for cell in range(1, 2 ** unary_bits)]
 
 
 def selfcal_figures(values, bits, unary_bits=0):
@@ -438,8 +438,8 @@ def selfcal_figures(values, bits, unary_bits=0):
                    for cell in cells]
     recovered = recover(corrections[:binary], reference)
     if unary_bits:
-        found = [error + 2 ** index * reference for index, error in enumerate(recovered)]
-        recovered += recover_unary(found, reference, corrections[binary:])
+        bit_currents = [error + 2 ** index * reference for index, error in enumerate(recovered)]
+        recovered += recover_unary(bit_currents, reference, corrections[binary:])
     gaps = [(found - measured) / lsb for found, measured in zip(recovered, direct)]
     worst_index, gap = worst(gaps)
     return {
