@@ -188,7 +188,7 @@ Sign-off
 
 ``make signoff-dac8s`` runs ``signoff run signoff/dac8s.toml``, which CI runs whole. drc, lvs and pex pass on the block and all twelve cells, lef passes on ``build/lef/dac8s.lef``, and lock passes. That configuration lists no bench, because the runs that the rows call for take about four CPU hours (doc/benches.rst, dac8s), so every row of the specification fails there and stands in ``signoff/pending`` with its best figure, and the verdict is SIGNOFF OPEN. The area row is judged on the drawn block and met.
 
-The benches and the fault decoder_stuck are listed in ``signoff/dac8s-benches.toml`` (``make signoff-dac8s-benches``). The figures below come from ``signoff sim signoff/dac8s-benches.toml transfer``, ``step`` and ``compliance`` on the extracted block at every corner, and from ``signoff sim ... --schematic`` of the same configuration for linearity. No whole ``signoff run`` of that configuration has been made.
+The benches and the fault decoder_stuck are listed in ``signoff/dac8s-benches.toml`` (``make signoff-dac8s-benches``). The figures below come from ``signoff sim signoff/dac8s-benches.toml transfer``, ``step`` and ``compliance`` on the extracted block at every corner, and from ``signoff sim ... --schematic`` of the same configuration for linearity. The linearity figures come from the 80 linearity runs of a whole ``signoff run signoff/dac8s-benches.toml`` on the extracted block, with the decks of commit 3b77ddf. That run's verdict, and with it the verdict of its faults check, had not arrived when these figures were written, and inl_3sigma is worked out from the 40 largest \|INL\| values of each vout as their mean plus three sample standard deviations.
 
 .. list-table::
    :header-rows: 1
@@ -206,9 +206,9 @@ The benches and the fault decoder_stuck are listed in ``signoff/dac8s-benches.to
      - 0.5 LSB
      - transfer, extracted
    * - dnl_yield, inl_yield
-     - 1.0, 1.0 (largest \|DNL\| 0.108, \|INL\| 0.348 LSB)
+     - 1.0, 1.0 (largest \|DNL\| 0.133, \|INL\| 0.301 LSB)
      - 0.95
-     - linearity, schematic, tt, 40 samples at each vout
+     - linearity, extracted, tt, 40 samples at each vout (whole run)
    * - settling_half
      - 0.351 LSB at ff_hot
      - 0.5 LSB
@@ -226,13 +226,13 @@ The benches and the fault decoder_stuck are listed in ``signoff/dac8s-benches.to
      - 30,000 um2
      - ``signoff run signoff/dac8s.toml``
    * - self_measurement
-     - 0.00056 LSB, 2 samples
+     - 0.00073 LSB, 2 samples
      - 0.05 LSB
-     - selfcal, schematic, tt
+     - selfcal, extracted, tt
    * - inl_3sigma (stretch)
-     - 0.368 LSB, not met
+     - 0.334 LSB at vout 0.3 V, not met
      - 0.25 LSB
-     - linearity, schematic
+     - linearity, extracted (whole run)
    * - settling_fast (stretch)
      - 0.361 LSB at ff_hot
      - 0.5 LSB
@@ -259,7 +259,7 @@ Self-measurement
 
 Each unary cell is measured against bits 1 and 0 and the reference cell together, 4 units against 4, with the two swapped readings of dac6 and both outputs loaded by rload (3.7 kOhm). Bits 0 and 1 are measured as in dac6. The recursion of the report on self-correcting converters gives bits 0 and 1 from the reference cell, and each unary cell as the group of the two bits and the reference cell plus its correction current. ``necma.measure`` does both with the same code as dac6, and the direct error of each cell comes from the step in IOUT as that cell switches on with the outputs held at vout (doc/benches.rst, dac8s).
 
-``signoff sim`` of the selfcal deck on the schematic at tt with two mismatch samples gave a largest gap of 0.00045 and 0.00056 LSB between the recovered and the direct errors, against the row's 0.05 LSB. The largest direct error of a unary cell in those samples is 0.123 LSB (u24 of sample 1), so the recovery follows each cell to within a two-hundredth of its largest error. Each sample takes about 10 minutes on one core. The row calls for 40 samples on the extracted block, which were not run, and it stays in ``signoff/pending``. The map below and the table of the worst cells are drawn by ``necma plot-selfcal --runs build/signoff/selfcal_sample/spec/selfcal`` from those two schematic samples, not from the 40 extracted samples that the datasheet is to carry. Each cluster shows the error of larger magnitude of its two samples, at its place in the order table, and the place numbered 64 shows the binary bit of larger error.
+``signoff sim`` of the selfcal deck on the schematic at tt with two mismatch samples gave a largest gap of 0.00045 and 0.00056 LSB between the recovered and the direct errors, against the row's 0.05 LSB, and on the extracted block (``signoff sim signoff/dac8s-selfcal.toml selfcal --samples 2``) 0.00067 and 0.00073 LSB. The largest direct error of a unary cell in those samples is 0.123 LSB (u24 of sample 1), so the recovery follows each cell to within a two-hundredth of its largest error. Each sample takes about 10 minutes on one core on the schematic and 16 minutes extracted. The row calls for 40 samples on the extracted block, which were not run, and it stays in ``signoff/pending``. The map below and the table of the worst cells are drawn by ``necma plot-selfcal --runs build/signoff/selfcal_sample/spec/selfcal`` from those two schematic samples, not from the 40 extracted samples that the datasheet is to carry. Each cluster shows the error of larger magnitude of its two samples, at its place in the order table, and the place numbered 64 shows the binary bit of larger error.
 
 .. image:: dac8s_selfcal_map.png
    :alt: recovered and direct error of every cluster of dac8s
