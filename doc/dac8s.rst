@@ -188,7 +188,7 @@ Sign-off
 
 ``make signoff-dac8s`` runs ``signoff run signoff/dac8s.toml``, which CI runs whole. drc, lvs and pex pass on the block and all twelve cells, lef passes on ``build/lef/dac8s.lef``, and lock passes. That configuration lists no bench, because the runs that the rows call for take about four CPU hours (doc/benches.rst, dac8s), so every row of the specification fails there and stands in ``signoff/pending`` with its best figure, and the verdict is SIGNOFF OPEN. The area row is judged on the drawn block and met.
 
-The benches and the fault decoder_stuck are listed in ``signoff/dac8s-benches.toml`` (``make signoff-dac8s-benches``). The figures below come from ``signoff sim signoff/dac8s-benches.toml transfer``, ``step`` and ``compliance`` on the extracted block at every corner, and from ``signoff sim ... --schematic`` of the same configuration for linearity. The linearity figures come from the 80 linearity runs of a whole ``signoff run signoff/dac8s-benches.toml`` on the extracted block, with the decks of commit 3b77ddf. That run's verdict, and with it the verdict of its faults check, had not arrived when these figures were written, and inl_3sigma is worked out from the 40 largest \|INL\| values of each vout as their mean plus three sample standard deviations.
+The benches and the fault decoder_stuck are listed in ``signoff/dac8s-benches.toml`` (``make signoff-dac8s-benches``). A whole ``signoff run`` of that configuration on the extracted block, with the decks of commit 3b77ddf, passed drc, lvs and pex and met 10 of its 11 spec rows at every corner in 4,903 s of spec runs on four cores. The eleventh, self_measurement, has its bench in ``signoff/dac8s-selfcal.toml`` instead. The figures below come from that run unless the table says otherwise. Its faults check, which reruns the transfer bench under decoder_stuck, had not ended when these figures were written. Earlier runs of the same extracted block with KLU gave 0.0027 LSB of DNL at ss_hot. The difference lies in the solver (doc/benches.rst, dac8s), and its cause was not traced further. inl_3sigma is worked out by signoff as the mean plus three standard deviations of the 40 largest \|INL\| values at each vout.
 
 .. list-table::
    :header-rows: 1
@@ -202,13 +202,13 @@ The benches and the fault decoder_stuck are listed in ``signoff/dac8s-benches.to
      - 216.75 to 293.25 uA
      - transfer, extracted
    * - dnl_corners, inl_corners
-     - 0.0027, 0.0027 LSB at ss_hot, vout 0.3 V
+     - 9.3e-08, 9.0e-08 LSB at fs, vout 1.2 V
      - 0.5 LSB
      - transfer, extracted
    * - dnl_yield, inl_yield
      - 1.0, 1.0 (largest \|DNL\| 0.133, \|INL\| 0.301 LSB)
      - 0.95
-     - linearity, extracted, tt, 40 samples at each vout (whole run)
+     - linearity, extracted, tt, 40 samples at each vout
    * - settling_half
      - 0.351 LSB at ff_hot
      - 0.5 LSB
@@ -232,7 +232,7 @@ The benches and the fault decoder_stuck are listed in ``signoff/dac8s-benches.to
    * - inl_3sigma (stretch)
      - 0.334 LSB at vout 0.3 V, not met
      - 0.25 LSB
-     - linearity, extracted (whole run)
+     - linearity, extracted
    * - settling_fast (stretch)
      - 0.361 LSB at ff_hot
      - 0.5 LSB

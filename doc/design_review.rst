@@ -121,7 +121,7 @@ dac8s review
      - high
      - A netlist of dac8s's device count takes 33 s for a 256-code DC sweep and 113 s for a 700 ns transient, so the benches as planned for dac6 add up to about 52 minutes on 2 cores before DRC, LVS and dac6.
      - The linearity samples sweep the 64 unary and 3 binary states and sum the 256 codes, which is exact with held outputs. Transfer keeps the full sweep at the corners, and both steps share one transient.
-     - ``tests/test_dac8s_benches.py::test_summed_sample_equals_its_full_sweep`` holds one mismatch sample's summed transfer equal to its full 256-code sweep within 8.7e-7 LSB. The finding's budget was not met. A 256-code sweep takes 123 to 377 s on one core on the schematic. On the extracted block it took 587 s with KLU, which falls back on gmin stepping at nearly every code there, and takes 326 s with ngspice's default solver, which the DC decks now use. Each code costs about 31 Newton iterations of about 10 ms on the 13,694 equations of the 2,548 transistors, and the runs of the rows come to about four CPU hours. The self-measurement deck takes its 197 readings as two DC sweeps, 5 min 20 s on the schematic at tt. The benches run under ``signoff/dac8s-benches.toml``, outside CI, and every row stays in ``signoff/pending`` (doc/benches.rst, doc/dac8s.rst).
+     - ``tests/test_dac8s_benches.py::test_summed_sample_equals_its_full_sweep`` holds one mismatch sample's summed transfer equal to its full 256-code sweep within 8.7e-7 LSB. The finding's budget was not met. A 256-code sweep takes 123 to 377 s on one core on the schematic. On the extracted block it took 587 s with KLU, which falls back on gmin stepping at nearly every code there, and takes 326 s with ngspice's default solver, which the DC decks now use. Each code costs about 31 Newton iterations of about 10 ms on the 13,694 equations of the 2,548 transistors, and a whole run of the rows' benches took 4,903 s on four cores, about 5.4 CPU hours, and met every row it holds. The self-measurement deck takes its 197 readings as two DC sweeps, 5 min 20 s on the schematic at tt. The benches run under ``signoff/dac8s-benches.toml``, outside CI, and every row stays in ``signoff/pending`` (doc/benches.rst, doc/dac8s.rst).
    * - DS3
      - Row and column lines race at the major carry.
      - medium
