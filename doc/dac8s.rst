@@ -188,7 +188,7 @@ Sign-off
 
 ``make signoff-dac8s`` runs ``signoff run signoff/dac8s.toml``, which CI runs whole. drc, lvs and pex pass on the block and all twelve cells, lef passes on ``build/lef/dac8s.lef``, and lock passes. That configuration lists no bench, because the runs that the rows call for take about four CPU hours (doc/benches.rst, dac8s), so every row of the specification fails there and stands in ``signoff/pending`` with its best figure, and the verdict is SIGNOFF OPEN. The area row is judged on the drawn block and met.
 
-The benches and the fault decoder_stuck are listed in ``signoff/dac8s-benches.toml`` (``make signoff-dac8s-benches``). A whole ``signoff run`` of that configuration on the extracted block, with the decks of commit 3b77ddf, passed drc, lvs and pex and met 10 of its 11 spec rows at every corner in 4,903 s of spec runs on four cores. The eleventh, self_measurement, has its bench in ``signoff/dac8s-selfcal.toml`` instead. The figures below come from that run unless the table says otherwise. Its faults check, which reruns the transfer bench under decoder_stuck, had not ended when these figures were written. Earlier runs of the same extracted block with KLU gave 0.0027 LSB of DNL at ss_hot. The difference lies in the solver (doc/benches.rst, dac8s), and its cause was not traced further. inl_3sigma is worked out by signoff as the mean plus three standard deviations of the 40 largest \|INL\| values at each vout.
+The benches and the fault decoder_stuck are listed in ``signoff/dac8s-benches.toml`` (``make signoff-dac8s-benches``). A whole ``signoff run`` of that configuration on the extracted block, with the decks of commit 3b77ddf, passed drc, lvs and pex and met 10 of its 11 spec rows at every corner in 4,903 s of spec runs on four cores. The eleventh, self_measurement, has its bench in ``signoff/dac8s-selfcal.toml`` instead. The figures below come from that run unless the table says otherwise. Its faults check reran the transfer bench under decoder_stuck and found a DNL of 4.048 LSB at every corner, so dnl_corners fails under the fault as it must. The run's verdict is SIGNOFF FAIL only because self_measurement has no bench in that configuration. Earlier runs of the same extracted block with KLU gave 0.0027 LSB of DNL at ss_hot. The difference lies in the solver (doc/benches.rst, dac8s), and its cause was not traced further. inl_3sigma is worked out by signoff as the mean plus three standard deviations of the 40 largest \|INL\| values at each vout.
 
 .. list-table::
    :header-rows: 1
@@ -252,7 +252,7 @@ The benches and the fault decoder_stuck are listed in ``signoff/dac8s-benches.to
 
 The saturation margin of 122.2 mV lies within 1 mV of the sizing's 121.5 mV at the same corner and vout. The settling errors and the glitch are largest in the hot corners and come from the bias net. The step couples into IBIAS through the gate-drain capacitance of the 256 sources, and the net recovers over microseconds. On the schematic at tt the glitch's peak is 0.09 LSB, and a 100 pF capacitor from IBIAS to VDD in the testbench brought the glitch to 0.74 LSB ns and the settling error to 0.002 LSB. The block has no such capacitor yet.
 
-The fault decoder_stuck (``tests/faults/decoder_stuck.patch``) gives its slot VSS on A and C, in the schematic and in the layout, whose router wires the gate from the same table. Under it the transfer bench on the schematic finds DNL = -4.05 LSB at code 128 at all 14 corner and vout runs, against 1.2e-8 LSB without it, so dnl_corners fails as it must. signoff's faults check itself was not run to its verdict, because it reruns the clean specification.
+The fault decoder_stuck (``tests/faults/decoder_stuck.patch``) gives its slot VSS on A and C, in the schematic and in the layout, whose router wires the gate from the same table. Under it the transfer bench on the schematic finds DNL = -4.05 LSB at code 128 at all 14 corner and vout runs, against 1.2e-8 LSB without it, so dnl_corners fails as it must. signoff's faults check in the whole run of ``signoff/dac8s-benches.toml`` passed, with 4.048 LSB of DNL under the fault on the extracted block at all 14 runs.
 
 Self-measurement
 ----------------

@@ -128,25 +128,6 @@ def test_unequal_recovered_gaps_in_both_orders(first, second):
     assert found["recovery_error_lsb"] == pytest.approx(max(first, second), rel=1e-9)
 
 
-def test_missing_readings_fail(tmp_path):
-    with pytest.raises(measure.MeasureError, match="readings .*readings.txt not found"):
-        measure.read_readings(tmp_path / "readings.txt")
-
-
-@pytest.mark.parametrize("text, message", [
-    ("", "is empty"),
-    ("\n\n", "is empty"),
-    ("direct_off = 2e-11\ndirect_u3 4e-6\n", r"readings.txt:2: unparsed line 'direct_u3 4e-6'"),
-    ("direct_u3 = 4u\n", "unparsed value"),
-    ("direct_u3 = nan\n", "not finite"),
-])
-def test_garbled_readings_fail(tmp_path, text, message):
-    path = tmp_path / "readings.txt"
-    path.write_text(text)
-    with pytest.raises(measure.MeasureError, match=message):
-        measure.read_readings(path)
-
-
 def test_short_readings_fail(tmp_path):
     values = _readings()
     del values["second_ioutb_u40"]

@@ -143,9 +143,11 @@ def test_missing_readings_fail(tmp_path):
 
 @pytest.mark.parametrize("text, message", [
     ("", "empty"),
-    ("direct_off = 1e-11\nnot a reading\n", "unparsed line"),
+    ("\n\n", "is empty"),
+    ("direct_off = 1e-11\nnot a reading\n", r"readings.txt:2: unparsed line 'not a reading'"),
     ("direct_off = x\n", "unparsed value"),
     ("direct_off = inf\n", "not finite"),
+    ("direct_off = nan\n", "not finite"),
 ])
 def test_garbled_readings_fail(tmp_path, text, message):
     path = tmp_path / "readings.txt"
