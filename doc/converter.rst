@@ -1,7 +1,7 @@
 Converter study
 ===============
 
-``necma.converter`` recomputes the arithmetic of *Study on high-precision analog-to-digital and digital-to-analog converters using self-correction technique* (M. Hotta), sections 4(1) and 4(2)④, and prints it beside the report's own values. ``necma report`` prints the tables of this page, followed by one row for each printed value with its difference and status. It takes about 2 s on one core. Every figure on this page comes from ``necma report`` run on the committed comparison data.
+``necma.converter`` recomputes the arithmetic of *Study on high-precision analog-to-digital and digital-to-analog converters using self-correction technique* (M. Hotta), sections 4(1) and 4(2)④, and prints it beside the report's own values. ``necma report`` prints the tables of this page, followed by one row for each printed value with its difference and status, and then, in a table of their own, the rows that no printed value can change. Every figure on this page comes from ``necma report`` run on the committed comparison data.
 
 The printed values are read from the report's text copy by ``python -m necma.report_values`` into ``tests/fixtures/report_values.json``. This file names the report and records a hash of the text. ``necma report`` and the tests read only that file. ``tests/fixtures/README.md`` gives the command that made it.
 
@@ -44,9 +44,11 @@ q(k) is the largest settling error that the references of step k can carry while
    q(k) = -p(k+1) + 2 + 3 (p(k+2) + ... + p(M))          (1-1)
    q(k) = -p(k+1)/2 + 1.5 + (p(k+2) + ... + p(M))        (1-3)
 
+``necma report`` evaluates both equations with the coefficients of the comparison data, as printed. In both searches p(k+2) + ... + p(M) = p(k+1) - 1 LSB, so q(k) depends on the three coefficients only through two sums (2 p(k+1) - 1 for 1-1 and p(k+1)/2 + 1/2 for 1-3). The coefficients are therefore compared through the q(k) they give and not one by one.
+
 The last step decides the LSB, so it has no redundancy and q(M) = 0.
 
-The simulated search moves every reference of step k by the same error e, converts a fixed grid of inputs and compares each code with the floor of the input. The grid holds 16384 inputs, placed 1/1024 LSB either side of every multiple of 1/8 LSB from 0 to 1024 LSB. The error starts at 1 LSB and is doubled, at most 16 times, until some input converts wrongly. Then 40 bisection steps find the boundary. Both signs of e are run, and the smaller result is kept. Every reference and code edge of both searches lies on a multiple of 1/2 LSB, so the simulated value exceeds q(k) by the grid offset, 0.001 LSB.
+The simulated search moves every reference of step k by the same error e, converts a fixed grid of inputs and compares each code with the floor of the input. The grid holds 16384 inputs, placed 1/1024 LSB either side of every multiple of 1/8 LSB from 0 to 1024 LSB. The error starts at 1 LSB and is doubled, at most 16 times, until some input converts wrongly. Then 40 bisection steps find the boundary. Both signs of e are run, and the smaller result is kept. Every reference and code edge of both searches lies on a multiple of 1/2 LSB, so the simulated value exceeds q(k) by the grid offset, 0.001 LSB. A simulated q(k) agrees with the equation when the two lie within twice the grid offset (2/1024 LSB). At the last step the report prints no value, so the simulated q(M) is marked checked.
 
 .. list-table:: Three comparators, equation 1-1
    :header-rows: 1
@@ -166,7 +168,7 @@ Equation 1-2 prints q(2) = V_FS/8 - 1 LSB, which is 127 LSB and agrees with 1-1.
 One-comparator search
 ---------------------
 
-Equations 1-5 and 1-6 of the non-binary search cannot be read as printed. The right side of 1-5 begins with a negative term, which would make q(k) negative at every step. The text calls 1-6 the value at step 1, but its left side reads q(2). The project does not use either equation, and it does not simulate this search, because its p(k) are not given.
+Equation 1-5 prints q(k) = -V_FS/2^k - 2p(k+1) for the non-binary search. Its right side is negative at every step, so it cannot be taken as printed, and the comparison data marks it unreadable. Equation 1-6 reads as printed, q(2) = V_FS/4 - 2p(3), which is 1-5 at k = 2 with the sign of its first term reversed. The text calls 1-6 the value at step 1, although its left side reads q(2). It cannot be evaluated, because the report does not give p(k) of this search, so ``necma report`` lists it as printed only. For the same reason the project does not simulate this search.
 
 Section 4(1)③ gives the steps that the one-comparator search needs for the redundancy of the other two searches, taking 10 bits as the example.
 
@@ -223,7 +225,7 @@ The report does not say which amplitude it took. The project takes A as the larg
 Table 1
 -------
 
-Table 1 of the report compares the three searches for 10 bits. Each printed time implies A/B = exp(T_T / (2 M tau)). Rounded to two decimals, as ``necma report`` prints them, these ratios give back the printed times within 0.05 tau.
+Table 1 of the report compares the three searches for 10 bits. Each printed time implies A/B = exp(T_T / (2 M tau)), given below to three decimals. ``necma report`` rebuilds each printed time from the A/B that it implies. These three rows hold for any printed time, so they are listed apart as restated and are not counted as agreeing.
 
 .. list-table::
    :header-rows: 1
@@ -257,9 +259,11 @@ Table 1 of the report compares the three searches for 10 bits. Each printed time
      - 32.3
      - 1
 
-The step counts agree with the searches above and with M_3. The one-comparator time is exactly twice the three-comparator time, so the two columns share one longest step (A/B = 4.66) and differ only in their step counts. ``necma report`` checks this relation. The A/B that q(k) gives does not agree with the printed times, and it would put the two-comparator search ahead of the three-comparator one. The printed times are kept, because the report does not give the amplitude it took, and the project's amplitude is its own choice. The power ratios are compared with the ratio in the text of section 4(1)⑤ (1.52 : 1.04 : 1) and are not derived. The text gives the block powers (comparator 1 mW, SAR 4 mW, DAC 9 mW), but not how each of them scales with the conversion time.
+The step counts agree with the searches above and with M_3. The one-comparator time is twice the three-comparator time, so the two columns share one longest step (A/B = 4.659) and differ only in their step counts. ``necma report`` compares the one-comparator time with the time rebuilt from the three-comparator column. This is the only comparison that a wrong printed time can fail, and no comparison reaches the two-comparator time. The A/B that q(k) gives does not agree with the printed times, and it would put the two-comparator search ahead of the three-comparator one. The printed times are kept, because the report does not give the amplitude it took, and the project's amplitude is its own choice. The power ratios are compared with the ratio in the text of section 4(1)⑤ (1.52 : 1.04 : 1) and are not derived. The text gives the block powers (comparator 1 mW, SAR 4 mW, DAC 9 mW), but not how each of them scales with the conversion time.
 
-The first row of table 1, the redundancy of step 1, is garbled in the text copy. Each cell reads as a fraction times 1/F_2, so the comparison data marks all three cells unreadable. ``necma report`` prints q(1) beside them without a comparison: 255 LSB (0.249 V_FS) for three comparators and 128.5 LSB (0.125 V_FS) for two.
+The first row of table 1, the redundancy of step 1, is partly legible in the text copy. Each cell reads as a fraction followed by the factor 1/F_2, which the report does not define. The fractions are 1/4, 1/3 and 1/4 for one, two and three comparators, and the comparison data keeps them beside cells that are marked unreadable, because the factor is garbled.
+
+Read as fractions of V_FS, the cells would mean the following. The three-comparator cell, V_FS/4, is close to q(1) = 255 LSB (0.249 V_FS). The two-comparator cell, V_FS/3, is well above q(1) = 128.5 LSB (0.125 V_FS), and it would give this search more first-step redundancy than the three-comparator search. That contradicts section 4(1)⑤, which finds the three-comparator search best in redundancy. The one-comparator cell, V_FS/4, matches the first term of equation 1-6. ``necma report`` prints q(1) beside each cell and gives this reading in its notes, without a comparison.
 
 Detection limit
 ---------------
@@ -296,7 +300,7 @@ The 2e-3 of the detection limit is the whole span of the +/- 0.5 uA step, and th
 Comparison status
 -----------------
 
-Each printed value takes one of the statuses below. A printed value agrees when the computed value lies within half a unit of its last printed digit.
+Each row takes one of the statuses below. A printed value agrees when the computed value lies within half a unit of its last printed digit, and only where a wrong printed value would change the row. A restated or checked row that fails to meet its own value is marked DIFFERS.
 
 .. list-table::
    :header-rows: 1
@@ -305,15 +309,45 @@ Each printed value takes one of the statuses below. A printed value agrees when 
      - meaning
    * - agrees
      - the computed value meets the printed one
+   * - restated
+     - the computed value is rebuilt from the printed value itself (the times of table 1 from their own A/B), so the row holds for any printed value
+   * - checked
+     - two computations of the project meet, and no printed value is involved (the simulated q(M), and equation 1-8 solved against ln(A/B))
    * - explained
      - the two differ by exactly the amount that a stated reason accounts for (equation 1-4 and M_3)
    * - printed kept
      - a value of the project's own is shown beside a printed value that is kept (the times of q(k), and the exact gain of 52 dB)
    * - unreadable
-     - the comparison data marks the value unreadable
+     - the comparison data marks the value unreadable, because it is illegible or cannot be taken as printed
    * - printed only
      - no computation exists for the value
    * - DIFFERS
      - none of the above
 
-``necma report`` exits with 1 when any row differs, and with 2 when the comparison data is missing or garbled. On the committed data it reports 46 rows that agree, 2 explained, 4 kept, 5 unreadable, 1 printed only and none that differ. ``tests/test_converter.py`` checks q(2) of both searches by hand, the simulated search just inside and just past q(k) at two steps of each search, the times of table 1 from the printed ratios and the 5 ppm limit. It also checks that the committed data gives no row that differs, and that a step count, a power ratio, a conversion time, M_3 or the detection limit changed in a copy of the data makes the comparison fail.
+``necma report`` exits with 1 when any row differs, and with 2 when the comparison data is missing or garbled. On the committed data it reports the counts below. The rows that agree include the 17 simulated q(k) of steps 1 to M - 1, which are shown in the redundancy tables and not repeated in the comparison table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - status
+     - rows
+   * - agrees
+     - 33
+   * - explained
+     - 2
+   * - printed kept
+     - 4
+   * - unreadable
+     - 4
+   * - printed only
+     - 2
+   * - restated
+     - 3
+   * - checked
+     - 4
+   * - DIFFERS
+     - 0
+
+On one core, ``time taskset -c 2 .venv/bin/necma report`` measured between 2.4 and 3.3 s of wall time in ten runs, at the commit that lands.
+
+``tests/test_converter.py`` checks q(2) of both searches by hand, the simulated search just inside and just past q(k) at two steps of each search, the times of table 1 from the printed ratios and the 5 ppm limit. It also checks the counts above, and that a step count, a power ratio, the one-comparator time, M_2, M_3, equation 1-2, the detection limit or a coefficient of 1-1 or 1-3 changed in a copy of the data makes the comparison fail. Among them, the constant of 1-1 is moved just inside and just past the limit of agreement with the simulated search, in both directions. A table 1 time set to 99.9 or 5.0 tau in a copy leaves its own row restated. Set in the one- or three-comparator column it fails the comparison between those two columns, and set in the two-comparator column it fails nothing.

@@ -4,7 +4,8 @@ import functools
 import json
 import math
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
+from fractions import Fraction
 from pathlib import Path
 
 import numpy as np
@@ -24,15 +25,20 @@ SIMULATION_TOLERANCE = 2 * INPUT_OFFSET
 # a settling error below half an LSB at the last step, which has no redundancy
 LAST_STEP_BOUND = 0.5
 
-RATIO_DECIMALS = 2
 SOLVER_STEPS = 200
+SETTLING_TOLERANCE = 1e-9
 
 AGREES = "agrees"
 EXPLAINED = "explained"
 ESTIMATE = "printed kept"
 UNREADABLE = "unreadable"
 PRINTED = "printed only"
+RESTATED = "restated"
+CHECKED = "checked"
 DIFFERS = "DIFFERS"
+STATUSES = (AGREES, EXPLAINED, ESTIMATE, UNREADABLE, PRINTED, RESTATED, CHECKED, DIFFERS)
+
+COMPARED = "compared"
 
 
 class ConverterError(Exception):
@@ -42,11 +48,24 @@ class ConverterError(Exception):
 # searches
 
 @dataclass(frozen=True)
+class Form:
+    """q(k) = next_weight p(k+1) + constant + sum_weight (p(k+2) + ... + p(M)), in LSB."""
+    next_weight: float
+    constant: float
+    sum_weight: float
+
+    def __str__(self):
+        return (f"q(k) = {self.next_weight:g} p(k+1) + {self.constant:g} "
+                f"+ {self.sum_weight:g} (p(k+2) + ... + p(M))")
+
+
+@dataclass(frozen=True)
 class Search:
     name: str
     equation: str
     section: str
     bits: int = BITS
+    form: Form = None
 
     @property
     def full_scale(self):
@@ -66,9 +85,6 @@ class ThreeComparators(Search):
     name: str = "three comparators"
     equation: str = "1-1"
     section: str = "4(1)①"
-    next_weight: float = -1.0
-    constant: float = 2.0
-    sum_weight: float = 3.0
     moves: tuple = (-3, -1, 1, 3)
     last_weight: float = 0.5
 
@@ -89,9 +105,6 @@ class TwoComparators(Search):
     name: str = "two comparators"
     equation: str = "1-3"
     section: str = "4(1)②"
-    next_weight: float = -0.5
-    constant: float = 1.5
-    sum_weight: float = 1.0
     moves: tuple = (-1, 0, 1)
     last_weight: float = 1.0
 
@@ -109,17 +122,27 @@ class TwoComparators(Search):
         return (-half, half)
 
 
-def searches(bits=BITS):
-    return ThreeComparators(bits=bits), TwoComparators(bits=bits)
+def equation_form(data, label):
+    return Form(*(field(data, "equations", label, "form", key) for key in ("next_weight", "constant", "sum_weight")))
+
+
+def searches(data, bits=None):
+    """Both binary searches, with q(k) by equations 1-1 and 1-3 as the comparison data reads them."""
+    bits = int(value(data, "table_1", "bits")) if bits is None else bits
+    return (ThreeComparators(bits=bits, form=equation_form(data, ThreeComparators.equation)),
+            TwoComparators(bits=bits, form=equation_form(data, TwoComparators.equation)))
 
 
 def redundancy(search, step):
     """q(k) in LSB by equation 1-1 or 1-3."""
+    if search.form is None:
+        raise ConverterError(f"{search.name}: no form of equation {search.equation} to evaluate")
     if not 1 <= step < search.steps:
         raise ConverterError(f"{search.name}: equation {search.equation} holds for steps 1 to {search.steps - 1}, "
                              f"not {step}")
     tail = sum(search.weight(index) for index in range(step + 2, search.steps + 1))
-    return search.next_weight * search.weight(step + 1) + search.constant + search.sum_weight * tail
+    form = search.form
+    return form.next_weight * search.weight(step + 1) + form.constant + form.sum_weight * tail
 
 
 # simulated search
@@ -170,8 +193,13 @@ def survived_error(search, step, sign, inputs=None):
     return low
 
 
-@functools.lru_cache(maxsize=None)
 def simulated_redundancy(search, step):
+    return searched_redundancy(replace(search, form=None), step)
+
+
+# keyed without the equation form, which the simulation does not use
+@functools.lru_cache(maxsize=None)
+def searched_redundancy(search, step):
     inputs = input_grid(search)
     return min(survived_error(search, step, sign, inputs) for sign in (1, -1))
 
@@ -326,6 +354,7 @@ class Row:
     status: str
     note: str = ""
     listed: bool = True
+    kind: str = COMPARED
 
 
 def source_of(entry):
@@ -357,40 +386,66 @@ def compared(quantity, entry, computed, digits=3, explanation=None, estimate=Non
                f"{difference:+.{digits}f}", status, note)
 
 
+def judged(difference, limit, status):
+    return status if abs(difference) <= limit else DIFFERS
+
+
+def restated(quantity, entry, computed, digits, note):
+    """A printed value beside a value rebuilt from itself, which no wrong print can change."""
+    row = compared(quantity, entry, computed, digits=digits)
+    row.status = RESTATED if agrees(entry, computed) else DIFFERS
+    row.note, row.kind = note, RESTATED
+    return row
+
+
 def redundancy_block(search):
     lines = []
     rows = []
+    source = f"equation {search.equation}, section {search.section}"
     for step in range(1, search.steps + 1):
         simulated = simulated_redundancy(search, step)
-        if step < search.steps:
+        last = step == search.steps
+        if last:
+            formula, formula_text = 0.0, "0 (last)"
+        else:
             formula = redundancy(search, step)
             formula_text = f"{formula:.1f}"
-        else:
-            formula, formula_text = 0.0, "0 (last)"
         difference = simulated - formula
-        status = AGREES if abs(difference) <= SIMULATION_TOLERANCE else DIFFERS
+        if last:
+            status = judged(difference, SIMULATION_TOLERANCE, CHECKED)
+            row = Row(f"q({step}), {search.name}, last step", f"simulated search, section {search.section}", "-",
+                      f"{simulated:.3f}", f"{difference:+.3f}", status,
+                      "the simulated search against no redundancy at the last step", kind=CHECKED)
+        else:
+            status = judged(difference, SIMULATION_TOLERANCE, AGREES)
+            row = Row(f"q({step}), {search.name}", source, formula_text, f"{simulated:.3f}", f"{difference:+.3f}",
+                      status, "the simulated search against the equation", listed=status != AGREES)
         lines.append((str(step), f"{search.weight(step):g}", formula_text, f"{formula / search.full_scale:.4f}",
                       f"{simulated:.3f}", f"{difference:+.3f}", status))
-        rows.append(Row(f"q({step}), {search.name}", f"equation {search.equation}, section {search.section}",
-                        "-", f"{simulated:.3f}", f"{difference:+.3f}", status,
-                        "simulated against the equation", listed=status != AGREES))
+        rows.append(row)
     title = (f"Redundancy q(k), {search.name}, {search.bits} bits in {search.steps} steps "
-             f"(equation {search.equation}, section {search.section}), LSB")
+             f"(equation {search.equation}, section {search.section}), LSB\n"
+             f"equation {search.equation} as read: {search.form}")
     headers = ("k", "p(k)", f"q(k) eq. {search.equation}", "q(k) / V_FS", "q(k) simulated", "difference", "status")
     return (title, headers, lines), rows
 
 
+def one_comparator_row(data, quantity, label):
+    entry = item(data, "equations", label)
+    if not isinstance(entry, dict):
+        raise ConverterError(f"comparison data equations.{label} is not an entry")
+    if entry.get("readable") is False:
+        return Row(quantity, source_of(entry), UNREADABLE, "-", "-", UNREADABLE, entry.get("reason", ""))
+    fraction = field(data, "equations", label, "form", "full_scale_fraction")
+    weight = field(data, "equations", label, "form", "p_weight")
+    step = field(data, "equations", label, "form", "p_step")
+    shown = Fraction(fraction).limit_denominator(1000)
+    printed = f"{shown} V_FS {'-' if weight < 0 else '+'} {abs(weight):g} p({step:g})"
+    return Row(quantity, source_of(entry), printed, "-", "-", PRINTED, str(entry.get("note", "")))
+
+
 def equation_rows(data, three, two):
     rows = []
-    for search in (three, two):
-        label = search.equation
-        for key, name in (("next_weight", "weight of p(k+1)"), ("constant", "constant"),
-                          ("sum_weight", "weight of the sum")):
-            printed = field(data, "equations", label, "form", key)
-            entry = {"printed": f"{printed:g}", "value": printed,
-                     "section": item(data, "equations", label, "section"), "where": f"equation {label}"}
-            rows.append(compared(f"{name}, {search.name}", entry, getattr(search, key), digits=2))
-
     for search, label in ((three, "1-2"), (two, "1-4")):
         printed = (field(data, "equations", label, "form", "full_scale_fraction") * search.full_scale
                    + field(data, "equations", label, "form", "lsb_term"))
@@ -406,9 +461,8 @@ def equation_rows(data, three, two):
                 f"1 LSB above the printed 1-4, so 1-3 is followed")
         rows.append(compared(f"q(2), {search.name}, LSB", entry, computed, digits=1, explanation=explanation))
 
-    for label in ("1-5", "1-6"):
-        entry = item(data, "equations", label)
-        rows.append(compared("q(k), one comparator", entry, None))
+    rows.append(one_comparator_row(data, "q(k), one comparator", "1-5"))
+    rows.append(one_comparator_row(data, "q(2), one comparator", "1-6"))
     return rows
 
 
@@ -443,11 +497,12 @@ def settling_block(data, three, two):
         longest[search.name] = step
         closed = settling_time(step.ratio)
         solved = settling_time_solved(step.ratio)
-        status = AGREES if abs(closed - solved) <= 1e-9 else DIFFERS
+        status = judged(solved - closed, SETTLING_TOLERANCE, CHECKED)
         lines.append((search.name, str(step.step), f"{step.amplitude:g}", f"{step.bound:g}", f"{step.ratio:.3f}",
                       f"{closed:.4f}", f"{solved:.4f}", f"{factor * closed:.3f}", status))
         rows.append(Row(f"T_s / tau, {search.name}", "equations 1-8 and T_s = tau ln(A/B), section 4(1)④", "-",
-                        f"{solved:.4f}", f"{solved - closed:+.1e}", status, "equation 1-8 solved against ln(A/B)"))
+                        f"{solved:.4f}", f"{solved - closed:+.1e}", status, "equation 1-8 solved against ln(A/B)",
+                        kind=CHECKED))
     title = "Settling of the longest step (equations 1-8 and 1-9, section 4(1)④), A and B in LSB, times in tau"
     headers = ("search", "step", "A", "B = q(k)", "A/B", "T_s = ln(A/B)", "T_s from 1-8", f"T_L = {factor} T_s",
                "status")
@@ -473,9 +528,9 @@ def table_block(data, three, two, one_steps, longest, factor):
         rows.append(compared(f"steps, {column}", steps_entry, computed_steps[index], digits=0))
 
         implied = implied_ratio(time, steps, factor)
-        shown_ratio = round(implied, RATIO_DECIMALS)
-        rows.append(compared(f"T_T / tau from A/B = {shown_ratio:.{RATIO_DECIMALS}f}, {column}", time_entry,
-                             conversion_time(steps, shown_ratio, factor), digits=2))
+        rows.append(restated(f"T_T / tau from its own A/B = {implied:.3f}, {column}", time_entry,
+                             conversion_time(steps, implied, factor), 2,
+                             "the A/B is the one that the printed time implies"))
 
         search = searches_of[index]
         if search is None:
@@ -495,6 +550,7 @@ def table_block(data, three, two, one_steps, longest, factor):
 
         first = None if search is None else redundancy(search, 1) / search.full_scale
         rows.append(compared(f"q(1) / V_FS, {column}", first_entry, first, digits=3))
+        rows[-1].note = first_step_note(first_entry, first, f"table_1.first_step_redundancy.{index}")
 
         lines.append((column, f"{steps:g}", f"{time:g}", f"{implied:.3f}",
                       "-" if own_ratio is None else f"{own_ratio:.3f}",
@@ -513,6 +569,23 @@ def table_block(data, three, two, one_steps, longest, factor):
              "times in tau")
     headers = ("search", "steps", "T_T printed", "A/B implied", "A/B of q(k)", "T_T of q(k)", "power ratio")
     return (title, headers, lines), rows
+
+
+def first_step_note(entry, first, name):
+    """The reason a first-row cell is unreadable, and what its legible fraction would mean."""
+    if not isinstance(entry, dict) or entry.get("readable") is not False:
+        return ""
+    legible = entry.get("legible")
+    if legible is None:
+        return str(entry.get("reason", ""))
+    if not isinstance(legible, dict):
+        raise ConverterError(f"comparison data {name}.legible is not an entry")
+    fraction = number(legible.get("value"), f"{name}.legible")
+    if first is None:
+        meaning = "No q(1) is computed for this search"
+    else:
+        meaning = f"Read as {fraction:.3f} V_FS, the cell would stand beside the computed {first:.3f} V_FS"
+    return f"{entry.get('reason', '')}. {meaning}"
 
 
 def detection_rows(data):
@@ -563,8 +636,7 @@ def format_table(title, headers, lines):
 
 def compare(data):
     """Every comparison row, and the tables of the report command."""
-    bits = int(value(data, "table_1", "bits"))
-    three, two = searches(bits)
+    three, two = searches(data)
     blocks = []
     rows = []
 
@@ -591,14 +663,16 @@ def report(path=DEFAULT_VALUES):
     blocks, rows = compare(data)
     parts = [format_table(*block) for block in blocks]
     headers = ("quantity", "source", "printed", "computed", "difference", "status")
-    listed = [row for row in rows if row.listed]
-    lines = [(row.quantity, row.source, row.printed, row.computed, row.difference, row.status) for row in listed]
-    parts.append(format_table(f"Comparison with the report ({data['source']['title']}, {data['source']['author']})",
-                              headers, lines))
-    notes = [f"{row.quantity}: {row.note}" for row in listed if row.note]
+    listed = [row for row in rows if row.listed and row.kind == COMPARED]
+    apart = [row for row in rows if row.kind != COMPARED]
+    for title, shown in (
+            (f"Comparison with the report ({data['source']['title']}, {data['source']['author']})", listed),
+            ("Restated and checked rows, not counted as agreeing", apart)):
+        lines = [(row.quantity, row.source, row.printed, row.computed, row.difference, row.status) for row in shown]
+        parts.append(format_table(title, headers, lines))
+    notes = [f"{row.quantity}: {row.note}" for row in listed + apart if row.note]
     if notes:
         parts.append("Notes\n\n" + "\n".join(notes))
-    counts = {status: sum(row.status == status for row in rows)
-              for status in (AGREES, EXPLAINED, ESTIMATE, UNREADABLE, PRINTED, DIFFERS)}
+    counts = {status: sum(row.status == status for row in rows) for status in STATUSES}
     parts.append(", ".join(f"{count} {status}" for status, count in counts.items()))
     return "\n\n".join(parts), counts[DIFFERS] == 0

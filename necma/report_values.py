@@ -17,11 +17,14 @@ DEFAULT_OUT = Path("tests/fixtures/report_values.json")
 CIRCLED = "①②③④⑤⑥⑦⑧⑨⑩"
 COLUMNS = ("one comparator (non-binary)", "two comparators", "three comparators")
 
-# Equations whose printed text cannot be taken as written. The project does not
-# use them, and the fixture keeps their text with the reason.
+# An equation that is legible but cannot be taken as printed keeps its text
+# and the reason, and the project does not use it.
 GARBLED_EQUATIONS = {
-    "1-5": "the right side begins with a negative term, so q(k) would be negative at every step",
-    "1-6": "the text calls it the value at step 1, but its left side reads q(2)",
+    "1-5": "the right side reads -V_FS/2^k - 2p(k+1), which is negative at every step",
+}
+EQUATION_NOTES = {
+    "1-6": ("it cannot be evaluated, because the report does not give p(k) of this search. "
+            "The text calls it the value at step 1, but its left side reads q(2)"),
 }
 
 
@@ -109,6 +112,16 @@ def second_step_form(latex):
             "lsb_term": lsb if match.group("sign") == "+" else -lsb}
 
 
+def one_comparator_form(latex):
+    match = re.fullmatch(
+        r"q\(2\) = \\frac\{(\d+)\}\{(\d+)\} V_\{FS\} (?P<sign>[-+]) (?P<weight>\d+)p\((?P<step>\d+)\)", latex)
+    if not match:
+        return None
+    weight = float(match.group("weight"))
+    return {"full_scale_fraction": fraction_value(match.group(1), match.group(2)),
+            "p_weight": weight if match.group("sign") == "+" else -weight, "p_step": int(match.group("step"))}
+
+
 def equations(reader):
     found = {}
     for line, section in zip(reader.lines, reader.sections):
@@ -120,10 +133,12 @@ def equations(reader):
         if label in GARBLED_EQUATIONS:
             record.update(readable=False, reason=GARBLED_EQUATIONS[label])
         else:
-            form = redundancy_form(latex) or second_step_form(latex)
+            form = redundancy_form(latex) or second_step_form(latex) or one_comparator_form(latex)
             record["readable"] = True
             if form:
                 record["form"] = form
+            if label in EQUATION_NOTES:
+                record["note"] = EQUATION_NOTES[label]
         found[label] = record
     missing = [f"1-{index}" for index in range(1, 10) if f"1-{index}" not in found]
     if missing:
@@ -131,7 +146,7 @@ def equations(reader):
     for label in ("1-1", "1-3"):
         if "form" not in found[label]:
             raise ReportValuesError(f"equation {label} does not read as a redundancy range: {found[label]['printed']}")
-    for label in ("1-2", "1-4"):
+    for label in ("1-2", "1-4", "1-6"):
         if "form" not in found[label]:
             raise ReportValuesError(f"equation {label} does not read as q(2): {found[label]['printed']}")
     for label, pattern, form in (
@@ -144,6 +159,23 @@ def equations(reader):
         found[label]["form"] = {"reads": form}
         if match.groups():
             found[label]["form"]["factor"] = int(match.group(1))
+    return found
+
+
+def first_step_cell(cell, section, where):
+    """A cell of the first row of table 1, which should read as a fraction of V_FS."""
+    match = re.fullmatch(r"\$\\approx \\frac\{(\d+)\}\{(\d+)\} V_\{FS\}\$", cell)
+    if match:
+        return {"printed": cell, "value": fraction_value(*match.groups()), "section": section, "where": where,
+                "unit": "V_FS"}
+    found = {"printed": cell, "readable": False, "section": section, "where": where}
+    match = re.fullmatch(r"\$\\approx (\\frac\{(\d+)\}\{(\d+)\}) \\cdot (.+)\$", cell)
+    if match:
+        fraction, numerator, denominator, factor = match.groups()
+        found["legible"] = {"printed": fraction, "value": fraction_value(numerator, denominator)}
+        found["reason"] = f"{numerator}/{denominator} is legible, but the factor after it ({factor}) is garbled"
+    else:
+        found["reason"] = "the cell does not read as a fraction of V_FS"
     return found
 
 
@@ -170,13 +202,7 @@ def table_1(reader):
         for column, cell in zip(COLUMNS, rows[label]):
             where = f"table 1, {key.replace('_', ' ')}, {column}"
             if key == "first_step_redundancy":
-                match = re.fullmatch(r"\$\\approx \\frac\{(\d+)\}\{(\d+)\} V_\{FS\}\$", cell)
-                if match:
-                    cells.append({"printed": cell, "value": fraction_value(*match.groups()), "section": section,
-                                  "where": where, "unit": "V_FS"})
-                else:
-                    cells.append({"printed": cell, "readable": False, "section": section, "where": where,
-                                  "reason": "the cell does not read as a fraction of V_FS"})
+                cells.append(first_step_cell(cell, section, where))
                 continue
             pattern = r"([\d.]+) τ" if key == "conversion_time_tau" else r"([\d.]+)"
             match = re.fullmatch(pattern, cell)
@@ -268,7 +294,8 @@ def extract(text):
     reader = Reader(text)
     return {
         "about": (f"Generated by {GENERATOR} from the text copy of the report named in source. "
-                  "Do not edit. A value with readable = false could not be read and is not filled in."),
+                  "Do not edit. A value with readable = false cannot be taken as printed, and its reason "
+                  "says why. It has no value."),
         "source": {"title": TITLE, "author": AUTHOR, "sha256": hashlib.sha256(text.encode()).hexdigest()},
         "values": values(reader),
         "equations": equations(reader),

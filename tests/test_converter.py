@@ -7,7 +7,9 @@ from conftest import ROOT
 from necma import cli, converter, report_values
 
 VALUES = ROOT / "tests" / "fixtures" / "report_values.json"
-THREE, TWO = converter.searches()
+THREE, TWO = converter.searches(converter.load(VALUES))
+COLUMNS = ("one comparator (non-binary)", "two comparators", "three comparators")
+SHARED = "T_T / tau, one comparator (non-binary), from the A/B of the three comparators column"
 
 
 @pytest.fixture(scope="module")
@@ -18,6 +20,11 @@ def data():
 def statuses(data):
     blocks, rows = converter.compare(data)
     return {row.quantity: row.status for row in rows}
+
+
+def rows_of(data, kind):
+    blocks, rows = converter.compare(data)
+    return {row.quantity: row.status for row in rows if row.kind == kind}
 
 
 def changed(data, keys, new):
@@ -53,6 +60,11 @@ def test_equations_hold_below_the_last_step():
             converter.redundancy(search, search.steps)
         with pytest.raises(converter.ConverterError, match="holds for steps 1 to"):
             converter.redundancy(search, 0)
+
+
+def test_redundancy_needs_the_equation_form():
+    with pytest.raises(converter.ConverterError, match="no form of equation 1-1"):
+        converter.redundancy(converter.ThreeComparators(), 2)
 
 
 # simulated search
@@ -123,10 +135,12 @@ def test_longest_steps_of_the_searches():
     assert (two.step, two.amplitude, two.bound) == (1, 511.5, 128.5)
 
 
-def test_table_1_times_from_the_printed_ratios():
-    # the A/B that necma report prints for each column, to two decimals
-    for steps, ratio, printed in ((18, 4.66, 55.4), (10, 5.99, 35.8), (9, 4.66, 27.7)):
-        assert round(converter.implied_ratio(printed, steps), 2) == ratio
+def test_table_1_times_from_the_printed_ratios(data):
+    # the A/B that necma report prints for each column, to three decimals
+    for index, ratio in enumerate((4.659, 5.989, 4.659)):
+        steps = converter.value(data, "table_1", "steps", index)
+        printed = converter.value(data, "table_1", "conversion_time_tau", index)
+        assert round(converter.implied_ratio(printed, steps), 3) == ratio
         assert converter.conversion_time(steps, ratio) == pytest.approx(printed, abs=0.05)
 
 
@@ -151,11 +165,60 @@ def test_agreement_is_half_the_last_printed_digit(printed, inside, outside):
     assert not converter.agrees(entry, outside)
 
 
+@pytest.mark.parametrize("difference", [0.5, -0.5])
+def test_judged_limit_in_both_signs(difference):
+    assert converter.judged(difference, 0.5, converter.CHECKED) == converter.CHECKED
+    assert converter.judged(difference * 1.001, 0.5, converter.CHECKED) == converter.DIFFERS
+
+
+@pytest.mark.parametrize("computed, status", [(27.749, converter.RESTATED), (27.751, converter.DIFFERS),
+                                              (27.651, converter.RESTATED), (27.649, converter.DIFFERS)])
+def test_restated_row_that_does_not_rebuild_differs(computed, status):
+    entry = {"printed": "27.7", "value": 27.7, "section": "4(1)⑤", "where": "table 1"}
+    row = converter.restated("T_T", entry, computed, 2, "")
+    assert (row.status, row.kind) == (status, converter.RESTATED)
+
+
 def test_committed_data_meets_the_computation(data):
     found = statuses(data)
     assert converter.DIFFERS not in found.values()
     assert sorted(name for name, status in found.items() if status == converter.EXPLAINED) == [
         "M_3 = 2M, M = 10", "q(2), two comparators, LSB"]
+
+
+def test_restated_and_checked_rows_are_apart(data):
+    restated = rows_of(data, converter.RESTATED)
+    assert sorted(restated) == sorted(f"T_T / tau from its own A/B = {ratio}, {column}"
+                                      for ratio, column in zip(("4.659", "5.989", "4.659"), COLUMNS))
+    assert set(restated.values()) == {converter.RESTATED}
+    checked = rows_of(data, converter.CHECKED)
+    assert sorted(checked) == ["T_s / tau, three comparators", "T_s / tau, two comparators",
+                               "q(10), two comparators, last step", "q(9), three comparators, last step"]
+    assert set(checked.values()) == {converter.CHECKED}
+
+
+def test_report_counts_on_the_committed_data(data):
+    text, met = converter.report(VALUES)
+    assert met
+    assert text.splitlines()[-1] == ("33 agrees, 2 explained, 4 printed kept, 4 unreadable, 2 printed only, "
+                                     "3 restated, 4 checked, 0 DIFFERS")
+    apart = text.split("Restated and checked rows, not counted as agreeing")[1].split("Notes")[0]
+    assert apart.count("restated") == 3 and apart.count("checked") == 4 and "agrees" not in apart
+
+
+@pytest.mark.parametrize("new", [99.9, 5.0])
+@pytest.mark.parametrize("index", [0, 1, 2], ids=["one", "two", "three"])
+def test_changed_printed_time_is_only_restated(data, index, new):
+    found = converter.compare(changed(data, ("table_1", "conversion_time_tau", index), new))[1]
+    rebuilt = [row for row in found if row.kind == converter.RESTATED and row.quantity.endswith(COLUMNS[index])]
+    assert [row.status for row in rebuilt] == [converter.RESTATED]
+    shared = next(row.status for row in found if row.quantity == SHARED)
+    differing = [row.quantity for row in found if row.status == converter.DIFFERS]
+    if index == 1:
+        # no comparison in the report reaches the two-comparator time
+        assert differing == []
+    else:
+        assert shared == converter.DIFFERS and differing == [SHARED]
 
 
 @pytest.mark.parametrize("keys, new, failing", [
@@ -165,9 +228,30 @@ def test_committed_data_meets_the_computation(data):
      "T_T / tau, one comparator (non-binary), from the A/B of the three comparators column"),
     (("values", "m3"), 19, "M_3 = 2M, M = 10"),
     (("values", "detection_limit_ppm"), 6, "2e-3 / 400, ppm"),
-], ids=["steps", "power", "time", "m3", "detection"])
+    (("values", "m2"), 17, "M_2 = log2(3^M - 1), M = 10"),
+], ids=["steps", "power", "time", "m3", "detection", "m2"])
 def test_changed_report_value_fails_the_comparison(data, keys, new, failing):
     assert statuses(changed(data, keys, new))[failing] == converter.DIFFERS
+
+
+@pytest.mark.parametrize("lsb_term", [-0.5, -1.5])
+def test_changed_equation_1_2_fails_q2(data, lsb_term):
+    copied = copy.deepcopy(data)
+    copied["equations"]["1-2"]["form"]["lsb_term"] = lsb_term
+    assert statuses(copied)["q(2), three comparators, LSB"] == converter.DIFFERS
+
+
+# the simulated q(k) lie 1/1024 LSB above the equations, and the limit is 2/1024 LSB
+@pytest.mark.parametrize("label, key, change, status", [
+    ("1-1", "constant", 0.0029, converter.AGREES), ("1-1", "constant", 0.0030, converter.DIFFERS),
+    ("1-1", "constant", -0.0009, converter.AGREES), ("1-1", "constant", -0.0010, converter.DIFFERS),
+    ("1-3", "next_weight", 0.5, converter.DIFFERS), ("1-3", "sum_weight", 1.0, converter.DIFFERS),
+], ids=["constant-inside", "constant-past", "constant-low-inside", "constant-low-past", "next", "sum"])
+def test_changed_redundancy_equation_against_the_simulation(data, label, key, change, status):
+    copied = copy.deepcopy(data)
+    copied["equations"][label]["form"][key] += change
+    search = "three comparators" if label == "1-1" else "two comparators"
+    assert statuses(copied)[f"q(3), {search}"] == status
 
 
 def test_changed_equation_1_4_is_not_explained(data):
@@ -177,13 +261,24 @@ def test_changed_equation_1_4_is_not_explained(data):
 
 
 def test_unreadable_values_are_marked_not_filled(data):
-    for cell in converter.item(data, "table_1", "first_step_redundancy"):
+    cells = converter.item(data, "table_1", "first_step_redundancy")
+    for cell in cells:
         assert cell["readable"] is False and "value" not in cell
-    for label in ("1-5", "1-6"):
-        assert converter.item(data, "equations", label)["readable"] is False
+    assert [cell["legible"]["value"] for cell in cells] == [1 / 4, 1 / 3, 1 / 4]
+    assert converter.item(data, "equations", "1-5")["readable"] is False
     with pytest.raises(converter.ConverterError, match="marked unreadable"):
         converter.value(data, "table_1", "first_step_redundancy", 2)
-    assert statuses(data)["q(1) / V_FS, three comparators"] == converter.UNREADABLE
+    found = statuses(data)
+    assert found["q(1) / V_FS, three comparators"] == converter.UNREADABLE
+    assert found["q(k), one comparator"] == converter.UNREADABLE
+
+
+def test_equation_1_6_is_printed_only(data):
+    assert converter.item(data, "equations", "1-6", "form") == {"full_scale_fraction": 0.25, "p_weight": -2,
+                                                                 "p_step": 3}
+    blocks, rows = converter.compare(data)
+    row = next(row for row in rows if row.quantity == "q(2), one comparator")
+    assert (row.printed, row.status) == ("1/4 V_FS - 2 p(3)", converter.PRINTED)
 
 
 def test_comparison_data_names_its_source_and_generator(data):
@@ -195,7 +290,11 @@ def test_comparison_data_names_its_source_and_generator(data):
     (lambda data: data["table_1"].pop("steps"), "no table_1.steps"),
     (lambda data: data["values"]["loop_gain"].update(value="400"), "not a number"),
     (lambda data: data.pop("equations"), "has no equations"),
-], ids=["missing", "text", "section"])
+    (lambda data: data["equations"]["1-1"].pop("form"), "no equations.1-1.form.next_weight"),
+    (lambda data: data["equations"]["1-3"]["form"].update(constant="1.5"), "not a number"),
+    (lambda data: data["equations"]["1-6"]["form"].pop("p_step"), "no equations.1-6.form.p_step"),
+    (lambda data: data["table_1"]["first_step_redundancy"][1]["legible"].update(value="1/3"), "not a number"),
+], ids=["missing", "text", "section", "form", "coefficient", "equation-1-6", "legible"])
 def test_garbled_comparison_data_fails_clearly(data, tmp_path, damage, message, capsys):
     copied = copy.deepcopy(data)
     damage(copied)
@@ -241,6 +340,24 @@ def test_extraction_refuses_a_text_without_the_values(tmp_path, capsys):
     assert report_values.main([str(text), "--out", str(out)]) == 2
     assert "not found in the report text" in capsys.readouterr().err
     assert not out.exists()
+
+
+@pytest.mark.parametrize("cell, legible, value", [
+    ("$\\approx \\frac{2}{7} \\cdot \\frac{1}{X_9}$", 2 / 7, None),
+    ("$\\approx \\frac{2}{7} V_{FS}$", None, 2 / 7),
+    ("$\\approx ?$", None, None),
+], ids=["garbled-factor", "fraction", "garbled"])
+def test_first_row_cells(cell, legible, value):
+    found = report_values.first_step_cell(cell, "4(1)⑤", "table 1")
+    assert found.get("value") == value
+    assert (found.get("readable") is False) == (value is None)
+    assert found.get("legible", {}).get("value") == legible
+
+
+def test_one_comparator_equation_form():
+    assert report_values.one_comparator_form("q(2) = \\frac{1}{8} V_{FS} + 3p(5)") == {
+        "full_scale_fraction": 0.125, "p_weight": 3.0, "p_step": 5}
+    assert report_values.one_comparator_form("q(2) = \\frac{1}{8} V_{FS} - 3p(k)") is None
 
 
 def test_extraction_refuses_a_garbled_table_cell():
