@@ -16,7 +16,7 @@ The unary cells of dac8s are placed as an 8 x 8 grid of clusters, and the number
    24   55   10   30   3    14   35   49
    ===  ===  ===  ===  ===  ===  ===  ===
 
-Every figure on this page comes from ``necma order --spice`` (the same as ``python -m necma.order --spice``) run on the committed fixture, which takes about 7 s on one core. The command prints the tables of this page and writes the order above to ``build/order/switching_order.toml`` for the design record of dac8s. It also draws the largest INL against the angle of the linear gradient for every order, in ``build/order/inl_angle_8x8.png`` and ``build/order/inl_angle_16x16.png``. It exits with 1 when the project's order is worse than another order at some angle or under the quadratic gradient, and with 2 when the fixture is missing or garbled.
+Every figure on this page comes from ``necma order --spice`` (the same as ``python -m necma.order --spice``) run on the committed fixture at the commit that lands. Pinned to one core (``taskset -c 3``), the command took 8.7 to 12.7 s in nine runs. It prints the tables of this page and writes the order above to ``build/order/switching_order.toml`` for the design record of dac8s. It also draws the largest INL against the angle of the linear gradient for every order, in ``build/order/inl_angle_8x8.png`` and ``build/order/inl_angle_16x16.png``. It exits with 1 when the project's order is worse than another order at some angle or under the quadratic gradient, and with 2 when the fixture is missing or garbled.
 
 Gradient models
 ---------------
@@ -72,7 +72,7 @@ The paper treats the random walk as a kind of random order (section 3) and does 
 
 The fully unary 8-bit scheme of section 5.1 takes four squares, A1 and A2 of the square itself and B1 and B2 of the square turned 90 degrees to the left. Step 4(k - 1) + 1 to 4k switch number k of A1, A2, B1 and B2 in that order. The sense of the turn is the one of figure 8, where the 3 x 3 square (1) turned to the left gives (2), and the tests hold the turn to that figure. The places of the four squares are drawn in figure 13, which is not in the text. The project places A1 at the top left, B1 at the top right, B2 at the bottom left and A2 at the bottom right, so that the two squares of each kind stand diagonally opposite. Every finding on the 16 x 16 case is also judged on all 24 placements.
 
-The search anneals over swaps of two steps from a random order. It runs a fixed 40,000 steps with ``default_rng(1)``, and the temperature falls linearly from 0.02 to 0. Its score is the 16-norm of every INL value at all 37 angles of the linear model and of the quadratic model at a weight of 0.5, a smooth stand-in for the largest value. The search takes about 1 s and gives the same order on every run. The own order of the 16 x 16 case is built from the 8 x 8 one and is not searched for on its own.
+The search anneals over swaps of two steps from a random order. It runs a fixed 40,000 steps with ``default_rng(1)``, and the temperature falls linearly from 0.02 to 0. Its score is the 16-norm of every INL value at all 37 angles of the linear model and of the quadratic model at a weight of 0.5, a smooth stand-in for the largest value. The search gives the same order on every run. The own order of the 16 x 16 case is built from the 8 x 8 one and is not searched for on its own.
 
 Results
 -------
@@ -188,7 +188,9 @@ On the 8 x 8 grid the own order is below every other order at every one of the 3
 Reproduction of the paper
 -------------------------
 
-The paper's INL plots (figures 14 to 21) are not in its text copy, so no curve is compared point by point. The findings of sections 5.2 and 6 are compared instead. The results of section 5.2 are those of the four-square scheme of section 5.1, so the 16 x 16 case is the paper's own, and the 8 x 8 case is the one of dac8s. Figures are the worst angle and, for the linear and combined models, 30 and 60 degrees. Draws give the share of the 1000 random orders for which the finding holds at the same points. Placements count the placements of figure 13 for which the finding holds at the worst angle. A finding holds at a point where the better order's figure is lower by more than 1e-9, so a tie does not count. Draws are given only where the random walk takes part and placements only on 16 x 16 (n/a elsewhere). A finding agrees when it holds at every point and, where the random walk takes part, in at least 90% of the draws. It disagrees when it holds at no point and, where the random walk takes part, in at most 10% of the draws. Every other finding depends on the draw, or on the angle where no random walk takes part.
+The paper's INL plots (figures 14 to 21) are not in its text copy, so no curve is compared point by point. The findings of sections 5.2 and 6 are compared instead. The results of section 5.2 are those of the four-square scheme of section 5.1, so the 16 x 16 case is the paper's own, and the 8 x 8 case is the one of dac8s. Figures are the worst angle and, for the linear and combined models, 30 and 60 degrees. A finding holds at a point where the better order's figure is lower by more than 1e-9, so a tie does not count. A finding agrees when it holds at every point and, where the random walk takes part, in at least 90% of the draws. It disagrees when it holds at no point and, where the random walk takes part, in at most 10% of the draws. Every other finding depends on the draw, or on the angle where no random walk takes part.
+
+The draws column gives the share of the 1000 random orders for which the finding holds at each of the points. The next column gives the share for which it holds at every one of the 37 angles, for the linear and combined models. Shares are printed to 0.1%, and finer where a share short of 100% or above 0% would otherwise round to it. On 16 x 16 every placement of figure 13 is judged as well, at every angle of the sweep or under the quadratic gradient alone, and the placements column counts the placements at which the finding holds at every angle, at some angles only and at none. A finding that agrees (or disagrees) but holds at some angles only at some placements is given as agreeing (or disagreeing) at the other placements and depending on the angle at these. A finding that agrees but holds at no angle at some placement, or disagrees but holds at every angle at some placement, depends on the placement. Draws are given only where the random walk takes part and placements only on 16 x 16 (n/a elsewhere).
 
 .. list-table:: Findings of sections 5.2 and 6
    :header-rows: 1
@@ -198,68 +200,78 @@ The paper's INL plots (figures 14 to 21) are not in its text copy, so no curve i
      - case
      - figures (better / worse)
      - draws
-     - placements
+     - draws, every angle
+     - placements (every / some / no angle)
      - status
    * - linear: concentric beats random walk
      - 5.2
      - 8 x 8
      - worst angle 1.71 / 4.00, 30 deg 1.10 / 2.27, 60 deg 1.18 / 2.88
-     - 100%, 100%, 100%
+     - 100.0%, 100.0%, 99.9%
+     - 98.5%
      - n/a
      - agrees
    * - linear: concentric beats random walk
      - 5.2
      - 16 x 16
      - worst angle 2.60 / 12.20, 30 deg 2.26 / 9.90, 60 deg 2.01 / 9.83
-     - 100%, 100%, 100%
-     - 24 of 24
+     - 100.0%, 99.9%, 100.0%
+     - 99.9%
+     - 24 / 0 / 0
      - agrees
    * - quadratic: random walk beats concentric
      - 5.2
      - 8 x 8
      - worst angle 3.57 / 6.00
-     - 99%
+     - 99.3%
+     - n/a
      - n/a
      - agrees
    * - quadratic: random walk beats concentric
      - 5.2
      - 16 x 16
      - worst angle 5.71 / 5.37
-     - 59%
-     - 14 of 24
+     - 58.9%
+     - n/a
+     - 14 / 0 / 10
      - depends on the draw
    * - combined, linear larger: concentric beats random walk
      - 5.2
      - 8 x 8
      - worst angle 4.14 / 3.57, 30 deg 3.61 / 2.75, 60 deg 3.68 / 2.87
-     - 82%, 37%, 35%
+     - 82.0%, 37.3%, 35.3%
+     - 1.1%
      - n/a
      - depends on the draw
    * - combined, linear larger: concentric beats random walk
      - 5.2
      - 16 x 16
      - worst angle 4.79 / 14.03, 30 deg 3.17 / 12.44, 60 deg 3.67 / 12.34
-     - 100%, 99%, 96%
-     - 24 of 24
+     - 100.0%, 98.9%, 95.5%
+     - 64.9%
+     - 24 / 0 / 0
      - agrees
    * - combined, quadratic larger: random walk beats concentric
      - 5.2
      - 8 x 8
      - worst angle 4.21 / 6.14, 30 deg 3.90 / 6.00, 60 deg 3.82 / 6.00
-     - 92%, 99%, 99%
+     - 92.2%, 98.6%, 98.9%
+     - 91.5%
      - n/a
      - agrees
    * - combined, quadratic larger: random walk beats concentric
      - 5.2
      - 16 x 16
      - worst angle 10.85 / 5.85, 30 deg 10.51 / 5.45, 60 deg 10.45 / 5.43
-     - 11%, 42%, 43%
-     - 0 of 24
+     - 10.6%, 42.2%, 42.8%
+     - 7.8%
+     - 0 / 24 / 0
      - depends on the draw
    * - quadratic: symmetric beats concentric
      - 6
      - 8 x 8
      - worst angle 4.86 / 6.00
+     - n/a
      - n/a
      - n/a
      - agrees
@@ -268,12 +280,14 @@ The paper's INL plots (figures 14 to 21) are not in its text copy, so no curve i
      - 16 x 16
      - worst angle 4.40 / 5.37
      - n/a
-     - 24 of 24
+     - n/a
+     - 24 / 0 / 0
      - agrees
    * - linear: concentric beats symmetric
      - 6
      - 8 x 8
      - worst angle 1.71 / 1.00, 30 deg 1.10 / 1.00, 60 deg 1.18 / 1.00
+     - n/a
      - n/a
      - n/a
      - disagrees
@@ -282,30 +296,33 @@ The paper's INL plots (figures 14 to 21) are not in its text copy, so no curve i
      - 16 x 16
      - worst angle 2.60 / 2.07, 30 deg 2.26 / 1.38, 60 deg 2.01 / 1.56
      - n/a
-     - 0 of 24
-     - disagrees
+     - n/a
+     - 0 / 8 / 16
+     - disagrees at 16 of 24 placements, depends on the angle at 8
    * - quadratic: random walk beats symmetric
      - 6
      - 8 x 8
      - worst angle 3.57 / 4.86
-     - 96%
+     - 95.9%
+     - n/a
      - n/a
      - agrees
    * - quadratic: random walk beats symmetric
      - 6
      - 16 x 16
      - worst angle 5.71 / 4.40
-     - 34%
-     - 0 of 24
+     - 34.3%
+     - n/a
+     - 0 / 0 / 24
      - depends on the draw
 
 The last sentence of section 6 says that the symmetric square does not yet reduce the error below the random walk, and names no model. The project reads it under the quadratic gradient, where section 6 claims the symmetric square's gain.
 
-The linear finding of section 5.2 holds on both grids, at every angle, for every draw and every placement.
+The linear finding of section 5.2 holds on both grids at every angle for the drawn walk, and on 16 x 16 at every placement, but not for every draw. On 8 x 8 it holds at every angle for 98.5% of the draws, and 15 of the 1000 draws tie with the concentric square or beat it at one angle or more. On 16 x 16 it holds at every angle for 99.9% of the draws.
 
-Under the quadratic gradient the concentric scheme of 16 x 16 (5.37) is close to the median of random orders (5.00). Seen from one quadrant, the paraboloid over the whole grid is a paraboloid of the quadrant plus a linear gradient towards the grid's corner, and the concentric square cancels that linear part well. Whether a random walk beats the scheme is then a matter of the walk drawn (59% of draws) and of the placement (14 of 24 with the walk drawn). On 8 x 8 the finding holds for 99% of draws. The same reasoning applies to the last finding of section 6, which holds for 96% of draws on 8 x 8 and 34% on 16 x 16.
+Under the quadratic gradient the concentric scheme of 16 x 16 (5.37) is close to the median of random orders (5.00). Seen from one quadrant, the paraboloid over the whole grid is a paraboloid of the quadrant plus a linear gradient towards the grid's corner, and the concentric square cancels that linear part well. Whether a random walk beats the scheme is then a matter of the walk drawn (58.9% of draws) and of the placement (14 of 24 with the walk drawn). On 8 x 8 the finding holds for 99.3% of draws. The same reasoning applies to the last finding of section 6, which holds for 95.9% of draws on 8 x 8 and 34.3% on 16 x 16.
 
-The combined findings depend on the ratio of the two gradients, which the paper does not give. The tables below give the worst INL over the angles at several ratios of the quadratic peak to the linear one. On 8 x 8 the concentric square beats the drawn random walk only at a ratio of 0.25, and at 0.5 it does so for 82% of draws at the worst angle. On 16 x 16 the linear error of a random order grows with the grid, and the drawn walk stays behind the concentric scheme up to a ratio of 4. With the quadratic gradient alone, the random walk is ahead for 59% of draws.
+The combined findings depend on the ratio of the two gradients, which the paper does not give. The tables below give the worst INL over the angles at several ratios of the quadratic peak to the linear one. On 8 x 8 the concentric square beats the drawn random walk only at a ratio of 0.25, and at 0.5 it does so for 82.0% of draws at the worst angle. On 16 x 16 the linear error of a random order grows with the grid, and the drawn walk stays behind the concentric scheme up to a ratio of 4. With the quadratic gradient alone, the random walk is ahead for 58.9% of draws.
 
 .. list-table:: 8 x 8, combined model, worst INL over the angles
    :header-rows: 1
@@ -377,7 +394,60 @@ The combined findings depend on the ratio of the two gradients, which the paper 
 
 The symmetric square cuts the quadratic error of the concentric one by 19% on 8 x 8 and 18% on 16 x 16, and it is lower at every placement. Section 6 calls the cut large, which these figures do not bear out.
 
-Section 6 finds the concentric square better under the linear gradient. The project finds the symmetric square better at every angle on both grids and at every placement. In the symmetric square, every four cells that switch one after another (numbers 4m + 1 to 4m + 4) have their centroid at the middle of the grid. Under any linear gradient its INL therefore returns to zero after every fourth cell, and its largest value is 1.000 at every angle. Eight of the sixteen groups of the concentric square are off the middle. The scaling of the linear gradient is common to both orders at each angle, so no normalisation can turn the ranking. The paper prints no figure for the symmetric square, so the difference cannot be traced further.
+Section 6 finds the concentric square better under the linear gradient. On 8 x 8 the project finds the symmetric square better at every angle. In the symmetric square, every four cells that switch one after another (numbers 4m + 1 to 4m + 4) have their centroid at the middle of the grid. Under any linear gradient its INL therefore returns to zero after every fourth cell, and its largest value is 1.000 at every angle. Eight of the sixteen groups of the concentric square are off the middle. The scaling of the linear gradient is common to both orders at each angle, so no normalisation can turn the ranking.
+
+On 16 x 16 the finding disagrees at 16 of the 24 placements and depends on the angle at the other 8. Every run of 16 steps takes one group of four from each square, so the symmetric scheme returns to zero after every 16th cell at every placement, and within a run the placement of the squares sets the INL. At the project's placement and at 15 others the concentric scheme is lower at no angle. At the 8 placements where the two A squares stand in the left column or in the bottom row, the concentric scheme is lower at some angles between 30 and 65 degrees, as the table below gives.
+
+.. list-table:: 16 x 16, placements at which the concentric scheme is lower than the symmetric one at some angles
+   :header-rows: 1
+
+   * - top left
+     - top right
+     - bottom left
+     - bottom right
+     - angles at which it is lower (concentric / symmetric)
+   * - A1
+     - B1
+     - A2
+     - B2
+     - 30 deg 1.700 / 1.779, 35 deg 1.600 / 1.718, 40 deg 1.600 / 1.658
+   * - A1
+     - B2
+     - A2
+     - B1
+     - 30 deg 1.700 / 1.779, 35 deg 1.600 / 1.718, 40 deg 1.600 / 1.658
+   * - A2
+     - B1
+     - A1
+     - B2
+     - 30 deg 1.700 / 1.779, 35 deg 1.600 / 1.718, 40 deg 1.600 / 1.658
+   * - A2
+     - B2
+     - A1
+     - B1
+     - 30 deg 1.700 / 1.779, 35 deg 1.600 / 1.718, 40 deg 1.600 / 1.658, 55 deg 1.600 / 1.627, 60 deg 1.601 / 1.676, 65 deg 1.697 / 1.727
+   * - B1
+     - B2
+     - A1
+     - A2
+     - 30 deg 1.650 / 1.676, 35 deg 1.600 / 1.627, 50 deg 1.600 / 1.658, 55 deg 1.600 / 1.718, 60 deg 1.700 / 1.779
+   * - B1
+     - B2
+     - A2
+     - A1
+     - 50 deg 1.600 / 1.658, 55 deg 1.600 / 1.718, 60 deg 1.700 / 1.779
+   * - B2
+     - B1
+     - A1
+     - A2
+     - 50 deg 1.600 / 1.658, 55 deg 1.600 / 1.718, 60 deg 1.700 / 1.779
+   * - B2
+     - B1
+     - A2
+     - A1
+     - 50 deg 1.600 / 1.658, 55 deg 1.600 / 1.718, 60 deg 1.700 / 1.779
+
+The paper prints no figure for the symmetric square, so the difference cannot be traced further.
 
 Check against ngspice
 ---------------------
@@ -439,6 +509,8 @@ Tests
 -----
 
 ``tests/test_order.py`` checks the regular order of a 2 x 2 grid under a gradient along a row and along a column against INL worked by hand, and the model's INL against the endpoint INL of the cell currents. It holds the worst angle with the largest INL placed first and last in the sweep, and the project's order as a permutation of 1 to 64 that is the same on every run and no worse than any other order at any angle or under the quadratic gradient. A case just past the best other order, first at one angle and then under the quadratic gradient, is reported as a shortfall naming that order. The tests hold both squares of the fixture as magic (every row, column and diagonal sums to 260), the concentric square with its sums kept when the outer one or two rings are removed, and the symmetric square with every pair of cells about the middle summing to 65. A copy of the fixture with a repeated number, with a row that does not sum to 260, or with an unreadable cell is refused with a message that names the square, its figure and the fault. The tests read only the committed fixture.
+
+The judging of findings is held on made-up sweeps. A placement at which the better order is lower by only half the 1e-9 margin at the first or the last angle counts as holding at some angles only, and one at which it is lower by twice the margin as holding at every angle. The same margin is tried on a draw that misses at one angle, with the random walk as the better and as the worse order. Shares of 0.985, 0.999 and 0.9999 print as 98.5%, 99.9% and 99.99%, and a share above 1, below 0, not a number or too small to print is refused. On the study itself the tests hold the shares of draws and the eight placements of the table above, with their angles and the figures at A1 top left, B1 top right, A2 bottom left and B2 bottom right.
 
 The fixture ``tests/fixtures/magic_square_values.json`` is generated by ``python -m necma.paper_values`` from the paper's text copy, and ``tests/fixtures/README.md`` gives the command.
 

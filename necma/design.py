@@ -5,7 +5,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from necma import kit, order, records
+from necma import grid, kit, records
 
 MIN_W_UM = 0.42
 MIN_L_UM = 0.15
@@ -14,6 +14,11 @@ NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 LEAF_CELLS = ("unit_source", "dummy", "bias_diode", "switch_pair", "driver")
 SEGMENTED_CELLS = ("cluster", "ao21", "latch", "slot", "slot_b1", "slot_b0", "thermometer")
 SEGMENTED_TABLES = ("gate", "latch", "unary", "order")
+
+# leaf cells are named BLOCK_LEAF, and a bit whose unit differs from the unit source gets
+# BLOCK_unit_source_bK (BLOCK_unit_source_ref for the reference)
+BLOCK_LEAF = re.compile(r"(?:(?P<block>[a-z][a-z0-9_]*)_)?(?P<leaf>%s|unit_source_(?:b[0-9]+|ref))"
+                        % "|".join(LEAF_CELLS + SEGMENTED_CELLS), re.IGNORECASE)
 
 
 class DesignError(Exception):
@@ -109,14 +114,22 @@ def _refuse(where, text):
 
 
 def check_name(name, where=None):
-    """The name of a block, which is also its subcircuit, its GDS cell and its file."""
+    """The name of a block, which is also its subcircuit, its GDS cell and its file.
+
+    A leaf name, or any name that ends in an underscore and a leaf name, is refused in upper or
+    lower case. The second kind is a leaf cell of another block (dac6_dummy is the dummy of dac6),
+    and the two would clash in one chip.
+    """
     if not isinstance(name, str) or not NAME.fullmatch(name):
         _refuse(where, f"name {name!r} is refused, because a name must begin with a letter and hold only "
                        "letters, digits and underscores")
-    # spice names are case blind, so a block called Driver would redefine the driver cell
-    folded = name.lower()
-    if folded in LEAF_CELLS + SEGMENTED_CELLS or folded.startswith("unit_source_"):
-        _refuse(where, f"name {name!r} is refused, because a leaf cell of the block has it")
+
+    # spice names are case blind, so a block called Dac6_Driver would redefine dac6's driver
+    clash = BLOCK_LEAF.fullmatch(name)
+    if clash:
+        leaf = clash["leaf"].lower()
+        what = f"the {leaf} cell of a block called {clash['block']}" if clash["block"] else f"the leaf name {leaf}"
+        _refuse(where, f"name {name!r} is refused, because it is {what}")
     return name
 
 
@@ -150,10 +163,10 @@ def check_order(rows, unary_bits, where=None):
             if isinstance(value, bool) or not isinstance(value, int):
                 raise DesignError(f"{label}: {value!r} at row {index} column {column} is not a whole number")
     try:
-        grid = order.check_grid(rows, label)
-    except order.OrderError as error:
+        checked = grid.check_grid(rows, label)
+    except grid.OrderError as error:
         raise DesignError(str(error)) from None
-    return tuple(tuple(int(value) for value in row) for row in grid)
+    return tuple(tuple(int(value) for value in row) for row in checked)
 
 
 def _segmented(data, where, bits, unary_bits):

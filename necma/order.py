@@ -13,6 +13,9 @@ from pathlib import Path
 
 import numpy as np
 
+from necma import design as design_record
+from necma.grid import OrderError, check_grid
+
 TITLE = "DA converter linearity improvement with layout technique using magic square"
 DEFAULT_VALUES = Path("tests/fixtures/magic_square_values.json")
 DEFAULT_OUT = Path("build/order")
@@ -53,10 +56,6 @@ ROW_DRAIN_V = 0.9
 ROW_PEAK_SHIFT_V = 3e-3
 
 
-class OrderError(Exception):
-    pass
-
-
 # gradient models
 
 def coordinates(size):
@@ -92,30 +91,6 @@ def combined_errors(size, angle_deg, linear_peak, quadratic_peak):
 
 
 # grids and INL
-
-def check_grid(grid, name="order"):
-    """A square grid that holds every number from 1 to its cell count once."""
-    try:
-        grid = np.asarray(grid)
-    except ValueError:
-        raise OrderError(f"{name}: rows of unequal length") from None
-    if grid.ndim != 2 or grid.shape[0] != grid.shape[1] or grid.size == 0:
-        raise OrderError(f"{name}: not a square grid (shape {grid.shape})")
-    if grid.dtype == object or not np.issubdtype(grid.dtype, np.integer):
-        raise OrderError(f"{name}: a cell is not a whole number")
-    count = grid.size
-    seen = {}
-    for (row, column), number in np.ndenumerate(grid):
-        number = int(number)
-        if not 1 <= number <= count:
-            raise OrderError(f"{name}: {number} at row {row + 1} column {column + 1} is outside 1 to {count}")
-        if number in seen:
-            first = seen[number]
-            raise OrderError(f"{name}: {number} is repeated, at row {first[0] + 1} column {first[1] + 1} "
-                             f"and row {row + 1} column {column + 1}")
-        seen[number] = (row, column)
-    return grid.astype(int)
-
 
 def check_magic(grid, name="square"):
     grid = check_grid(grid, name)
@@ -389,6 +364,7 @@ class Study:
     own: np.ndarray
     spreads: dict
     placements: list
+    placement_names: list
     findings: list
     shortfalls: list
 
@@ -442,6 +418,19 @@ def _spread_values(spread_table, model):
     return {"worst": values.max(axis=1), **{angle: values[:, ANGLES.index(angle)] for angle in ANGLES}}
 
 
+def _by_angle(item, model):
+    """An order's largest INL at every angle of the sweep, or its one quadratic figure."""
+    if model == "quadratic":
+        return np.array([item.quadratic])
+    return item.linear if model == "linear" else item.combined[_combined_label(model)]
+
+
+def _spread_by_angle(spread_table, model):
+    if model == "quadratic":
+        return spread_table["quadratic"][:, None]
+    return spread_table["linear"] if model == "linear" else spread_table["combined"][_combined_label(model)]
+
+
 @dataclass
 class Finding:
     key: str
@@ -453,8 +442,10 @@ class Finding:
     case: str
     figures: dict
     draws: dict
+    draws_every_angle: float | None
     placements: tuple
     status: str
+    partial: tuple = ()
 
 
 def judge(key, entry, case, sweeps, spread_table, angles, placement_sweeps=None):
@@ -463,7 +454,7 @@ def judge(key, entry, case, sweeps, spread_table, angles, placement_sweeps=None)
     figures = {name: _figures(sweeps[name], model, angles) for name in (better, worse)}
     holds = {point: figures[better][point] < figures[worse][point] - TOLERANCE for point in figures[better]}
 
-    draws = {}
+    draws, draws_every_angle = {}, None
     if "random walk" in (better, worse):
         other = worse if better == "random walk" else better
         table = _spread_values(spread_table, model)
@@ -474,13 +465,23 @@ def judge(key, entry, case, sweeps, spread_table, angles, placement_sweeps=None)
             else:
                 share = figures[other][point] < random - TOLERANCE
             draws[point] = float(np.mean(share))
+        if model != "quadratic":
+            random, fixed = _spread_by_angle(spread_table, model), _by_angle(sweeps[other], model)
+            held = random < fixed - TOLERANCE if better == "random walk" else fixed < random - TOLERANCE
+            draws_every_angle = float(np.mean(held.all(axis=1)))
 
-    placements = ()
+    # placements at which the finding holds at every angle, at some and at none
+    placements, partial = (), []
     if placement_sweeps:
-        count = sum(1 for sweeps_at in placement_sweeps
-                    if _figures(sweeps_at[better], model, angles)["worst"] <
-                    _figures(sweeps_at[worse], model, angles)["worst"] - TOLERANCE)
-        placements = (count, len(placement_sweeps))
+        counts = [0, 0, 0]
+        for index, sweeps_at in enumerate(placement_sweeps):
+            first, second = _by_angle(sweeps_at[better], model), _by_angle(sweeps_at[worse], model)
+            held = first < second - TOLERANCE
+            counts[0 if held.all() else 1 if held.any() else 2] += 1
+            if held.any() and not held.all():
+                partial.append((index, tuple((ANGLES[point], float(first[point]), float(second[point]))
+                                             for point in np.flatnonzero(held))))
+        placements = tuple(counts)
 
     shares = list(draws.values()) or [1.0]
     if all(holds.values()) and min(shares) >= AGREE_SHARE:
@@ -489,10 +490,17 @@ def judge(key, entry, case, sweeps, spread_table, angles, placement_sweeps=None)
         status = "disagrees"
     else:
         status = "depends on the draw" if draws else "depends on the angle"
-    if placements and status == "agrees" and placements[0] < placements[1]:
-        status = "depends on the placement"
-    return Finding(key, entry["section"], entry["printed"], model, better, worse, case, figures, draws, placements,
-                   status)
+    if placements:
+        every, some, none = placements
+        total = sum(placements)
+        if status == "agrees" and every < total:
+            status = "depends on the placement" if none else \
+                f"agrees at {every} of {total} placements, depends on the angle at {some}"
+        elif status == "disagrees" and none < total:
+            status = "depends on the placement" if every else \
+                f"disagrees at {none} of {total} placements, depends on the angle at {some}"
+    return Finding(key, entry["section"], entry["printed"], model, better, worse, case, figures, draws,
+                   draws_every_angle, placements, status, tuple(partial))
 
 
 def run(values_path=DEFAULT_VALUES, steps=SEARCH_STEPS, draws=DRAWS):
@@ -503,8 +511,8 @@ def run(values_path=DEFAULT_VALUES, steps=SEARCH_STEPS, draws=DRAWS):
     spreads = {case: spread(grid_size, draws) for case, grid_size in (("8 x 8", SIZE), ("16 x 16", 2 * SIZE))}
 
     names, turn = values["sequence_names"], values["turn"]
-    placements = []
-    for placement in itertools.permutations(names):
+    placements, placement_names = [], list(itertools.permutations(names))
+    for placement in placement_names:
         placements.append({name: sweep(name, four_square(values["grids"][name], placement, names, turn))
                            for name in ("concentric", "symmetric")}
                           | {"random walk": sweeps["16 x 16"]["random walk"]})
@@ -514,7 +522,7 @@ def run(values_path=DEFAULT_VALUES, steps=SEARCH_STEPS, draws=DRAWS):
         for case in CASES:
             findings.append(judge(key, entry, case, sweeps[case], spreads[case], values["paper_angles"],
                                   placements if case == "16 x 16" else None))
-    return Study(values, sweeps, own, spreads, placements, findings, shortfalls(sweeps["8 x 8"]))
+    return Study(values, sweeps, own, spreads, placements, placement_names, findings, shortfalls(sweeps["8 x 8"]))
 
 
 def crossover(study, case="8 x 8", ratios=RATIOS):
@@ -558,18 +566,43 @@ def order_table(study, case, angles):
     return _table(header, rows)
 
 
+def share_text(share):
+    """A share in percent to 0.1%, or finer where a share short of 1 would print as 100.0%
+    or one above 0 as 0.0%."""
+    if isinstance(share, bool) or not isinstance(share, (int, float)) or not 0 <= share <= 1:
+        raise OrderError(f"share {share!r} is not a number from 0 to 1")
+    for digits in range(1, 17):
+        text = f"{100 * share:.{digits}f}"
+        if (float(text) == 100) == (share == 1) and (float(text) == 0) == (share == 0):
+            return f"{text}%"
+    raise OrderError(f"share {share!r} cannot be told from 0 or 1")
+
+
+def _claim(item):
+    return f"{item.model.replace('_', ' ')}: {item.better} beats {item.worse}"
+
+
+def partial_table(study, item):
+    header = ["top left", "top right", "bottom left", "bottom right", "angles at which it holds (better / worse)"]
+    rows = [list(study.placement_names[index]) +
+            [", ".join(f"{angle} deg {first:.3f} / {second:.3f}" for angle, first, second in held)]
+            for index, held in item.partial]
+    return _table(header, rows)
+
+
 def finding_table(study, angles):
-    header = ["finding", "section", "case", "figures (better / worse)", "draws", "placements", "status"]
+    header = ["finding", "section", "case", "figures (better / worse)", "draws", "draws, every angle",
+              "placements (every / some / no angle)", "status"]
     rows = []
     for item in study.findings:
         points = ["worst"] + [angle for angle in angles if angle in item.figures[item.better]]
         figures = ", ".join(f"{'worst' if point == 'worst' else f'{point} deg'} "
                             f"{item.figures[item.better][point]:.3f} / {item.figures[item.worse][point]:.3f}"
                             for point in points)
-        draws = ", ".join(f"{100 * item.draws[point]:.0f}%" for point in points) if item.draws else "-"
-        placements = f"{item.placements[0]} of {item.placements[1]}" if item.placements else "-"
-        claim = f"{item.model.replace('_', ' ')}: {item.better} beats {item.worse}"
-        rows.append([claim, item.section, item.case, figures, draws, placements, item.status])
+        draws = ", ".join(share_text(item.draws[point]) for point in points) if item.draws else "-"
+        every = "-" if item.draws_every_angle is None else share_text(item.draws_every_angle)
+        placements = " / ".join(str(count) for count in item.placements) if item.placements else "-"
+        rows.append([_claim(item), item.section, item.case, figures, draws, every, placements, item.status])
     return _table(header, rows)
 
 
@@ -585,11 +618,16 @@ def report(study, steps=SEARCH_STEPS):
              f"in {ANGLES[1] - ANGLES[0]} deg steps.",
              f"random walk seed {RANDOM_SEED}; own order searched with seed {SEARCH_SEED} over {steps} steps; "
              f"draws: share of {len(study.spreads['8 x 8']['quadratic'])} random orders (seed {SPREAD_SEED}) "
-             "for which the finding holds; placements: quadrant placements of section 5.1 for which it holds.",
+             "for which the finding holds at each point and at every angle; placements: quadrant placements "
+             "of section 5.1 at which it holds at every angle, at some angles and at none.",
              ""]
     for case, text in CASES.items():
         parts += [f"{case}: {text}", order_table(study, case, angles), ""]
     parts += ["Findings of sections 5.2 and 6", finding_table(study, angles), ""]
+    for item in study.findings:
+        if item.partial and not item.draws:
+            parts += [f"{item.case}, {_claim(item)}: placements at which it holds at some angles only",
+                      partial_table(study, item), ""]
     header = ["quadratic / linear peak", "concentric", "random walk", "symmetric", "own"]
     for case in CASES:
         rows = [[f"{row[0]:g}"] + [f"{value:.3f}" for value in row[1:]] for row in crossover(study, case)]
@@ -760,7 +798,6 @@ def add_arguments(parser):
 
 
 def command(arguments):
-    from necma import design as design_record
     from necma import spice
 
     try:

@@ -1,3 +1,5 @@
+import subprocess
+import sys
 import tomllib
 
 import pytest
@@ -71,15 +73,56 @@ def test_name_that_is_no_identifier(name):
         design.check_name(name)
 
 
-@pytest.mark.parametrize("name", ["driver", "Driver", "unit_source", "unit_source_b5", "DUMMY"])
+@pytest.mark.parametrize("name", ["driver", "Driver", "unit_source", "unit_source_b5", "unit_source_ref", "DUMMY"])
 def test_name_of_a_leaf_cell(name):
-    with pytest.raises(design.DesignError, match="a leaf cell of the block has it"):
+    with pytest.raises(design.DesignError, match=f"because it is the leaf name {name.lower()}$"):
         design.check_name(name)
 
 
-@pytest.mark.parametrize("name", ["dac6", "DAC6", "dac_8s", "d"])
+@pytest.mark.parametrize("name, leaf, block", [
+    ("dac6_dummy", "dummy", "dac6"),
+    ("dac8s_latch", "latch", "dac8s"),
+    ("dac6_unit_source_b5", "unit_source_b5", "dac6"),
+    ("dac6_unit_source", "unit_source", "dac6"),
+    ("Dac6_Driver", "driver", "Dac6"),
+    ("my_dac_unit_source_ref", "unit_source_ref", "my_dac"),
+    ("dac8s_slot_b0", "slot_b0", "dac8s"),
+    ("dac8s_thermometer", "thermometer", "dac8s"),
+    ("x_unit_source_b12", "unit_source_b12", "x"),
+    ("a__dummy", "dummy", "a_"),
+])
+def test_name_of_a_leaf_cell_of_another_block(name, leaf, block):
+    with pytest.raises(design.DesignError, match=f"'{name}' is refused, because it is the {leaf} cell of a block "
+                                                 f"called {block}$"):
+        design.check_name(name)
+
+
+@pytest.mark.parametrize("name", ["dac6", "DAC6", "dac8s", "dac5", "my_dac", "dac_8s", "d",
+                                  "dac6_dummyx", "dac6dummy", "driver_dac6", "dac6_unit", "dac6_unit_source_b",
+                                  "dac6_unit_source_bx", "unit_sourceb5", "dac8s_slot_b2", "dac6_ref"])
 def test_good_names(name):
     assert design.check_name(name) == name
+
+
+def test_every_leaf_cell_that_a_block_writes_is_refused():
+    from necma import segmented
+    from necma.layout import cells
+
+    assert design.LEAF_CELLS == tuple(cells.CELLS)
+    assert set(design.LEAF_CELLS + design.SEGMENTED_CELLS) == set(segmented.LEAVES)
+    bits = [f"b{index}" for index in range(design.BITS[-1])] + ["ref"]
+    for block in ("dac6", "dac8s", "dac5", "my_dac"):
+        names = [cells.cell_name(block, leaf) for leaf in segmented.LEAVES]
+        names += [cells.own_unit_name(block, bit) for bit in bits]
+        for name in names:
+            with pytest.raises(design.DesignError, match=f"cell of a block called {block}$"):
+                design.check_name(name)
+
+
+def test_design_loads_without_the_order_study():
+    code = "import sys, necma.design; print('necma.order' in sys.modules)"
+    result = subprocess.run([sys.executable, "-c", code], cwd=ROOT, capture_output=True, text=True, check=True)
+    assert result.stdout.strip() == "False"
 
 
 def test_record_with_a_bad_name():

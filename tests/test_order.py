@@ -4,7 +4,7 @@ import tomllib
 import numpy as np
 import pytest
 
-from necma import design, order, paper_values
+from necma import design, grid, order, paper_values
 
 from conftest import ROOT
 
@@ -98,14 +98,22 @@ def test_worst_angle_takes_the_first_of_a_tie_and_checks_lengths():
 # grids and squares
 
 def test_check_grid_messages():
-    with pytest.raises(order.OrderError, match="3 is repeated, at row 1 column 2 and row 2 column 1"):
-        order.check_grid([[1, 3], [3, 4]])
-    with pytest.raises(order.OrderError, match="5 at row 2 column 2 is outside 1 to 4"):
-        order.check_grid([[1, 2], [3, 5]])
-    with pytest.raises(order.OrderError, match="not a square grid"):
-        order.check_grid([[1, 2, 3], [4, 5, 6]])
-    with pytest.raises(order.OrderError, match="not a whole number"):
-        order.check_grid([[1, 2], [3, None]])
+    with pytest.raises(grid.OrderError, match="3 is repeated, at row 1 column 2 and row 2 column 1"):
+        grid.check_grid([[1, 3], [3, 4]])
+    with pytest.raises(grid.OrderError, match="5 at row 2 column 2 is outside 1 to 4"):
+        grid.check_grid([[1, 2], [3, 5]])
+    with pytest.raises(grid.OrderError, match="not a square grid"):
+        grid.check_grid([[1, 2, 3], [4, 5, 6]])
+    with pytest.raises(grid.OrderError, match="not a whole number"):
+        grid.check_grid([[1, 2], [3, None]])
+    with pytest.raises(grid.OrderError, match="rows of unequal length"):
+        grid.check_grid([[1, 2], [3]])
+
+
+def test_study_and_record_share_one_grid_check():
+    assert order.check_grid is grid.check_grid and order.OrderError is grid.OrderError
+    with pytest.raises(design.DesignError, match="decode table: 3 is repeated"):
+        design.check_order([[1, 3], [3, 4]], 2)
 
 
 def test_paper_squares_are_magic(values):
@@ -260,6 +268,130 @@ def test_findings_cover_both_cases(study):
     assert statuses[("linear_concentric_beats_random_walk", "16 x 16")] == "agrees"
     assert statuses[("quadratic_symmetric_beats_concentric", "8 x 8")] == "agrees"
     assert statuses[("linear_concentric_beats_symmetric", "8 x 8")] == "disagrees"
+    assert statuses[("linear_concentric_beats_symmetric", "16 x 16")] == \
+        "disagrees at 16 of 24 placements, depends on the angle at 8"
+
+
+def test_random_draws_that_beat_the_concentric_square(study):
+    found = {(item.key, item.case): item for item in study.findings}
+    small = found[("linear_concentric_beats_random_walk", "8 x 8")]
+    large = found[("linear_concentric_beats_random_walk", "16 x 16")]
+    assert small.draws == {"worst": 1.0, 30: 1.0, 60: 0.999}
+    assert small.draws_every_angle == 0.985
+    assert large.draws_every_angle == 0.999
+    assert found[("quadratic_random_walk_beats_concentric", "8 x 8")].draws_every_angle is None
+    assert "100.0%, 100.0%, 99.9%" in order.finding_table(study, (30, 60))
+
+
+def test_concentric_square_lower_at_some_angles_at_eight_placements(study):
+    found = {(item.key, item.case): item for item in study.findings}
+    item = found[("linear_concentric_beats_symmetric", "16 x 16")]
+    lower = [study.placement_names[index] for index, _ in item.partial]
+    # those with the A squares in the left column or in the bottom row
+    assert len(lower) == 8
+    assert all({placement[0][0], placement[2][0]} == {"A"} or {placement[2][0], placement[3][0]} == {"A"}
+               for placement in lower)
+    assert ("A1", "B1", "B2", "A2") not in lower
+    held = dict(item.partial)[study.placement_names.index(("A1", "B1", "A2", "B2"))]
+    assert [(angle, round(first, 3), round(second, 3)) for angle, first, second in held] == \
+        [(30, 1.7, 1.779), (35, 1.6, 1.718), (40, 1.6, 1.658)]
+    assert {angle for _, held in item.partial for angle, _, _ in held} == {30, 35, 40, 50, 55, 60, 65}
+    assert "placements at which it holds at some angles only" in order.report(study)
+
+
+def test_symmetric_scheme_returns_to_zero_every_sixteen_steps(study):
+    for sweeps in study.placements:
+        for angle in order.ANGLES:
+            errors = order.linear_errors(16, angle)
+            assert np.allclose(order.inl(sweeps["symmetric"].grid, errors)[::16], 0, atol=1e-9)
+    assert not np.allclose(order.inl(study.placements[0]["concentric"].grid, order.linear_errors(16, 30))[::16], 0)
+
+
+def test_concentric_square_beats_the_drawn_walk_at_every_angle(study):
+    for case in order.CASES:
+        sweeps = study.sweeps[case]
+        assert np.all(sweeps["concentric"].linear < sweeps["random walk"].linear - order.TOLERANCE), case
+
+
+CLAIM = {"section": "6", "printed": "-"}
+
+
+def _finding(model, better, worse, sweeps, spread_table=None, placement_sweeps=None):
+    entry = dict(CLAIM, claim={"model": model, "better": better.replace(" ", "_"), "worse": worse.replace(" ", "_")})
+    return order.judge("finding", entry, "16 x 16", sweeps, spread_table, (30, 60), placement_sweeps)
+
+
+def _pair(better, worse):
+    return {"concentric": _sweep("concentric", better, 1.0), "symmetric": _sweep("symmetric", worse, 1.0)}
+
+
+@pytest.mark.parametrize("place", [0, -1])
+def test_placement_that_ties_at_one_angle(place):
+    count = len(order.ANGLES)
+    lower, higher = [1.0] * count, [2.0] * count
+    tied = list(lower)
+    tied[place] = 2.0 - order.TOLERANCE / 2
+    placements = [_pair(lower, higher), _pair(tied, higher)]
+    item = _finding("linear", "concentric", "symmetric", _pair(lower, higher), placement_sweeps=placements)
+    assert item.placements == (1, 1, 0)
+    assert item.status == "agrees at 1 of 2 placements, depends on the angle at 1"
+    assert [index for index, _ in item.partial] == [1]
+    assert len(item.partial[0][1]) == len(order.ANGLES) - 1
+    assert order.ANGLES[place] not in [angle for angle, _, _ in item.partial[0][1]]
+
+    tied[place] = 2.0 - 2 * order.TOLERANCE
+    placements[1] = _pair(tied, higher)
+    item = _finding("linear", "concentric", "symmetric", _pair(lower, higher), placement_sweeps=placements)
+    assert (item.placements, item.status) == ((2, 0, 0), "agrees")
+
+    placements[1] = _pair(higher, lower)
+    item = _finding("linear", "concentric", "symmetric", _pair(lower, higher), placement_sweeps=placements)
+    assert (item.placements, item.status) == ((1, 0, 1), "depends on the placement")
+
+
+@pytest.mark.parametrize("place", [0, -1])
+def test_placement_lower_at_one_angle_of_a_finding_that_disagrees(place):
+    count = len(order.ANGLES)
+    lower, higher = [1.0] * count, [2.0] * count
+    dip = list(higher)
+    dip[place] = 1.0 - 2 * order.TOLERANCE
+    placements = [_pair(higher, lower), _pair(dip, lower)]
+    item = _finding("linear", "concentric", "symmetric", _pair(higher, lower), placement_sweeps=placements)
+    assert item.placements == (0, 1, 1)
+    assert item.status == "disagrees at 1 of 2 placements, depends on the angle at 1"
+    assert item.partial == ((1, ((order.ANGLES[place], 1.0 - 2 * order.TOLERANCE, 1.0),)),)
+
+    dip[place] = 1.0 - order.TOLERANCE / 2
+    placements[1] = _pair(dip, lower)
+    item = _finding("linear", "concentric", "symmetric", _pair(higher, lower), placement_sweeps=placements)
+    assert (item.placements, item.status) == ((0, 0, 2), "disagrees")
+
+
+@pytest.mark.parametrize("better, worse, sign", [("concentric", "random walk", 1), ("random walk", "concentric", -1)])
+def test_draws_that_hold_at_every_angle_in_both_orders(better, worse, sign):
+    count = len(order.ANGLES)
+    fixed = _sweep("concentric", [1.0] * count, 1.0)
+    sweeps = {"concentric": fixed, "random walk": _sweep("random walk", [1.0 + sign] * count, 1.0)}
+    # the second draw misses the margin at the last angle only
+    draws = np.full((2, count), 1.0 + sign * 2 * order.TOLERANCE)
+    draws[1, -1] = 1.0 + sign * order.TOLERANCE / 2
+    spread_table = {"linear": draws, "quadratic": np.array([1.0 + sign, 1.0 + sign])}
+    item = _finding("linear", better, worse, sweeps, spread_table)
+    assert item.draws_every_angle == 0.5
+    assert item.draws[30] == item.draws[60] == 1.0
+    assert _finding("quadratic", better, worse, sweeps, spread_table).draws_every_angle is None
+
+
+@pytest.mark.parametrize("share, text", [(0, "0.0%"), (1, "100.0%"), (0.5, "50.0%"), (0.985, "98.5%"),
+                                         (0.999, "99.9%"), (0.9999, "99.99%"), (0.0004, "0.04%")])
+def test_share_text(share, text):
+    assert order.share_text(share) == text
+
+
+@pytest.mark.parametrize("share", [1.001, -0.001, float("nan"), None, "0.5", True, 1e-20])
+def test_share_text_refuses(share):
+    with pytest.raises(order.OrderError, match="share"):
+        order.share_text(share)
 
 
 def test_symmetric_square_switches_in_centred_fours(values):

@@ -25,7 +25,7 @@ Both set up the Python environment (`.venv`, Python 3.11, with numpy, klayout an
 | `make signoff-dac8s-selfcal` | the self-measurement of dac8s (`signoff/dac8s-selfcal.toml`), outside CI, 40 samples of about 10 CPU minutes each on the schematic |
 | `make crossings` | the specification's rows at the crossings of its ranges, outside CI (doc/crossings.rst) |
 
-The command `necma` is installed in the environment as `.venv/bin/necma`, which the lines below use. After `make check`, `.venv/bin/necma size --bits 6 --unit-current 1u` prints the sizing and its predicted figures (4 to 8 bits are served), and `.venv/bin/necma check-layout build/gds/dac6.gds` checks the block's guard rings, dummies and latch-up reach. `.venv/bin/necma design --bits N --unit-current I` writes the record of another block to `designs/dacN.toml`, or to `designs/NAME.toml` with `--name NAME`, where NAME is a letter followed by letters, digits or underscores. `.venv/bin/necma plot-linearity` draws DNL and INL per code of every linearity sample of the last signoff run, and `.venv/bin/necma datasheet` writes doc/datasheet.rst from it, with a port table and a picture of the layout beside it (`--from`, `--design` and `--config` name another block's run, record and configuration). Each block's LEF abstract is written beside its GDS (build/lef/dac6.lef, build/NAME/lef/NAME.lef), and its schematic is one file that includes every leaf subcircuit. `.venv/bin/necma dac --bits N --unit-current I [--name NAME]` sizes, draws and writes a block of 4 to 8 bits into build/NAME (dacN unless given), with its testbenches, limits, signoff configuration and a datasheet stub, and prints the command that signs it off (doc/generate.rst). `.venv/bin/necma order` prints the switching-order study of dac8s against the paper on magic-square layout and writes the chosen order to build/order (doc/order.rst). dac8s, the 8-bit segmented block, is drawn and passes drc, lvs and pex in CI, and its benches run outside CI (doc/dac8s.rst): `make signoff-dac8s-benches` for the specification's benches and `make signoff-dac8s-selfcal` for its self-measurement, whose samples `.venv/bin/necma plot-selfcal` draws on the cluster grid. `.venv/bin/necma report` prints the arithmetic of the report on self-correcting converters beside its printed values (doc/converter.rst). doc/sizing.rst, doc/layout.rst and doc/benches.rst describe the method, the block and the benches.
+The command `necma` is installed in the environment as `.venv/bin/necma`, which the lines below use. After `make check`, `.venv/bin/necma size --bits 6 --unit-current 1u` prints the sizing and its predicted figures (4 to 8 bits are served), and `.venv/bin/necma check-layout build/gds/dac6.gds` checks the block's guard rings, dummies and latch-up reach. `.venv/bin/necma design --bits N --unit-current I` writes the record of another block to `designs/dacN.toml`, or to `designs/NAME.toml` with `--name NAME`, where NAME is a letter followed by letters, digits or underscores, and is neither a leaf cell's name nor one that ends in an underscore and a leaf cell's name (such as dac6_dummy). `.venv/bin/necma plot-linearity` draws DNL and INL per code of every linearity sample of the last signoff run, and `.venv/bin/necma datasheet` writes doc/datasheet.rst from it, with a port table and a picture of the layout beside it (`--from`, `--design` and `--config` name another block's run, record and configuration). Each block's LEF abstract is written beside its GDS (build/lef/dac6.lef, build/NAME/lef/NAME.lef), and its schematic is one file that includes every leaf subcircuit. `.venv/bin/necma dac --bits N --unit-current I [--name NAME]` sizes, draws and writes a block of 4 to 8 bits into build/NAME (dacN unless given), with its testbenches, limits, signoff configuration and a datasheet stub, and prints the command that signs it off (doc/generate.rst). `.venv/bin/necma order` prints the switching-order study of dac8s against the paper on magic-square layout and writes the chosen order to build/order (doc/order.rst). dac8s, the 8-bit segmented block, is drawn and passes drc, lvs and pex in CI, and its benches run outside CI (doc/dac8s.rst): `make signoff-dac8s-benches` for the specification's benches and `make signoff-dac8s-selfcal` for its self-measurement, whose samples `.venv/bin/necma plot-selfcal` draws on the cluster grid. `.venv/bin/necma report` prints the arithmetic of the report on self-correcting converters beside its printed values (doc/converter.rst). doc/sizing.rst, doc/layout.rst and doc/benches.rst describe the method, the block and the benches.
 
 ## Tools
 
