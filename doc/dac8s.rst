@@ -22,7 +22,7 @@ Design record
      - 121 mV of saturation margin at ss_hot, vout 1.2 V
    * - driver nfet, pfet
      - 0.42 / 0.15 each
-     - four switch pairs, 13.8 fF
+     - four switch pairs, 5.1 fF
    * - latch nfet, pfet
      - 0.42 / 0.15 each
      - the driver's input, 2.8 fF
@@ -181,7 +181,7 @@ The row decoder makes R1 to R7 and the column decoder C1 to C7. The decode gate 
 Logic test
 ----------
 
-``tests/test_decoding.py::test_decoder_at_transistor_level`` runs ``necma.decoding`` on the schematic netlist of both decoders and 63 decode gates and latches, at tt, 27 C and 1.8 V, in one ngspice transient. The six upper bits step through all 64 states, 5 ns each with CLK high, and the 63 latch outputs are read 1 ns before each change. At state m exactly cells 1 to m must be above 1.6 V and every other below 0.2 V. Then four states are held with CLK low while the inputs change to states in which every bit differs (21 and 42, 0 and 63, each way), and the outputs must not move. The test passes with no fault, in 90 s on one core. An output between the two levels, a cell too many or too few, the right count on a wrong cell, and a missing or garbled output file each fail in the short tests beside it.
+``tests/test_decoding.py::test_decoder_at_transistor_level`` runs ``necma.decoding`` on the schematic netlist of both decoders and 63 decode gates and latches, at tt, 27 C and 1.8 V, in one ngspice transient. The six upper bits step through all 64 states, 5 ns each with CLK high, and the 63 latch outputs are read 1 ns before each change. At state m exactly cells 1 to m must be above 1.6 V and every other below 0.2 V. Then four states are held with CLK low while the inputs change to states in which every bit differs (21 and 42, 0 and 63, each way), and the outputs must not move. The test passes with no fault, in 66 s on one core (pytest of the test alone, at the commit that lands). An output between the two levels, a cell too many or too few, the right count on a wrong cell, and a missing or garbled output file each fail in the short tests beside it.
 
 Sign-off
 --------

@@ -69,7 +69,7 @@ First review
      - low
      - 300 devices gave sigma(I)/I = 1.63%, and the array a largest \|DNL\| of 0.133 +/- 0.065 LSB, so mean + 3 sigma is 0.32 LSB against 0.25.
      - Kept as a stretch goal. The sizing code reports the area it would cost (W x L near 15 um2).
-     - ``necma size`` and the design record report the least unit that meets the stretch row (1.02 / 6.0 um, sigma(I)/I 1.104%, a drawn block of 4066 um2) beside the chosen one (0.384 LSB predicted), as ``doc/sizing.rst`` gives. ``signoff run signoff/dac6.toml`` prints the stretch row on every run in CI, missed at 0.320 LSB in the run that doc/datasheet.rst names.
+     - ``necma size`` and the design record report the least unit that meets the stretch row (1.02 / 6.0 um, sigma(I)/I 1.104%, a drawn block of 4024 um2) beside the chosen one (0.384 LSB predicted), as ``doc/sizing.rst`` gives. ``signoff run signoff/dac6.toml`` prints the stretch row on every run in CI, missed at 0.320 LSB in the run that doc/datasheet.rst names.
 
 Second review
 -------------

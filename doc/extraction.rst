@@ -23,7 +23,7 @@ The wiring capacitance that ``signoff run signoff/dac6.toml`` reports for each c
    * - driver
      - 2.26
 
-In the same netlist the MSB's switch nets sw_b5 and swb_b5 carry 8.6 fF and 7.4 fF of wiring, the sum of every capacitor on the net. necma.sizing allows 2 fF of wire for each switch pair when it sizes the drivers, which is 64 fF on each of these nets.
+In the same netlist the MSB's switch nets sw_b5 and swb_b5 carry 8.6 fF and 7.4 fF of wiring, the sum of every capacitor on the net. necma.sizing estimates 9.08 fF and 8.27 fF for the same nets from the shapes that the generator draws (doc/sizing.rst, Drivers), and sizes the drivers for the larger.
 
 Extraction with wire resistance
 -------------------------------

@@ -23,10 +23,45 @@ Generated blocks
 
 The block is signed off from the project's root with ``signoff run build/NAME/signoff/NAME.toml``. Every path in the configuration is relative to the root, so the folder must not be moved.
 
+Tables
+------
+
+The sizing reads the gm/ID tables of both devices at every corner of dac6's limits and the mismatch record pelgrom.json, from build/tables or from the folder given with ``--tables``. When any of them is missing, ``necma dac`` first builds the missing ones with the builders of ``necma tables`` (necma.gmid and necma.pelgrom) on all cores, and prints one line for each device and corner as its table is written and one line for each device's mismatch coefficient. A first ``necma dac`` on a fresh clone therefore needs only ``make dac`` before it. The folder is not marked done for make, so a later ``make tables`` sweeps the kit again. If the extracted mismatch of a device disagrees with the kit's constant, the command stops and pelgrom.json is not written.
+
 Range
 -----
 
-The resolution must be 4 to 8 bits. The unit current must lie in the range for which the gm/ID tables give the switch pair an operating point at every corner, at both supplies of the stretch rows and at both ends of the output range. A block whose estimated area exceeds the area row of its own limits is refused by the sizing as well. The name must begin with a letter and hold only letters, digits and underscores, and it must not be the name of a leaf cell. A refused resolution or unit current names the served range, and every refusal is made before any file is written.
+The resolution must be 4 to 8 bits. The name must begin with a letter and hold only letters, digits and underscores, and it must be neither the name of a leaf cell nor a name that ends in an underscore and a leaf cell's name, in either case, because dac6_dummy is the dummy cell of dac6 and the two would clash in one chip.
+
+A unit current is served when the search of necma.sizing finds a unit for it at the resolution asked for. The sizing checks this before the search, with the search's own tests in a cheaper order. One of the search's candidate units must meet the sigma(I)/I limit of the yield target at tt, and one switch width must leave it the saturation margin at every corner and at both ends of the output range. The switch pair must also have an operating point at both supplies of the stretch rows. The served range narrows as the resolution grows, because the sigma(I)/I limit falls with it.
+
+A current that is not served is refused with the range served at its resolution, and zero and negative currents are refused in the same way. The range is found by bisection on a logarithmic scale. Each end is a served current, and a refused current lies within 1% beyond it, unless the end is that of the switch pair. The bisection takes the served currents to form one interval, and a current inside the printed range that the search does not serve is refused with a message that says so. A block whose area exceeds the area row of its own limits is refused after the search. Every refusal is made before any file is written.
+
+The ranges below are those that ``necma dac --bits N --unit-current 1m`` printed at the commit that lands, each run on one core (``taskset -c 4``) and timed with ``/usr/bin/time``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bits
+     - served unit current
+     - refused after (s)
+   * - 4
+     - 16.6 nA to 23.8 uA
+     - 39.3
+   * - 5
+     - 16.6 nA to 21.4 uA
+     - 46.4
+   * - 6
+     - 22.2 nA to 18.4 uA
+     - 82.2
+   * - 7
+     - 77 nA to 15.5 uA
+     - 65.7
+   * - 8
+     - 422 nA to 12.6 uA
+     - 68.1
+
+The lower ends at 4 and 5 bits are those of the switch pair, below which the narrowest switch carries more than the unit even at the lowest source voltage of the tables.
 
 The chain builds every file in a folder beside build/NAME/ and moves them in only when all are built, so a failure leaves an earlier block of the same name whole. necma.generate holds the chain as functions (check, size, record, views, benches, limits, configuration and datasheet stub), and necma.views writes the layout and schematic views, staged in the same way, for both ``necma views`` and ``necma dac``.
 
@@ -101,81 +136,9 @@ The sizing of a generated block takes its area bound from the block's own area r
 Run time
 --------
 
-The times below were made with ``taskset -c 6,7 .venv/bin/python studies/dac_timing.py`` after ``make tables``, on two cores (6 and 7) of an 8-core AMD EPYC machine. Each is the median of three runs of the whole chain at 1 uA, each run into a temporary folder. Sizing includes loading the gm/ID tables of both devices at seven corners, which took 2.3 s in a separate run. Drawing covers the layout and both views of every cell, and writing covers the record, testbenches, limits, configuration and datasheet stub. The study then times two parts of the sizing once more, with the tables already loaded: the Monte Carlo of the array with the search for the largest sigma(I)/I that meets the yield target (draws), and the search for the least unit that meets that limit (search), counting how often the search worked out the saturation margins of a candidate unit and switch width.
+``necma dac --bits 8 --unit-current 1u`` took 35.8 s with a peak resident size of 930 MB on one core (``taskset -c 4``, timed with ``/usr/bin/time -v``) at the commit that lands, with the tables already built. ``necma dac --bits 8 --unit-current 39u`` was refused after 63.9 s in the same way. A refusal takes longer than most served currents, because every step of the bisection runs the check on each candidate unit, and a step that refuses must reject them all.
 
-.. list-table::
-   :header-rows: 1
-
-   * - bits
-     - codes
-     - sizing (s)
-     - drawing (s)
-     - writing (s)
-     - total (s)
-     - draws (s)
-     - search (s)
-     - margins worked out
-     - sigma(I)/I limit (%)
-     - draws, peak (MB)
-   * - 4
-     - 16
-     - 11.87
-     - 0.06
-     - 0.004
-     - 11.93
-     - 2.87
-     - 2.46
-     - 1
-     - 4.363
-     - 43.2
-   * - 5
-     - 32
-     - 11.29
-     - 0.07
-     - 0.004
-     - 11.37
-     - 3.50
-     - 4.62
-     - 1
-     - 3.033
-     - 52.8
-   * - 6
-     - 64
-     - 12.75
-     - 0.10
-     - 0.003
-     - 12.85
-     - 3.65
-     - 5.53
-     - 7
-     - 2.126
-     - 62.4
-   * - 7
-     - 128
-     - 21.96
-     - 0.26
-     - 0.005
-     - 22.22
-     - 3.84
-     - 2.96
-     - 1
-     - 1.496
-     - 72.0
-   * - 8
-     - 256
-     - 24.07
-     - 0.33
-     - 0.003
-     - 24.41
-     - 4.03
-     - 13.83
-     - 50
-     - 1.051
-     - 81.6
-
-The sizing takes almost all of the time at every resolution, and the chain ends within 25 s at 8 bits. The part that grows most is the search for the unit, to 14 s at 8 bits. Its candidates are taken in order of area, and at 8 bits the search worked out the saturation margins of 50 candidate units and switch widths before one met the limit of 1.05%, against 7 at 6 bits. The rest of the sizing is the loading of the tables and the steps of necma.sizing that the study does not time apart. The machine was shared, and two runs of the study differed by up to 20% (18.1 s and 22.0 s of sizing at 7 bits), so the times are a guide and not a bound.
-
-The Monte Carlo draws one normal number of variance 2^k for bit k of each of its 200,000 samples, not one for each unit, so its memory grows with N and not with 2^N. The last column is the peak that tracemalloc traced over the draws and the search for the sigma limit, and it rises by 9.6 MB for each bit (43.2 MB at 4 bits, 81.6 MB at 8 bits). Drawing grows with the number of cells, from 0.06 s at 4 bits to 0.33 s at 8 bits.
+The Monte Carlo draws one normal number of variance 2^k for bit k of each of its 200,000 samples, not one for each unit, so its memory grows with N and not with 2^N.
 
 Signed-off blocks
 -----------------

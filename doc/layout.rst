@@ -77,8 +77,8 @@ The table gives the blocks of the records in ``designs`` and ``tests/cases``, as
      - 1.005 / 3.5
      - 6.47, 2.25
      - 5
-     - 66.63 x 43.64
-     - 2907.7
+     - 66.63 x 43.18
+     - 2877.1
    * - dac7, 1 uA
      - 8 x 16
      - 1.0 / 5.0

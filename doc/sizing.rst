@@ -123,7 +123,16 @@ Every tabulated L is tried with gm/ID from 3 to 25 /V in 0.1 /V steps. The width
 
 The saturation margin is found at every corner, at both ends of the output range (0.3 V and 1.2 V), and at 1.8 V. The diode sets VSG for the unit's current. The conducting switch, with its gate at 0 V and its body on VDD, sets X, found from the table with the switch's own VSB. The margin is VDD - X less the source's vdsat at that VSG and VSD. The goal is 100 mV at every corner, which leaves room for supply drop and extraction. Each switch width from 0.42 to 2 um is tried, and the least that meets the goal is taken.
 
-Candidates are taken in order of matrix area, the core and its ring of dummies in unit pitches (10 x 10 for six bits, 6 x 10 for five). The column pitch is taken from the block generator for each L and resolution, with its contacts, tap and column channel, and the row pitch is the least that keeps the straps of a row clear of the row below, 2.25 um at least (``tests/test_sizing.py`` holds both to the drawn block). The first candidate that meets both sigma and margin is chosen. The block area is then that of the block drawn by the generator with the chosen devices, so it is exact, and a yield target whose block exceeds the bound is refused. The bound is the area row's 15,000 um2, scaled with the number of unit places for other resolutions (doc/generate.rst). The drivers are sized so that the MSB's 32 switch gates, with 2 fF of wiring each, swing halfway within 1 ns at the slowest corner, and are never below 0.42 um.
+Candidates are taken in order of matrix area, the core and its ring of dummies in unit pitches (10 x 10 for six bits, 6 x 10 for five). The column pitch is taken from the block generator for each L and resolution, with its contacts, tap and column channel, and the row pitch is the least that keeps the straps of a row clear of the row below, 2.25 um at least (``tests/test_sizing.py`` holds both to the drawn block). The first candidate that meets both sigma and margin is chosen. The block area is then that of the block drawn by the generator with the chosen devices, so it is exact, and a yield target whose block exceeds the bound is refused. The bound is the area row's 15,000 um2, scaled with the number of unit places for other resolutions (doc/generate.rst).
+
+Drivers
+-------
+
+Each driver is sized for the charge that its switch gates and their wiring take on a full swing. A switch is a pfet whose source sits at X and whose body is on VDD, and its gate swings from 0 to VDD, so it conducts only over the lower part of the swing. The load of one gate is its charge over the swing divided by VDD, which is the table's Cgg integrated over VSG from X - VDD to X. The tables start at VSG = 0, so the part of the swing with the gate above the source is taken at Cgg(0). X is found as for the saturation margin, and the gate is taken at the corner and output voltage of the greatest charge. For the 0.42 / 0.5 um switch this is ff_hot at 1.2 V, 0.644 fF a gate, against 1.44 fF with the gate fully on.
+
+The wiring is estimated from the block that the generator draws in memory with the chosen unit and switch and the least driver, so the sizing reads no built view. The MSB's SW and SWB nets are traced from the pad of their first gate through poly, li, met1, met2, met3 and their cuts. Every layer of the net adds its area and perimeter capacitance at the coefficients of the nominal extract style of Magic's tech file, which ``necma.kit`` holds under the names of its statements. Poly over diffusion is left out, because the tables hold the gate. The li and met1 of the source and drain columns that lie within their spacing rule (li.3 and m1.2) of the net's poly add their fringe onto it (the tech file's sideoverlap coefficients), because in the switch row this coupling is about as large as the capacitance to the substrate. The larger of the two nets is taken.
+
+Both inverters of the driver must swing this load halfway within 1 ns at every corner, at the current of VGS = VDD and VDS = VDD / 2, and no device is narrower than 0.42 um. For dac6 the load is 32 x 0.644 fF of gates and 9.08 fF of wiring, 29.7 fF in all, and both devices stay at 0.42 um. The figures are those of ``make design`` at the commit that lands, on one core.
 
 Results
 -------
@@ -143,8 +152,8 @@ Results
      - 0.42 / 0.5 um
      -
    * - driver nfet, pfet W
-     - 0.42, 0.88 um
-     - L 0.15 um, MSB load 110 fF
+     - 0.42, 0.42 um
+     - L 0.15 um, MSB load 30 fF
    * - sigma(I)/I
      - 1.904%
      - limit 2.126%
@@ -161,10 +170,10 @@ Results
      - 20 mV
      - ss_hot, vout 1.2 V
    * - matrix, block area
-     - 1456, 2908 um2
-     - block 2907.7 um2 in ``signoff run signoff/dac6.toml``
+     - 1456, 2877 um2
+     - block 2877.1 um2 in ``signoff run signoff/dac6.toml`` at the commit that lands, on 2 cores
 
-The stretch row dnl_3sigma needs sigma(I)/I below 1.239%. The least unit that meets it is 1.02 / 6.0 um (sigma 1.104%), with a matrix of 2018 um2 and a drawn block of 4066 um2, which misses the stretch row area_goal (4000 um2). The record keeps the spec's design and lists this alternative under ``[prediction.dnl_3sigma_design]``.
+The stretch row dnl_3sigma needs sigma(I)/I below 1.239%. The least unit that meets it is 1.02 / 6.0 um (sigma 1.104%), with a matrix of 2018 um2 and a drawn block of 4024 um2, which misses the stretch row area_goal (4000 um2). The record keeps the spec's design and lists this alternative under ``[prediction.dnl_3sigma_design]``.
 
 Segmented blocks
 ----------------
@@ -177,7 +186,7 @@ The largest sigma(I)/I whose predicted DNL and INL yields both reach 99.7% is 1.
 
 The block is not drawn yet, so candidates are ranked by an estimate of its area and then by matrix area. ``segmented_block_area_um2`` adds to the matrix a fan-out channel of 16 tracks, two rows of 34 slots (20 um tall, at least two switch pairs wide), 18 line tracks for R1 to R7, C1 to C7, CLK, D1, D0 and REF, a decoder beside each row and both guard rings. A yield target whose estimated block exceeds the area row's 30,000 um2 is refused.
 
-Each slot's logic is sized from its load backwards. The driver swings the gates of its four switch pairs with 2 fF of wiring each, the latch's output inverter swings the driver's input with 2 fF, and the decode gate swings three times the latch's input with 2 fF, because the tables hold no diffusion capacitance and each diffusion on the latch's D and N nodes is taken as a gate of its own size. Every stage must swing halfway within 1 ns at every corner and is never below 0.42 um.
+Each slot's logic is sized from its load backwards. The driver swings the gates of its four switch pairs, taken as for dac6, and the wiring of the SW net in a unary slot that the slot generator draws alone (2.56 fF). The latch's output inverter swings the driver's input with 2 fF, and the decode gate swings three times the latch's input with 2 fF, because the tables hold no diffusion capacitance and each diffusion on the latch's D and N nodes is taken as a gate of its own size. Every stage must swing halfway within 1 ns at every corner and is never below 0.42 um.
 
 ``make design-dac8s`` gives the following, and ``necma size`` with the same options prints it.
 
@@ -195,7 +204,7 @@ Each slot's logic is sized from its load backwards. The driver swings the gates 
      -
    * - driver, latch, decode gate nfet and pfet W
      - 0.42 um each
-     - L 0.15 um, loads 13.8, 2.8 and 4.3 fF
+     - L 0.15 um, loads 5.1, 2.8 and 4.3 fF
    * - sigma(I)/I
      - 1.562% at ff_cold, 1.329% at tt
      - limit 1.756%
@@ -241,5 +250,17 @@ Each kind of predicted figure is compared once with a second simulation in the t
      - 194.1 mV
      - 196.0 mV from an operating point of the diode, unit source and switch pair schematics
      - ``test_predicted_margin_against_an_operating_point``
+   * - charge of the MSB's 32 switch gates over a full swing, at ss_cold with X at 1.2 V and the outputs at 0.75 V
+     - 13.0 fF at these conditions, 20.6 fF at the sizing's corner
+     - 15.9 fF from a transient of the driver into the switch pair schematics
+     - ``test_gate_charge_follows_the_sizing``
+   * - wiring of sw_b5 and swb_b5
+     - 9.08 and 8.27 fF
+     - 8.50 and 7.31 fF, the sum of every capacitor on the net in ``signoff extract`` of the drawn block
+     - ``test_drawn_wire_follows_the_extraction``
+   * - half-swing edges of the MSB driver at ss_cold (sw_fall, sw_rise, swb_rise, swb_fall)
+     - 187, 583, 602, 502 ps
+     - 158, 489, 575, 401 ps in the same transient
+     - ``test_half_swing_time_follows_the_sizing``
 
-The tests bound the table check at 2%, the Monte Carlo check by the 95% interval of the sample, and the margin check at 15 mV.
+The tests bound the table check at 2%, the Monte Carlo check by the 95% interval of the sample, the margin check at 15 mV, the gate charge and wiring at 0.67 to 1.5 times the prediction, and the edges at 0.55 to 1.6 times. The second inverter's input is the first one's ramp, whose 10-90% time at constant current is 1.6 half-swing edges, and half of it is added to the second inverter's own edge in quadrature. These figures are from ``pytest tests/test_driver.py`` at the commit that lands, on one core.

@@ -23,8 +23,8 @@ SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 NUMBER_OPTIONS = ("--unit-current", "--bits", "--unary-bits")
 
 
-def current(text):
-    """A current such as 1u or 1e-6, in A."""
+def amperes(text):
+    """A current such as 1u, -1u, 0 or 1e-6, in A."""
     value = text.strip().lower().rstrip("a")
     suffix = value[-1:] if value[-1:] in SUFFIXES and not value[-1:].isdigit() else ""
     number = value[:-1] if suffix else value
@@ -34,6 +34,12 @@ def current(text):
         raise argparse.ArgumentTypeError(f"{text!r} is not a current") from None
     if not math.isfinite(result):
         raise argparse.ArgumentTypeError(f"{text!r} is not a current")
+    return result
+
+
+def current(text):
+    """A positive current such as 1u or 1e-6, in A."""
+    result = amperes(text)
     if not result > 0:
         raise argparse.ArgumentTypeError(f"{text!r} is not a positive current")
     return result
@@ -243,11 +249,13 @@ def main(argv=None):
 
     command = commands.add_parser("dac", help="size, draw and write a block of 4 to 8 bits for signoff")
     command.add_argument("--bits", type=int, required=True)
-    command.add_argument("--unit-current", type=current, required=True)
+    # zero and negative currents reach the sizing, which refuses them with the served range
+    command.add_argument("--unit-current", type=amperes, required=True)
     command.add_argument("--name", help="the block's name, dacBITS unless given")
     command.add_argument("--out", help="the output folder, build/NAME unless given")
     command.add_argument("--kit", default=kit.DEFAULT_KIT)
-    command.add_argument("--tables", default=str(DEFAULT_TABLES))
+    command.add_argument("--tables", default=str(DEFAULT_TABLES),
+                         help="the gm/ID tables and mismatch record, built there first if any is missing")
     command.set_defaults(run=dac)
 
     command = commands.add_parser("datasheet", help="write the datasheet's figures from a signoff run")

@@ -5,6 +5,7 @@ import os
 import tempfile
 import time
 import tomllib
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -43,7 +44,8 @@ def _inside(path, folder):
 
 
 def check(bits, unit_current_a, name=None, out=None, kit_name=kit.DEFAULT_KIT):
-    """What can be refused without the tables; the unit current's range is the sizing's to check."""
+    """What can be refused without the tables. The unit current's range is the sizing's to check, because it
+    depends on the resolution's sigma(I)/I limit."""
     design_record.check_bits(bits)
     name = design_record.check_name(f"dac{bits}" if name is None else name)
     kit.check_kit(kit_name)
@@ -56,6 +58,48 @@ def check(bits, unit_current_a, name=None, out=None, kit_name=kit.DEFAULT_KIT):
             raise GenerateError(f"output folder {out} is refused, because {folder}/ holds the project's own "
                                 "records and configurations")
     return Request(bits, float(unit_current_a), name, out, kit_name)
+
+
+def build_tables(folder, corners, workers=None, show=print):
+    """Build the gm/ID tables and the mismatch record that the folder lacks, as necma tables would."""
+    folder = Path(folder)
+    missing = [(device, corner) for device in gmid.DEVICES for corner in corners
+               if not (folder / f"{device}_{corner.name}.npz").is_file()]
+    mismatch = folder / "pelgrom.json"
+    if not missing and mismatch.is_file():
+        return []
+    workers = workers or spice.cores()
+    parts = [f"{len(missing)} gm/ID table{'s' if len(missing) > 1 else ''}"] if missing else []
+    parts += [] if mismatch.is_file() else ["the mismatch record"]
+    show(f"building {' and '.join(parts)} that {folder} lacks, on {workers} cores")
+
+    # one sweep for each table, so that each is reported as it ends
+    written = []
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        jobs = {pool.submit(gmid.build, folder, [corner], devices=(device,), workers=1): (device, corner)
+                for device, corner in missing}
+        try:
+            for job in as_completed(jobs):
+                device, corner = jobs[job]
+                for path in job.result():
+                    show(f"{device} at {corner.name}: {path}")
+                    written.append(path)
+        except BaseException:
+            for job in jobs:
+                job.cancel()
+            raise
+
+    if not mismatch.is_file():
+        results = pelgrom.extract_all(folder / "pelgrom", workers=workers)
+        failed = [result.device for result in results if not result.agrees]
+        if failed:
+            raise GenerateError(f"the extracted mismatch of {', '.join(failed)} disagrees with the kit's constant, "
+                                f"so {mismatch} is not written")
+        pelgrom.write(results, mismatch)
+        for result in results:
+            show(f"{result.device} mismatch, A_VT {1e3 * result.pooled_kit.a_vt:.3f} mV um: {mismatch}")
+        written.append(mismatch)
+    return written
 
 
 def size(request, template, tables=DEFAULT_TABLES):
@@ -194,10 +238,17 @@ def _move(staging, out):
 
 def run(bits, unit_current_a, name=None, out=None, tables=DEFAULT_TABLES, limits=specification.TEMPLATE_LIMITS,
         template_design=specification.TEMPLATE_DESIGN, kit_name=kit.DEFAULT_KIT):
-    """Size, draw and write a block into out (build/NAME unless given); nothing is written before the sizing."""
+    """Size, draw and write a block into out (build/NAME unless given).
+
+    Missing tables are built first, and nothing else is written before the sizing.
+    """
     request = check(bits, unit_current_a, name, out, kit_name)
     template = specification.load(limits, template_design)
     seconds = {}
+
+    start = time.perf_counter()
+    build_tables(tables, spice.corners(template.limits_path))
+    seconds["tables"] = time.perf_counter() - start
 
     start = time.perf_counter()
     result = size(request, template, tables)

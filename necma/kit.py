@@ -120,6 +120,24 @@ RULES = {
     "LU.3": (15.0, "magic"),
 }
 
+# Wiring capacitance in aF/um2 (areacap) and aF/um (perimeter, sideoverlap), named as the
+# nominal statements of the extract section of Magic's tech file. tests/test_driver.py reads
+# every value back from that file.
+WIRING_CAPS = {
+    "defaultareacap *poly": 106.13,
+    "defaultperimeter *poly": 55.27,
+    "defaultareacap allli": 36.99,
+    "defaultperimeter allli": 40.70,
+    "defaultareacap allm1": 25.78,
+    "defaultperimeter allm1": 40.57,
+    "defaultareacap allm2": 17.5,
+    "defaultperimeter allm2": 37.76,
+    "defaultareacap allm3": 12.37,
+    "defaultperimeter allm3": 40.99,
+    "defaultsideoverlap allli allpolynonres": 51.85,
+    "defaultsideoverlap allm1 allpolynonres": 46.72,
+}
+
 
 def rule(name):
     if name in RULES:

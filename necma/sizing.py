@@ -1,14 +1,17 @@
 """Sizing of the unit source, switches and drivers from the gm/ID tables."""
 
+import dataclasses
 import functools
 import math
 from dataclasses import dataclass, field
 
+import klayout.db as db
 import numpy as np
 
 from necma import design, gmid, kit, measure, records
 from necma.layout import cells, placement, top
-from necma.layout.geometry import new_layout
+from necma.layout.geometry import new_layout, snap_down
+from necma.layout.slot import Slot
 
 GRID_UM = kit.GRID_NM / 1000
 MIN_W_UM = 0.42
@@ -37,7 +40,6 @@ class Goals:
     switch_widths_um: tuple = (0.42, 0.5, 0.6, 0.8, 1.0, 1.25, 1.5, 2.0)
     driver_l_um: float = 0.15
     edge_s: float = 1e-9
-    wire_per_pair_f: float = 2e-15
     gm_id_step: float = 0.1
     samples: int = 200_000
     seed: int = 20261223
@@ -359,7 +361,7 @@ def diode_vgs(table, w_um, l_um, current):
     return _bisect(excess, 0.05, gmid.RAIL_V, what)
 
 
-def served_currents(tables, corners, goals):
+def switch_currents(tables, corners, goals):
     """Least and greatest unit current for which a switch pair conducts it at every corner, supply and vout.
 
     Below the least, the narrowest switch carries more than the unit even
@@ -376,6 +378,172 @@ def served_currents(tables, corners, goals):
                 least = max(least, switch_current(table, goals, narrow, x, vout, vdd))
                 greatest = min(greatest, switch_current(table, goals, wide, vdd, vout, vdd))
     return least, greatest
+
+
+def _accepts(tables, corners, goals, a_vt_mv_um, sigma_limit, l_um, w_um, source, order):
+    """Whether _candidate returns a choice for the unit.
+
+    The tests are those of _candidate, and a change to one must be made in
+    both. Each switch width stops at the first corner that fails it, and
+    that corner is tried first for the next width and unit, so a unit that
+    fails costs a few lookups instead of a margin at every corner.
+    """
+    typical = tables.get("pfet", "tt")
+    try:
+        sigma, _ = _sigma(typical, goals, a_vt_mv_um, w_um, l_um, vds=0.5)
+    except gmid.TableError:
+        return False
+    if sigma > 1.05 * sigma_limit:
+        return False
+
+    gates = {}
+    for switch_w in goals.switch_widths_um:
+        found = []
+        for corner in list(order):
+            table = tables.get("pfet", corner.name)
+            if corner.name not in gates:
+                try:
+                    gates[corner.name] = diode_vgs(table, w_um, l_um, goals.unit_current_a)
+                except (SizingError, gmid.TableError):
+                    return False
+            vgs = gates[corner.name]
+            for vout in goals.vout:
+                x = source(corner.name, switch_w, vout)
+                if x is None:
+                    break
+                try:
+                    point = table.at_vgs(l_um, w_um, vgs, vds=goals.vdd - x)
+                except gmid.TableError:
+                    break
+                margin = Margin(corner.name, goals.vdd, vout, x, vgs, point.vdsat)
+                if margin.margin_v < goals.margin_v:
+                    break
+                found.append(margin)
+            else:
+                continue
+            order.remove(corner)
+            order.insert(0, corner)
+            break
+        else:
+            if goals.unary_bits:
+                try:
+                    spread = corner_sigmas(tables, corners, goals, a_vt_mv_um, w_um, l_um, found)
+                except gmid.TableError:
+                    return False
+                return widest(spread).sigma <= sigma_limit
+            nominal = [item for item in found if item.corner == "tt"]
+            sigma, _ = _sigma(typical, goals, a_vt_mv_um, w_um, l_um,
+                              vds=goals.vdd - sum(item.x for item in nominal) / len(nominal))
+            return sigma <= sigma_limit
+    return False
+
+
+class _Kept(gmid.Table):
+    """A table that keeps the curves it interpolated last."""
+
+    SIZE = 256
+
+    def __init__(self, table):
+        self.__dict__.update(table.__dict__)
+        self.kept = {}
+
+    def curves(self, l_um, w_um, vds, vsb=0.0):
+        key = (l_um, w_um, vds, vsb)
+        if key not in self.kept:
+            if len(self.kept) >= self.SIZE:
+                self.kept.clear()
+            self.kept[key] = super().curves(l_um, w_um, vds, vsb)
+        return self.kept[key]
+
+
+def _sources(tables, goals):
+    """X of each corner, switch width and vout at the goals' current and supply, worked out once."""
+    found = {}
+
+    def source(corner, switch_w, vout):
+        key = (corner, switch_w, vout)
+        if key not in found:
+            try:
+                found[key] = switch_source_voltage(tables.get("pfet", corner), goals, switch_w, vout, goals.vdd)
+            except (SizingError, gmid.TableError):
+                found[key] = None
+        return found[key]
+
+    return source
+
+
+def served_unit(tables, corners, goals, a_vt_mv_um, sigma_limit, typical=None, ranked=True):
+    """A unit that the search would accept at the goals' current, or None when it finds none.
+
+    Ranked, the units are taken in order of area as the search takes them,
+    so that a served current is decided about as early as its search ends.
+    Otherwise they are taken as they are found, which saves the time to
+    find them all when one is accepted early.
+    """
+    least, greatest = switch_currents(tables, corners, goals)
+    if not least <= goals.unit_current_a <= greatest:
+        return None
+    source = _sources(tables, goals)
+    units = _unit_candidates(typical or tables.get("pfet", "tt"), goals)
+    if ranked:
+        units = sorted(set(units), key=lambda unit: (core_area_um2(unit[1], unit[0], goals.bits), unit))
+    order = list(corners)
+    return next((unit for unit in units
+                 if _accepts(tables, corners, goals, a_vt_mv_um, sigma_limit, *unit, source, order)), None)
+
+
+def serves(tables, corners, goals, a_vt_mv_um, sigma_limit):
+    return served_unit(tables, corners, goals, a_vt_mv_um, sigma_limit) is not None
+
+
+def served_currents(tables, corners, goals, a_vt_mv_um, sigma_limit, tolerance=0.01):
+    """Least and greatest unit current that the search serves at the goals' resolution.
+
+    Each end is a served current. A current beyond it by the factor
+    1 + tolerance is refused, unless the end is that of the switch pair.
+    The served currents are taken to form one interval.
+    """
+    least, greatest = switch_currents(tables, corners, goals)
+    # every width lookup of the candidates starts on the same curve of its length
+    typical = _Kept(tables.get("pfet", "tt"))
+
+    def served(current):
+        goal = dataclasses.replace(goals, unit_current_a=current)
+        return served_unit(tables, corners, goal, a_vt_mv_um, sigma_limit, typical, ranked=False) is not None
+
+    probes = [least * (greatest / least) ** (step / 8) for step in (4, 3, 5, 2, 6, 1, 7)]
+    inside = next((current for current in probes if served(current)), None)
+    if inside is None:
+        raise SizingError(f"at {goals.bits} bits the search finds no unit at any of {len(probes)} currents "
+                          f"between {amps(least)} and {amps(greatest)}")
+
+    def end(inner, outer):
+        if served(outer):
+            return outer
+        while abs(math.log(outer / inner)) > math.log1p(tolerance):
+            middle = math.sqrt(inner * outer)
+            if served(middle):
+                inner = middle
+            else:
+                outer = middle
+        return inner
+
+    return end(inside, least), end(inside, greatest)
+
+
+def refusal(tables, corners, goals, a_vt_mv_um, sigma_limit):
+    """The error that refuses the goals' unit current, with the currents served at its resolution."""
+    current = amps(goals.unit_current_a) if goals.unit_current_a else "0 A"
+    try:
+        least, greatest = served_currents(tables, corners, goals, a_vt_mv_um, sigma_limit)
+    except SizingError as error:
+        return SizingError(f"a unit current of {current} is refused, because {error}")
+    served = f"{amps(least)} to {amps(greatest)}"
+    if least <= goals.unit_current_a <= greatest:
+        return SizingError(f"a unit current of {current} is refused, because at {goals.bits} bits the search "
+                           f"finds no unit for it, although it serves {served}")
+    return SizingError(f"a unit current of {current} is refused, because at {goals.bits} bits the search finds a "
+                       f"unit with the saturation margin and the sigma(I)/I limit only from {served}")
 
 
 @dataclass
@@ -564,12 +732,137 @@ def inverter(tables, corners, goals, load):
     return {"load_f": load, "nfet_w_um": widths["nfet"], "pfet_w_um": widths["pfet"]}
 
 
-def drivers(tables, corners, goals, switch_w_um, pairs=None):
-    """Inverter widths that charge the largest bit's switch gates within the edge time at every corner."""
+# switch gates and their wiring as the driver swings them
+
+def gate_charge_f(table, goals, w_um, x, vout, vdd):
+    """Charge that one switch gate takes on a swing from 0 to vdd, over vdd, with its source at x."""
+    curves = table.curves(goals.switch_l_um, w_um, vds=max(x - vout, 0.0), vsb=vdd - x)
+    vsg = table.vgs
+    grid = np.append(vsg[vsg < x], x)
+    charge = np.trapezoid(np.interp(grid, vsg, curves["cgg"]), grid)
+    # the tables start at vsg = 0, so the part of the swing with the gate above the source is taken at cgg(0)
+    charge += curves["cgg"][0] * (vdd - x)
+    return w_um * float(charge) / vdd
+
+
+@dataclass(frozen=True)
+class GateLoad:
+    corner: str
+    vout: float
+    x: float
+    load_f: float
+
+
+def heaviest(loads):
+    """The load of greatest charge; equal loads are ordered by corner name and vout."""
+    if not loads:
+        raise SizingError("no corner to take the switch gate's load from")
+    return min(loads, key=lambda item: (-round(item.load_f * 1e15, 9), item.corner, item.vout))
+
+
+def switch_gate_f(tables, corners, goals, w_um):
+    """The switch gate's load at the corner and output voltage where it takes the most charge."""
+    loads = []
+    for corner in corners:
+        table = tables.get("pfet", corner.name)
+        for vout in goals.vout:
+            x = switch_source_voltage(table, goals, w_um, vout, goals.vdd)
+            loads.append(GateLoad(corner.name, vout, x, gate_charge_f(table, goals, w_um, x, vout, goals.vdd)))
+    return heaviest(loads)
+
+
+WIRING = ("poly", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3")
+MAGIC_TYPES = {"poly": "*poly", "li": "allli", "met1": "allm1", "met2": "allm2", "met3": "allm3"}
+FRINGE_REACH = {"li": "li.3", "met1": "m1.2"}
+
+
+def _wiring_f(name, amount):
+    if name not in kit.WIRING_CAPS:
+        raise SizingError(f"the kit's wiring table has no {name}")
+    return kit.WIRING_CAPS[name] * amount * 1e-18
+
+
+def net_wire_f(layout, cell, point):
+    """Wiring capacitance of the net whose met1 covers point, from the kit's coefficients.
+
+    Every layer of the net adds its area and perimeter capacitance, and the li
+    and met1 of other nets add their fringe onto the net's poly where their edges
+    lie within the layer's spacing rule of it.
+    """
+    layers = {name: layout.layer(*kit.LAYERS[name]) for name in ("diff",) + WIRING}
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, list(layers.values())))
+    regions = {name: extractor.make_layer(layers[name], name) for name in WIRING}
+    chain = [regions[name] for name in WIRING]
+    for layer in chain:
+        extractor.connect(layer)
+    for lower, upper in zip(chain, chain[1:]):
+        extractor.connect(lower, upper)
+    extractor.extract_netlist()
+    net = extractor.probe_net(regions["met1"], db.Point(*point))
+    if net is None:
+        raise SizingError(f"no net on met1 at {point} of {cell.name}")
+    own = {name: extractor.shapes_of_net(net, regions[name], True).merged() for name in MAGIC_TYPES}
+
+    # poly over diffusion is the gate, which the tables hold, and its edges there are the channel's
+    diff = db.Region(cell.begin_shapes_rec(layers["diff"])).merged()
+    total = 0.0
+    for name, kind in MAGIC_TYPES.items():
+        shapes = own[name]
+        edges = shapes.edges()
+        if name == "poly":
+            shapes = shapes - diff
+            edges = shapes.edges() - (own["poly"] & diff).edges()
+        total += _wiring_f(f"defaultareacap {kind}", shapes.area() / 1e6)
+        total += _wiring_f(f"defaultperimeter {kind}", edges.length() / 1e3)
+
+    # source and drain columns beside the gates
+    for name, rule in FRINGE_REACH.items():
+        others = db.Region(cell.begin_shapes_rec(layers[name])).merged() - own[name]
+        facing = others.separation_check(own["poly"], kit.rule_nm(rule), False, db.Metrics.Projection)
+        total += _wiring_f(f"defaultsideoverlap {MAGIC_TYPES[name]} allpolynonres",
+                           facing.first_edges().length() / 1e3)
+    return total
+
+
+def _centre(box, offset=(0, 0)):
+    return snap_down(box.cx) + offset[0], snap_down(box.cy) + offset[1]
+
+
+@functools.cache
+def block_wire_f(bits, unit, switch):
+    """Wiring of the MSB's SW and SWB nets in the block as drawn, from the pad of the first gate of each."""
+    # the block is drawn with the chosen unit, because a smaller matrix can leave the bias port no room
+    # to drop, and with the least driver, which adds little to the switch nets
+    layout, builder, block = top.build(_probe(bits, unit, switch))
+    group = block.groups[placement.bit_name(bits - 1)]
+    return {net: net_wire_f(layout, builder.cell, _centre(pads[0], block.offset))
+            for net, pads in (("SW", group.sw_pads), ("SWB", group.swb_pads))}
+
+
+@functools.cache
+def slot_wire_f(bits, unary_bits, switch):
+    """Wiring of the SW and SWB nets in the slot of a unary cell, from the driver's outputs."""
+    least = design.Device(design.MIN_W_UM, design.MIN_L_UM)
+    probe = dataclasses.replace(_probe(bits, least, switch), unary_bits=unary_bits, gate_nfet=least,
+                                gate_pfet=least, latch_nfet=least, latch_pfet=least)
+    layout = new_layout()
+    drawn = Slot(layout, probe, "slot")
+    drawn.build()
+    return {net: net_wire_f(layout, drawn.builder.cell, _centre(drawn.xd.port(net))) for net in ("SW", "SWB")}
+
+
+def drivers(tables, corners, goals, switch_w_um, pairs=None, unit=None):
+    """Inverter widths that swing the largest bit's switch gates and their wiring within the edge time."""
     pairs = pairs or 2 ** (goals.bits - 1)
-    typical = tables.get("pfet", "tt")
-    gate = typical.at_vgs(goals.switch_l_um, switch_w_um, goals.vdd, vds=0.5).cgg_per_um * switch_w_um
-    return inverter(tables, corners, goals, pairs * (gate + goals.wire_per_pair_f))
+    switch = design.Device(switch_w_um, goals.switch_l_um)
+    if goals.unary_bits:
+        wiring = slot_wire_f(goals.bits, goals.unary_bits, switch)
+    else:
+        if unit is None:
+            raise SizingError("the wiring of a binary block's switch nets needs the unit it is drawn with")
+        wiring = block_wire_f(goals.bits, unit, switch)
+    gate = switch_gate_f(tables, corners, goals, switch_w_um)
+    return inverter(tables, corners, goals, pairs * gate.load_f + max(wiring.values()))
 
 
 def input_f(tables, goals, nfet_w_um, pfet_w_um):
@@ -599,20 +892,18 @@ def size(tables, corners, goals, a_vt_mv_um):
     check_unary_bits(goals.unary_bits, goals.bits)
     if "tt" not in {corner.name for corner in corners}:
         raise SizingError("the corners hold no tt, at which the unit's gm/ID and the switch loads are read")
-    least, greatest = served_currents(tables, corners, goals)
-    if not least <= goals.unit_current_a <= greatest:
-        raise SizingError(f"a unit current of {amps(goals.unit_current_a)} is refused, because the tables give "
-                          f"the switch pair an operating point at every corner, supply and vout only from "
-                          f"{amps(least)} to {amps(greatest)}")
     linearity = linearity_of(goals)
     sigma_limit, sigma_stretch = required_sigma(goals, linearity)
+    least, greatest = switch_currents(tables, corners, goals)
+    if not serves(tables, corners, goals, a_vt_mv_um, sigma_limit):
+        raise refusal(tables, corners, goals, a_vt_mv_um, sigma_limit)
     choice = search(tables, corners, goals, a_vt_mv_um, sigma_limit)
     slot = None
     if goals.unary_bits:
         slot = slot_drive(tables, corners, goals, choice.switch_w_um)
         drive = slot["driver"]
     else:
-        drive = drivers(tables, corners, goals, choice.switch_w_um)
+        drive = drivers(tables, corners, goals, choice.switch_w_um, unit=design.Device(choice.w_um, choice.l_um))
     nfet = design.Device(drive["nfet_w_um"], goals.driver_l_um)
     pfet = design.Device(drive["pfet_w_um"], goals.driver_l_um)
 

@@ -26,8 +26,9 @@ DAC6_QUADRANT = (
     (5, 4, 5, None),
 )
 
-# merged polygons and labels of every layer of dac6 as it was signed off with its ports on its edge
-DAC6_GEOMETRY = "7eaf978af39e51dfaafd341400c9f2e9fbaa79126276f11632014ba86c298fef"
+# merged polygons and labels of every layer of dac6 as it was signed off, with its ports on its
+# edge and its drivers sized for the switch gates' charge
+DAC6_GEOMETRY = "ae22b9257804be73dd394a7f6f49c6fc3e45a7b65cb7c3a4e47192ffb4e869a6"
 
 
 @pytest.fixture(scope="module")

@@ -1,10 +1,13 @@
 import os
+import re
+import shutil
 import tomllib
+from pathlib import Path
 
 import pytest
 
 from conftest import CASES, ROOT
-from necma import cli, sizing
+from necma import cli, gmid, pelgrom, sizing, spice
 
 TABLES = ROOT / "build" / "tables"
 LIMITS = ROOT / "signoff" / "dac6.limits.toml"
@@ -93,3 +96,54 @@ def test_record_path_follows_the_name(options, path, name, quick, tmp_path, monk
     assert tomllib.loads(text)["name"] == name
     assert f"necma design --bits {tomllib.loads(text)['bits']} --unit-current 1u --name {name}" in text
     assert str(tmp_path) not in text and str(ROOT) not in text and "build/tables" not in text
+
+
+# necma dac
+
+def test_dac_refuses_zero_and_negative_currents_with_the_served_range(quick, tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    messages = []
+    for value in ("0", "-1u"):
+        out = tmp_path / value
+        assert cli.main(["dac", "--bits", "5", "--unit-current", value, "--tables", str(TABLES),
+                         "--out", str(out)]) == 2
+        error = capsys.readouterr().err
+        assert "is not a positive current" not in error
+        messages.append(error.replace("of 0 A", "of I").replace("of -1 uA", "of I"))
+        assert not out.exists()
+    assert messages[0] == messages[1]
+    assert re.fullmatch(r"necma: a unit current of I is refused, because at 5 bits the search finds a unit with the "
+                        r"saturation margin and the sigma\(I\)/I limit only from \S+ \w+ to \S+ \w+\n", messages[0])
+
+
+def test_dac_builds_missing_tables_first(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    calls = []
+
+    def build(out, corners, devices, workers):
+        calls.append((devices, [corner.name for corner in corners]))
+        paths = [Path(out) / f"{device}_{corner.name}.npz" for device in devices for corner in corners]
+        for path in paths:
+            path.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy(TABLES / path.name, path)
+        return paths
+
+    def size(tables, corners, goals, a_vt):
+        raise sizing.SizingError("stopped after the tables")
+
+    monkeypatch.setattr(gmid, "build", build)
+    monkeypatch.setattr(pelgrom, "extract_all", lambda folder, workers: pelgrom.load(TABLES / "pelgrom.json"))
+    monkeypatch.setattr(sizing, "size", size)
+    built = tmp_path / "tables"
+    assert cli.main(["dac", "--bits", "5", "--unit-current", "2u", "--tables", str(built),
+                     "--out", str(tmp_path / "dac5")]) == 2
+    captured = capsys.readouterr()
+    assert "necma: stopped after the tables" in captured.err
+    lines = captured.out.splitlines()
+    assert lines[0].startswith(f"building 14 gm/ID tables and the mismatch record that {built} lacks")
+    corners = [corner.name for corner in spice.corners(LIMITS)]
+    expected = sorted(f"{device} at {corner}" for device in ("nfet", "pfet") for corner in corners)
+    assert sorted(f"{devices[0]} at {names[0]}" for devices, names in calls) == expected
+    assert sorted(line.split(":")[0] for line in lines[1:15]) == expected
+    assert len(lines) == 17
+    assert (built / "pelgrom.json").is_file() and not (tmp_path / "dac5").exists()

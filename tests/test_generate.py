@@ -3,6 +3,7 @@ import os
 import shutil
 import subprocess
 import tomllib
+from pathlib import Path
 
 import pytest
 
@@ -48,26 +49,87 @@ def test_bits_outside_4_to_8_are_refused(bits, tmp_path, monkeypatch):
     assert os.listdir(tmp_path) == []
 
 
-@pytest.mark.parametrize("current", [0.0, -1e-6, 1e-3])
-def test_unit_current_outside_the_served_range_is_refused(current, tables, tmp_path, monkeypatch):
+def _spied_refusal(bits, tables, monkeypatch):
+    """Refuse 1 mA at bits, with no search, and return the message, the range and what it was found from."""
+    seen = {}
+    served_currents = sizing.served_currents
+
+    def spy(*arguments, **options):
+        seen["arguments"] = arguments
+        seen["range"] = served_currents(*arguments, **options)
+        return seen["range"]
+
+    def search(*arguments):
+        raise AssertionError("the search ran for a refused current")
+
+    with monkeypatch.context() as patch:
+        patch.setattr(sizing, "served_currents", spy)
+        patch.setattr(sizing, "search", search)
+        with pytest.raises(sizing.SizingError) as refused:
+            generate.size(generate.check(bits, 1e-3), specification.load(LIMITS, TEMPLATE), tables)
+    return str(refused.value), seen["range"], seen["arguments"]
+
+
+def test_both_ends_of_the_printed_range_at_two_resolutions(tables, quick, tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
-    with pytest.raises(sizing.SizingError, match=r"is refused, because the tables give the switch pair an operating "
-                                                 r"point at every corner, supply and vout only from \S+ \w+ to "):
-        _run(5, current, tables)
+    greatest_of = {}
+    for bits in (5, 8):
+        message, (least, greatest), (loaded, corners, goals, a_vt, sigma_limit) = \
+            _spied_refusal(bits, tables, monkeypatch)
+        assert message == (f"a unit current of 1 mA is refused, because at {bits} bits the search finds a unit with "
+                           f"the saturation margin and the sigma(I)/I limit only from {sizing.amps(least)} to "
+                           f"{sizing.amps(greatest)}")
+        assert least < greatest
+        greatest_of[bits] = greatest
+
+        def at(current):
+            return dataclasses.replace(goals, unit_current_a=current)
+
+        # just inside, the search's own test accepts a unit that is one of its candidates
+        for current in (least, greatest):
+            unit = sizing.served_unit(loaded, corners, at(current), a_vt, sigma_limit)
+            assert unit in set(sizing._unit_candidates(loaded.get("pfet", "tt"), at(current)))
+            assert sizing._candidate(loaded, corners, at(current), a_vt, sigma_limit, 0.0, *unit) is not None
+
+        # just outside, the check that size() makes before the search refuses, whatever the order of the corners
+        for current in (least / 1.01, greatest * 1.01):
+            assert not sizing.serves(loaded, corners, at(current), a_vt, sigma_limit)
+        assert not sizing.serves(loaded, corners[::-1], at(greatest * 1.01), a_vt, sigma_limit)
+        assert sizing.serves(loaded, corners[::-1], at(greatest), a_vt, sigma_limit)
+
+    # the 8-bit limit on sigma(I)/I takes the upper end well below that of 5 bits
+    assert greatest_of[8] < 0.7 * greatest_of[5]
     assert os.listdir(tmp_path) == []
 
 
-def test_unit_current_just_past_the_served_range(tables, tmp_path, monkeypatch):
-    monkeypatch.chdir(tmp_path)
-    template = specification.load(LIMITS, TEMPLATE)
-    goals = sizing.goals_from_limits(LIMITS)
-    least, greatest = sizing.served_currents(generate.gmid.Tables(tables),
-                                             generate.spice.corners(LIMITS), goals)
-    for current in (0.99 * least, 1.01 * greatest):
-        request = generate.check(5, current)
-        with pytest.raises(sizing.SizingError, match="only from"):
-            generate.size(request, template, tables)
-    assert os.listdir(tmp_path) == []
+@pytest.mark.parametrize("limits, bits, unary_bits, current", [
+    (LIMITS, 8, 0, 4e-6),
+    (ROOT / "signoff" / "dac8s.limits.toml", 8, 6, 1e-6),
+])
+def test_range_check_agrees_with_the_candidate_test(limits, bits, unary_bits, current, tables):
+    loaded = generate.gmid.Tables(tables)
+    corners = generate.spice.corners(limits)
+    goals = sizing.goals_from_limits(limits, bits=bits, unary_bits=unary_bits, unit_current_a=current,
+                                     samples=20_000, gm_id_step=0.5)
+    sigma_limit, _ = sizing.required_sigma(goals, sizing.linearity_of(goals))
+    a_vt = 6.0
+    typical = loaded.get("pfet", "tt")
+    units = sorted(set(sizing._unit_candidates(typical, goals)))
+    close = [unit for unit in units
+             if sizing._sigma(typical, goals, a_vt, unit[1], unit[0], vds=0.5)[0] <= 1.05 * sigma_limit]
+    source = sizing._sources(loaded, goals)
+    picked = close[::max(1, len(close) // 8)] + [sizing.served_unit(loaded, corners, goals, a_vt, sigma_limit)]
+    verdicts = [(sizing._candidate(loaded, corners, goals, a_vt, sigma_limit, 0.0, *unit) is not None,
+                 sizing._accepts(loaded, corners, goals, a_vt, sigma_limit, *unit, source, list(corners)))
+                for unit in picked]
+    assert [full for full, _ in verdicts] == [fast for _, fast in verdicts]
+    assert {full for full, _ in verdicts} == {True, False}
+
+
+def test_range_without_tables(tmp_path):
+    goals = sizing.goals_from_limits(LIMITS, bits=5)
+    with pytest.raises(generate.gmid.TableError, match="not found"):
+        sizing.served_currents(generate.gmid.Tables(tmp_path), generate.spice.corners(LIMITS), goals, 6.0, 0.03)
 
 
 @pytest.mark.parametrize("current", [float("nan"), float("inf"), "1u", True])
@@ -106,11 +168,91 @@ def test_missing_template_is_refused_before_the_sizing(tmp_path, monkeypatch):
     assert os.listdir(tmp_path) == ["garbled.toml"]
 
 
-def test_missing_tables_are_refused(tmp_path, monkeypatch):
+def _small_builders(monkeypatch, calls):
+    """Builders that copy the project's tables instead of sweeping the kit, so that a test stays short."""
+    def build(out, corners, devices, workers):
+        calls.append((devices, [corner.name for corner in corners], workers))
+        paths = []
+        for device in devices:
+            for corner in corners:
+                path = Path(out) / f"{device}_{corner.name}.npz"
+                path.parent.mkdir(parents=True, exist_ok=True)
+                shutil.copy(TABLES / path.name, path)
+                paths.append(path)
+        return paths
+
+    def extract_all(folder, workers):
+        calls.append(("pelgrom", workers))
+        return generate.pelgrom.load(TABLES / "pelgrom.json")
+
+    monkeypatch.setattr(generate.gmid, "build", build)
+    monkeypatch.setattr(generate.pelgrom, "extract_all", extract_all)
+
+
+def test_missing_tables_are_built_before_the_sizing(tables, tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(tmp_path)
-    with pytest.raises(generate.gmid.TableError):
-        _run(5, 2e-6, tmp_path / "absent")
+    calls = []
+    _small_builders(monkeypatch, calls)
+
+    def size(tables, corners, goals, a_vt):
+        raise sizing.SizingError("stopped after the tables")
+
+    monkeypatch.setattr(sizing, "size", size)
+    built = tmp_path / "tables"
+    with pytest.raises(sizing.SizingError, match="stopped after the tables"):
+        _run(5, 2e-6, built)
+    lines = capsys.readouterr().out.splitlines()
+    corners = [corner.name for corner in generate.spice.corners(LIMITS)]
+    expected = {f"{device} at {corner}: {built / f'{device}_{corner}.npz'}" for device in ("nfet", "pfet")
+                for corner in corners}
+    assert set(lines[1:15]) == expected and len(lines) == 17
+    assert lines[0].startswith(f"building 14 gm/ID tables and the mismatch record that {built} lacks, on ")
+    assert lines[15].startswith("nfet mismatch, A_VT ") and lines[16].startswith("pfet mismatch, A_VT ")
+    assert all(workers == 1 for _, _, workers in calls[:-1]) and calls[-1][0] == "pelgrom"
+    assert sorted(os.listdir(built)) == sorted([f"{device}_{corner}.npz" for device in ("nfet", "pfet")
+                                                for corner in corners] + ["pelgrom.json"])
+
+    # a second run finds them all and builds nothing
+    calls.clear()
+    with pytest.raises(sizing.SizingError, match="stopped after the tables"):
+        _run(5, 2e-6, built)
+    assert calls == [] and capsys.readouterr().out == ""
+    assert os.listdir(tmp_path) == ["tables"]
+
+
+def test_only_the_missing_table_is_built(tables, tmp_path, monkeypatch, capsys):
+    built = tmp_path / "tables"
+    shutil.copytree(TABLES, built, ignore=shutil.ignore_patterns("pfet_ss_cold.npz", "runs", "pelgrom"))
+    calls = []
+    _small_builders(monkeypatch, calls)
+    written = generate.build_tables(built, generate.spice.corners(LIMITS))
+    assert written == [built / "pfet_ss_cold.npz"]
+    assert calls == [(("pfet",), ["ss_cold"], 1)]
+    assert capsys.readouterr().out.splitlines()[0] == \
+        f"building 1 gm/ID table that {built} lacks, on {generate.spice.cores()} cores"
+
+
+def test_failed_table_build_writes_no_block(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+
+    def build(out, corners, devices, workers):
+        raise generate.spice.SpiceError("ngspice is not on PATH")
+
+    monkeypatch.setattr(generate.gmid, "build", build)
+    with pytest.raises(generate.spice.SpiceError, match="ngspice is not on PATH"):
+        _run(5, 2e-6, tmp_path / "tables")
     assert os.listdir(tmp_path) == []
+
+
+def test_disagreeing_mismatch_is_not_written(tables, tmp_path, monkeypatch):
+    built = tmp_path / "tables"
+    shutil.copytree(TABLES, built, ignore=shutil.ignore_patterns("pelgrom.json", "runs", "pelgrom"))
+    results = generate.pelgrom.load(TABLES / "pelgrom.json")
+    monkeypatch.setattr(generate.pelgrom, "extract_all", lambda folder, workers: [
+        dataclasses.replace(result, agrees=result.device != "pfet") for result in results])
+    with pytest.raises(generate.GenerateError, match="mismatch of pfet disagrees with the kit's constant"):
+        generate.build_tables(built, generate.spice.corners(LIMITS))
+    assert not (built / "pelgrom.json").exists()
 
 
 # the chain
@@ -153,7 +295,7 @@ def test_dac6_chain(tables, tmp_path, monkeypatch):
     assert "necma dac --bits 6 --unit-current 1u --name dac6" in sheet
     assert "``signoff run build/dac6/signoff/dac6.toml``" in sheet
     assert "D0 to D5" in sheet and "0.42 / 0.5" in sheet and "194.1" in sheet
-    assert set(result.seconds) == {"sizing", "drawing", "writing"}
+    assert set(result.seconds) == {"tables", "sizing", "drawing", "writing"}
     assert str(tmp_path) not in "".join(path.read_text() for path in out.rglob("*.toml"))
 
 
@@ -229,7 +371,7 @@ def test_views_write_every_cell(record, tmp_path):
         assert written.spice(name).read_text().startswith("*")
     abstract = written.lef("dac6").read_text()
     assert abstract.startswith("# dac6, written by necma.lef from dac6.gds, drawn by necma.views from ")
-    assert "SIZE 66.63 BY 43.64 ;" in abstract
+    assert "SIZE 66.63 BY 43.18 ;" in abstract
     assert sorted(os.listdir(tmp_path / "out" / "lef")) == ["dac6.lef"]
     assert os.listdir(tmp_path) == ["out"]
 

@@ -253,14 +253,14 @@ def test_negative_values_are_joined_to_their_option():
     assert cli.join_negative_values(["size", "--unit-current"]) == ["size", "--unit-current"]
 
 
-def test_served_currents_just_past_each_end(tables, corners):
+def test_switch_currents_just_past_each_end(tables, corners):
     goals = sizing.goals_from_limits(LIMITS)
-    least, greatest = sizing.served_currents(tables, corners, goals)
-    assert (least, greatest) == sizing.served_currents(tables, list(reversed(corners)), goals)
+    least, greatest = sizing.switch_currents(tables, corners, goals)
+    assert (least, greatest) == sizing.switch_currents(tables, list(reversed(corners)), goals)
     assert least < 1e-6 < greatest
     for current in (0.99 * least, 1.01 * greatest):
-        with pytest.raises(sizing.SizingError, match="is refused, because the tables give the switch pair an "
-                                                     "operating point at every corner, supply and vout only from"):
+        with pytest.raises(sizing.SizingError, match="is refused, because at 6 bits the search finds a unit with "
+                                                     "the saturation margin and the sigma.I./I limit only from"):
             sizing.size(tables, corners, dataclasses.replace(goals, unit_current_a=current), 6.0)
 
     # just inside, the narrowest and the widest switch still find their source voltage everywhere
