@@ -55,7 +55,7 @@ Compliance
 
 The compliance bench is a command (``necma.compliance``) that reads the extracted netlist of the block and picks its current sources by their terminals: gate on IBIAS, one diffusion on VDD and the other on neither VDD nor IBIAS. This leaves out the bias diode, any capacitor on the bias net and every dummy. Magic orders source and drain by position, so either diffusion may be the one on VDD, and the margin of each source is taken from node voltages as \|v(VDD) - v(other diffusion)\| - \|vdsat\|. The bench fails unless it finds exactly 2^N sources (64 for dac6).
 
-It runs one operating point at the corner, supply and vout of the row, with every data input and REF high, both outputs held at vout and 1 uA drawn out of IBIAS, and prints margin_mv, the least margin over the sources. It also runs the same operating point at 0.3 V and 1.2 V and prints fs_change_lsb, the fall of the current into IOUT from the one to the other in LSB of the full scale at 0.3 V over 63, because a positive margin near the top of the range does not mean a flat current.
+It runs one operating point at the corner, supply and vout of the row, with every data input and REF high, both outputs held at vout and 1 uA drawn out of IBIAS, and prints margin_mv, the least margin over the sources. It also takes the full scale as the specification defines it, with REF low so that the reference cell flows into IOUTB, at 0.3 V and 1.2 V, and prints fs_change_lsb, the fall of the current into IOUT from the one to the other in LSB of the full scale at 0.3 V over 2^N - 1, because a positive margin near the top of the range does not mean a flat current. With REF high, as at the margin's operating point, IOUT carries 2^N units (63.669 uA against 62.674 uA with REF low on the dac6 schematic at tt and 0.3 V), and an LSB taken from it would come out 2^N / (2^N - 1) of one.
 
 Self-measurement
 ----------------

@@ -2,23 +2,14 @@
 
 import argparse
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 from necma import design as design_record
-from necma import records
+from necma import records, specification
+from necma.conditions import Conditions
 
 NAMES = ("transfer", "linearity", "step", "selfcal")
 SEGMENTED_NAMES = ("transfer", "linearity", "step", "selfcal")
-
-
-@dataclass(frozen=True)
-class Conditions:
-    """Default values of the decks' parameters; signoff sets each from a row's conditions."""
-    vout: str
-    rload: str
-    cload: str
-    tsettle: str
 
 
 def amps(value):
@@ -126,17 +117,22 @@ def _levels(record):
     return lines
 
 
+def _loaded(record, conditions, title, source, timing):
+    lines = _head(record, title, source, transient=True)
+    lines += [f".param rload={conditions.rload} cload={conditions.cload} tsettle={conditions.tsettle}",
+              f".param {timing}", _instance(record)] + _supplies(record)
+    lines += ["vref ref 0 0",
+              "rout iout vss {rload}", "cout iout vss {cload}",
+              "routb ioutb vss {rload}", "coutb ioutb vss {cload}", ""]
+    return lines
+
+
 def step(record, conditions, source=None):
     if segmented(record):
         return _clocked_step(record, conditions, source)
     zero, top, below, half = step_codes(record.bits)
-    lines = _head(record, "step into rload and cload", source)
-    lines += [f".param rload={conditions.rload} cload={conditions.cload} tsettle={conditions.tsettle}",
-              f".param tstep=20n tedge=1n start={zero} stop={half}",
-              _instance(record)] + _supplies(record)
-    lines += ["vref ref 0 0",
-              "rout iout vss {rload}", "cout iout vss {cload}",
-              "routb ioutb vss {rload}", "coutb ioutb vss {cload}", ""]
+    lines = _loaded(record, conditions, "step into rload and cload", source,
+                    f"tstep=20n tedge=1n start={zero} stop={half}")
 
     lines.append("* data inputs: bit k of start before tstep, of stop after it, each edge tedge long")
     for index in range(record.bits):
@@ -178,13 +174,8 @@ def _pwl(points):
 def _clocked_step(record, conditions, source):
     zero, top, below, half = step_codes(record.bits)
     first, _, third = RELEASES
-    lines = _head(record, "steps into rload and cload", source, transient=True)
-    lines += [f".param rload={conditions.rload} cload={conditions.cload} tsettle={conditions.tsettle}",
-              f".param tstep=20n tedge=1n tgap=10n trest=40n start={zero} stop={half} below={below}",
-              _instance(record)] + _supplies(record)
-    lines += ["vref ref 0 0",
-              "rout iout vss {rload}", "cout iout vss {cload}",
-              "routb ioutb vss {rload}", "coutb ioutb vss {cload}", ""]
+    lines = _loaded(record, conditions, "steps into rload and cload", source,
+                    f"tstep=20n tedge=1n tgap=10n trest=40n start={zero} stop={half} below={below}")
 
     lines.append(f"* data inputs: start, then stop, below and stop again, each change {DATA_CHANGE_NS} ns before a "
                  "release")
@@ -373,8 +364,6 @@ def own_conditions(limits_path):
 
 
 def main(argv=None):
-    from necma import specification
-
     parser = argparse.ArgumentParser(prog="python -m necma.benches",
                                      description="write the testbenches of a block from its design record")
     parser.add_argument("design", help="design record, such as designs/dac6.toml")

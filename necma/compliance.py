@@ -13,6 +13,7 @@ from necma import measure, spice
 PFET = "sky130_fd_pr__pfet_01v8"
 SUPPLY = "VDD"
 BIAS = "IBIAS"
+REFERENCE = "REF"
 
 
 class ComplianceError(Exception):
@@ -150,8 +151,10 @@ def node(name):
     return f"v(xdut.{name.lower()})"
 
 
-def deck(header, netlist, ports, devices, vdd, vout, bias_a, top):
-    """An operating point with every input high and both outputs held at vout."""
+def deck(header, netlist, ports, devices, vdd, vout, bias_a, top, reference=True):
+    """An operating point with every data input high, REF high unless reference is false, both outputs at vout."""
+    if not reference and REFERENCE not in [port.upper() for port in ports]:
+        raise ComplianceError(f"{top} has no {REFERENCE} port to steer the reference cell away with")
     lines = ["* compliance at one operating point", f".include {header}", f".include {netlist}"]
     drives = []
     for port in ports:
@@ -164,6 +167,8 @@ def deck(header, netlist, ports, devices, vdd, vout, bias_a, top):
             drives.append(f"ibias {port} 0 {bias_a:g}")
         elif upper in ("IOUT", "IOUTB"):
             drives.append(f"vhold_{upper.lower()} {port} 0 {vout}")
+        elif upper == REFERENCE and not reference:
+            drives.append(f"vin_{upper.lower()} {port} 0 0")
         else:
             drives.append(f"vin_{upper.lower()} {port} 0 {vdd}")
     lines.append("xdut " + " ".join(ports) + " " + top)
@@ -215,6 +220,25 @@ def margins(values, ports, devices):
             for device in devices]
 
 
+def output_current(values):
+    if "i(vhold_iout)" not in values:
+        raise ComplianceError("the operating point lacks i(vhold_iout)")
+    return abs(values["i(vhold_iout)"])
+
+
+def fs_change_lsb(low, high, bits):
+    """Fall of the full scale from the low to the high end of the range, in LSB of the full scale at the low end.
+
+    Both currents must be taken with the reference cell steered to IOUTB, as the
+    specification defines full scale. With REF high the current holds 2^N units
+    and the LSB would come out 2^N / (2^N - 1) of one.
+    """
+    if not low > 0:
+        raise ComplianceError(f"the full scale at the low end of the range is {low:g} A")
+    lsb = low / (2 ** bits - 1)
+    return (low - high) / lsb
+
+
 def least(found):
     """The least margin; where two are equal, the first device by name."""
     if not found:
@@ -240,19 +264,23 @@ def main(argv=None):
         ports, devices = read_netlist(netlist, record.name)
         expected = 2 ** record.bits
         selected = check_count(current_sources(devices), expected)
-        results = {}
-        for vout in sorted({arguments.vout, *arguments.range}):
-            run = folder / f"vout_{vout:g}"
-            text = deck(Path(header).resolve(), Path(netlist).resolve(), ports, selected, arguments.vdd, vout,
-                        record.unit_current_a, record.name)
+        header, netlist = Path(header).resolve(), Path(netlist).resolve()
+
+        def operating_point(name, vout, sources, reference):
+            text = deck(header, netlist, ports, sources, arguments.vdd, vout, record.unit_current_a, record.name,
+                        reference)
             # HSPICE mode, as in the sign-off runs, expands the kit's models for 2,500 transistors in 15 s, not 220 s
-            spice.run(text, run, outputs=("op.txt",), init=("set ngbehavior=hsa",))
-            results[vout] = read_op(run / "op.txt")
-        found = margins(results[arguments.vout], ports, selected)
-        worst = least(found)
-        full = {vout: values["i(vhold_iout)"] for vout, values in results.items()}
-        lsb = abs(full[arguments.range[0]]) / (expected - 1)
-        change = (abs(full[arguments.range[0]]) - abs(full[arguments.range[1]])) / lsb
+            spice.run(text, folder / name, outputs=("op.txt",), init=("set ngbehavior=hsa",))
+            return read_op(folder / name / "op.txt")
+
+        # margin with every source on IOUT
+        worst = least(margins(operating_point(f"vout_{arguments.vout:g}", arguments.vout, selected, True),
+                              ports, selected))
+
+        # full scale with the reference cell on IOUTB
+        low, high = (output_current(operating_point(f"full_scale_vout_{vout:g}", vout, [], False))
+                     for vout in arguments.range)
+        change = fs_change_lsb(low, high, record.bits)
     except (ComplianceError, design_record.DesignError, spice.SpiceError) as error:
         print(f"compliance: {error}", file=sys.stderr)
         return 1
@@ -260,6 +288,8 @@ def main(argv=None):
     print(f"fs_change_lsb = {change:.6g}")
     print(f"least margin at {worst.device}: |vds| {worst.vds:.4f} V, |vdsat| {worst.vdsat:.4f} V; "
           f"{len(selected)} current sources")
+    print(f"full scale with REF low: {1e6 * low:.5g} uA at {arguments.range[0]:g} V, {1e6 * high:.5g} uA at "
+          f"{arguments.range[1]:g} V")
     return 0
 
 

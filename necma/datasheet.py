@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from necma import benches, design, lef, measure, plots, records
+from necma import benches, design, lef, measure, patches, plots, records
 from necma.layout import picture
 
 
@@ -524,6 +524,19 @@ def _spread(values):
     return f"{values.mean():.3f} / {values.std(ddof=1):.3f} / {values.max():.3f}"
 
 
+def largest(values, samples):
+    """The value of greatest magnitude, sign kept, and its sample; of two equal magnitudes, the lower sample."""
+    if len(values) == 0 or len(values) != len(samples):
+        raise DatasheetError(f"{len(values)} values for {len(samples)} samples")
+    index = min(range(len(values)), key=lambda position: (-abs(values[position]), samples[position]))
+    return float(values[index]), samples[index]
+
+
+def _signed_spread(values, samples):
+    value, sample = largest(values, samples)
+    return f"{values.mean():+.3f} / {values.std(ddof=1):.3f} / {value:+.3f} (sample {sample})"
+
+
 def mismatch(run):
     samples = _samples(run, run.folder / "spec" / "linearity")
     summaries = {place: _summary(place, codes) for place, codes in sorted(samples.items())}
@@ -592,8 +605,6 @@ def mismatch(run):
 
 
 def _patched_record(run, patch):
-    if shutil.which("patch") is None:
-        raise DatasheetError("patch is not on PATH, and the planted faults are read from their patches")
     targets = re.findall(r"^\+\+\+ b/(\S+)", patch.read_text(), re.M)
     record_name = run.show(run.design_path)
     if record_name not in targets:
@@ -604,11 +615,10 @@ def _patched_record(run, patch):
             if source.is_file():
                 (Path(scratch) / target).parent.mkdir(parents=True, exist_ok=True)
                 shutil.copyfile(source, Path(scratch) / target)
-        result = subprocess.run(["patch", "-p1", "-s", "-i", str(patch.resolve())], cwd=scratch,
-                                capture_output=True, text=True)
-        if result.returncode != 0:
-            raise DatasheetError(f"{run.show(patch)} does not apply to {record_name}: "
-                                 f"{(result.stdout + result.stderr).strip()}")
+        try:
+            patches.apply_exactly(scratch, patch)
+        except patches.PatchError as error:
+            raise DatasheetError(f"{run.show(patch)} does not apply to {record_name}: {error}") from None
         try:
             return design.load(Path(scratch) / record_name)
         except design.DesignError as error:
@@ -843,25 +853,30 @@ def self_measurement(run):
         "and the recursion of the report gives each bit's error against 2^k reference cells. The same errors are "
         "measured directly, each group alone with both outputs held at vout, and the largest gap between the two "
         "is the row's figure (Benches, Self-measurement). Errors are in LSB of the full scale over "
-        f"{2 ** bits - 1}.",
+        f"{2 ** bits - 1}. The largest error of a bit is the one of greatest magnitude over the samples, given with "
+        "its sign and the number of its sample.",
         "",
         "On a chip the correction currents would be read by an error detector, which is the chopper block and not "
         f"part of {run.name}. Here the bench reads them from the output currents directly.",
         "",
     ]
-    for place, paths in groups.items():
-        found = [_read_printed(path / "post.log", names) for path in paths]
+    for place, members in groups.items():
+        label = _place_text(place)
+        if len(members) < 2:
+            raise DatasheetError(f"a sigma needs at least two self-measurement samples, and {label} has one")
+        samples = [sample for sample, _ in members]
+        found = [_read_printed(path / "post.log", names) for _, path in members]
         body = []
         for index in range(bits):
             recovered = np.array([figures[f"recovered_b{index}_lsb"] for figures in found])
             direct = np.array([figures[f"direct_b{index}_lsb"] for figures in found])
             gap = np.abs(recovered - direct)
-            body.append([str(index), _spread(recovered), _spread(direct), f"{gap.max():.4f}"])
+            body.append([str(index), _signed_spread(recovered, samples), _signed_spread(direct, samples),
+                         f"{gap.max():.4f}"])
         worst = np.array([figures["recovery_error_lsb"] for figures in found])
-        label = _place_text(place)
         lines += [f"{len(found)} mismatch samples at {label}:", ""]
-        lines += rst_table(["bit", "recovered error mean / sigma / max (LSB)", "direct error mean / sigma / max (LSB)",
-                         "largest gap (LSB)"], body)
+        lines += rst_table(["bit", "recovered error mean / sigma / largest (LSB)",
+                            "direct error mean / sigma / largest (LSB)", "largest gap (LSB)"], body)
         status = "met" if _meets(spec, worst.max()) else "missed"
         lines += [f"The largest gap over the samples is {worst.max():.4f} LSB (mean {worst.mean():.4f} LSB) against "
                   f"the row {row}, {_bound(spec)}, so the row is {status} here.", ""]
@@ -876,10 +891,10 @@ def _sample_groups(run, folder):
         match = plots.SAMPLE.match(path.name)
         if not match:
             raise DatasheetError(f"{run.show(path)} is no sample folder")
-        groups.setdefault(run.place_of_folder(match.group("where")), []).append(path)
+        groups.setdefault(run.place_of_folder(match.group("where")), []).append((int(match.group("sample")), path))
     if not groups:
         raise DatasheetError(f"{run.show(folder)} holds no sample")
-    return groups
+    return {place: sorted(members) for place, members in groups.items()}
 
 
 def _read_printed(path, names):
@@ -922,10 +937,12 @@ def saturation(run):
     lines = _heading("Saturation margin")
     lines += [
         f"The compliance bench finds the {2 ** run.record.bits} current sources of the extracted block by their "
-        "terminals and takes, at one operating point with every input high and both outputs held at vout, the "
-        "least \\|v(VDD) - v(drain)\\| - \\|vdsat\\| over them. The full-scale change is the fall of the current "
-        "into IOUT from vout = 0.3 V to 1.2 V at the same corner and supply, in LSB of the full scale at 0.3 V "
-        f"over {2 ** run.record.bits - 1} (Benches, Compliance).",
+        "terminals and takes, at one operating point with every input high (REF included) and both outputs held at "
+        "vout, the least \\|v(VDD) - v(drain)\\| - \\|vdsat\\| over them. At that point the reference cell "
+        "adds one unit to IOUT. The full-scale change is therefore taken with REF low, as the specification "
+        "defines full scale, and is the fall of the current into IOUT from vout = 0.3 V to 1.2 V at the same "
+        f"corner and supply, in LSB of the full scale at 0.3 V over {2 ** run.record.bits - 1} "
+        "(Benches, Compliance).",
         "",
     ]
     lines += rst_table(["corner", "vdd (V)", "vout (V)", "least margin (mV)", "full-scale change (LSB)"], body)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from necma import design as design_record
 from necma import measure, netlist, records
-from necma.benches import Conditions
+from necma.conditions import Conditions
 from necma.layout.cells import cell_name, own_unit_name
 
 TEMPLATE_LIMITS = Path("signoff/dac6.limits.toml")

@@ -100,11 +100,11 @@ def cores():
         return os.cpu_count() or 1
 
 
-def run_many(jobs, workers=None):
-    """jobs: (deck, folder, outputs) tuples, run on all cores; results in order."""
+def run_many(jobs, workers=None, init=()):
+    """jobs: (deck, folder, outputs) tuples, run on all cores with the same .spiceinit lines; results in order."""
     workers = workers or cores()
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(run, deck, folder, outputs) for deck, folder, outputs in jobs]
+        futures = [pool.submit(run, deck, folder, outputs, init) for deck, folder, outputs in jobs]
         return [future.result() for future in futures]
 
 

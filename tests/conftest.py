@@ -1,23 +1,28 @@
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from necma import design, gmid
+from necma.patches import apply_exactly
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
+FAULTS = ROOT / "tests" / "faults"
+TABLES = ROOT / "build" / "tables"
 
 
 def patched_copy(folder, patch_name):
-    """A copy of necma/ under folder with the deliberate test bug tests/faults/PATCH_NAME applied."""
-    shutil.copytree(ROOT / "necma", folder / "necma", ignore=shutil.ignore_patterns("__pycache__"))
-    patch = shutil.which("patch")
-    assert patch, "patch is not on PATH"
-    subprocess.run([patch, "-p1", "-s", "-i", str(ROOT / "tests" / "faults" / patch_name)], cwd=folder, check=True)
-    return folder
-TABLES = ROOT / "build" / "tables"
+    """Copies of necma/ and of the other folders that tests/faults/PATCH_NAME names, with it applied."""
+    patch_path = FAULTS / patch_name
+    targets = {"necma"}
+    if patch_path.is_file():
+        targets |= {line.split()[1].split("/")[1] for line in patch_path.read_text().splitlines()
+                    if line.startswith("+++ ") and line.count("/") >= 2}
+    for name in sorted(targets):
+        if (ROOT / name).is_dir():
+            shutil.copytree(ROOT / name, folder / name, ignore=shutil.ignore_patterns("__pycache__"))
+    return apply_exactly(folder, patch_path)
 
 
 @pytest.fixture(scope="session")

@@ -1,21 +1,13 @@
 import dataclasses
 
-import klayout.db as db
 import pytest
 
+from layout_checks import check_ports, region
 from necma import design, kit, netlist
 from necma.layout import cells, devices, gds
 from necma.layout.geometry import Box, CellBuilder, LayoutError, new_layout, nm
 
 CELL_NAMES = sorted(cells.CELLS)
-
-
-def _region(layout, cell, name):
-    number, datatype = kit.LAYERS[name]
-    index = layout.find_layer(number, datatype)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index))
 
 
 @pytest.fixture(scope="module")
@@ -54,8 +46,8 @@ def test_building_twice_gives_the_same_geometry(built, record, tmp_path, name):
     first_layout, first = built[name]
     second_layout, second = cells.build(name, record)
     for layer in kit.LAYERS:
-        one = _region(first_layout, first.cell, layer)
-        two = _region(second_layout, second.cell, layer)
+        one = region(first_layout, first.cell, layer)
+        two = region(second_layout, second.cell, layer)
         assert (one ^ two).is_empty(), f"{name}: {layer} differs"
     a = gds.write(first_layout, first.cell, tmp_path / "a.gds").read_bytes()
     b = gds.write(second_layout, second.cell, tmp_path / "b.gds").read_bytes()
@@ -65,23 +57,11 @@ def test_building_twice_gives_the_same_geometry(built, record, tmp_path, name):
 @pytest.mark.parametrize("name", CELL_NAMES)
 def test_every_port_is_labelled_on_metal(built, name):
     layout, builder = built[name]
-    labels = {}
-    for metal in ("li", "met1", "met2", "met3"):
-        number, datatype = kit.LAYERS[f"{metal}.label"]
-        index = layout.find_layer(number, datatype)
-        if index is None:
-            continue
-        for shape in builder.cell.each_shape(index):
-            labels[shape.text.string] = (metal, shape.text.trans.disp)
-    assert sorted(labels) == sorted(netlist.PORTS[name])
-    for port, (metal, point) in labels.items():
-        probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
-        assert not (probe & _region(layout, builder.cell, metal)).is_empty(), f"{name}: {port} is not on {metal}"
-        assert not (probe & _region(layout, builder.cell, f"{metal}.pin")).is_empty(), f"{name}: {port} has no pin"
+    check_ports(layout, builder.cell, netlist.PORTS[name])
 
 
 def _gates(layout, cell):
-    gates = _region(layout, cell, "poly") & _region(layout, cell, "diff")
+    gates = region(layout, cell, "poly") & region(layout, cell, "diff")
     sizes = []
     for polygon in gates.each_merged():
         box = polygon.bbox()
@@ -107,9 +87,9 @@ def _cell(built, name):
 @pytest.mark.parametrize("name", CELL_NAMES)
 def test_every_p_diffusion_is_near_an_n_tap(built, name):
     layout, cell = _cell(built, name)
-    nwell = _region(layout, cell, "nwell")
-    p_diffusion = _region(layout, cell, "diff") & nwell
-    n_tap = _region(layout, cell, "tap") & nwell
+    nwell = region(layout, cell, "nwell")
+    p_diffusion = region(layout, cell, "diff") & nwell
+    n_tap = region(layout, cell, "tap") & nwell
     assert not n_tap.is_empty()
     reach = n_tap.sized(nm(kit.rule("LU.3")))
     assert (p_diffusion - reach).is_empty()
@@ -141,17 +121,17 @@ def test_via_stack_enclosures():
     cell = builder.cell
 
     def enclosure(metal, cut):
-        metal_box = _region(layout, cell, metal).bbox()
-        cut_box = _region(layout, cell, cut).bbox()
+        metal_box = region(layout, cell, metal).bbox()
+        cut_box = region(layout, cell, cut).bbox()
         return min(cut_box.left - metal_box.left, metal_box.right - cut_box.right,
                    cut_box.bottom - metal_box.bottom, metal_box.top - cut_box.top)
 
-    via = _region(layout, cell, "via")
+    via = region(layout, cell, "via")
     assert via.bbox().width() == nm(kit.rule("via.1a"))
     assert enclosure("met1", "via") >= nm(kit.rule("via.4a"))
-    via2 = _region(layout, cell, "via2")
+    via2 = region(layout, cell, "via2")
     assert via2.bbox().width() == nm(kit.rule("via2.1a"))
-    m3 = _region(layout, cell, "met3")
+    m3 = region(layout, cell, "met3")
     assert m3.area() >= kit.rule_area_nm2("m3.6")
 
 

@@ -1,8 +1,8 @@
 from types import SimpleNamespace
 
-import klayout.db as db
 import pytest
 
+from layout_checks import check_ports, region
 from necma import kit, segmented
 from necma.design import Device
 from necma.layout import cells, cluster, top
@@ -23,37 +23,13 @@ def _design(**override):
     return SimpleNamespace(**values)
 
 
-def _region(layout, cell, name):
-    index = layout.find_layer(*kit.LAYERS[name])
-    return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
-
-
-def _labels(layout, cell):
-    found = {}
-    for metal in ("li", "met1", "met2", "met3"):
-        index = layout.find_layer(*kit.LAYERS[f"{metal}.label"])
-        if index is not None:
-            for shape in cell.each_shape(index):
-                found[shape.text.string] = (metal, shape.text.trans.disp)
-    return found
-
-
-def _check_ports(layout, builder, leaf):
-    labels = _labels(layout, builder.cell)
-    assert sorted(labels) == sorted(segmented.PORTS[leaf])
-    for port, (metal, point) in labels.items():
-        probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
-        assert not (probe & _region(layout, builder.cell, metal)).is_empty(), f"{port} is not on {metal}"
-        assert not (probe & _region(layout, builder.cell, f"{metal}.pin")).is_empty(), f"{port} has no pin"
-
-
 # cluster
 
 @pytest.mark.parametrize("size", sorted(SIZES))
 def test_cluster_builds_with_its_ports(size):
     layout, builder = cluster.build(_design(**SIZES[size]))
     assert builder.cell.name == "dac8s_cluster"
-    _check_ports(layout, builder, "cluster")
+    check_ports(layout, builder.cell, segmented.PORTS["cluster"])
     assert builder.ports["VDD"][0] == "met1" and builder.ports["IBIAS"][0] == "met1"
     assert builder.ports["XA"][0] == "met2" and builder.ports["XB"][0] == "met2"
 
@@ -110,6 +86,6 @@ def test_cluster_reuses_a_unit_cell_already_drawn():
 @pytest.mark.parametrize("size", sorted(SIZES))
 def test_cluster_keeps_its_four_met2_lines_apart(size):
     layout, builder = cluster.build(_design(**SIZES[size]))
-    pieces = _region(layout, builder.cell, "met2").merged()
+    pieces = region(layout, builder.cell, "met2").merged()
     assert pieces.count() == 4
     assert pieces.space_check(kit.rule_nm("m2.2")).is_empty()

@@ -1,4 +1,5 @@
 import tomllib
+from pathlib import Path
 
 import pytest
 
@@ -201,3 +202,130 @@ def test_margin_against_a_direct_operating_point(tmp_path, record):
     # and agree with the sizing's prediction from the gm/ID tables at this corner
     predicted = tomllib.loads((ROOT / "designs" / "dac6.toml").read_text())["prediction"]["corner_margin_mv"]
     assert 1000 * margin == pytest.approx(predicted["ss_hot"], abs=20)
+
+
+def test_full_scale_deck_steers_the_reference_cell_away(tmp_path):
+    ports = "VDD VSS IBIAS D0 D1 D2 D3 D4 REF IOUT IOUTB"
+    path = _netlist(tmp_path, [f"X0 x_b0 IBIAS VDD VDD {PFET} {SIZE}"], top="dac5", ports=ports)
+    ports, _ = compliance.read_netlist(path, "dac5")
+    deck = compliance.deck("header.spice", path, ports, [], 1.8, 0.3, 1e-6, "dac5", reference=False)
+    assert [line for line in deck.splitlines() if line.startswith("vin_")] == \
+        [f"vin_{port} {port.upper()} 0 1.8" for port in ("d0", "d1", "d2", "d3", "d4")] + ["vin_ref REF 0 0"]
+
+
+def test_full_scale_deck_without_a_reference_port_fails(tmp_path):
+    path = _netlist(tmp_path, [f"X0 x_b0 IBIAS VDD VDD {PFET} {SIZE}"])
+    ports, _ = compliance.read_netlist(path, "blk")
+    assert "vin_" not in compliance.deck("header.spice", path, ports, [], 1.8, 0.3, 1e-6, "blk")
+    with pytest.raises(compliance.ComplianceError, match="blk has no REF port"):
+        compliance.deck("header.spice", path, ports, [], 1.8, 0.3, 1e-6, "blk", reference=False)
+
+
+def test_full_scale_change_by_hand():
+    # 63 uA falling to 62.37 uA over 63 codes is 0.63 LSB of 1 uA
+    assert compliance.fs_change_lsb(63e-6, 62.37e-6, 6) == pytest.approx(0.63)
+    assert compliance.fs_change_lsb(62.37e-6, 63e-6, 6) == pytest.approx(-63 * 0.63 / 62.37)
+
+
+@pytest.mark.parametrize("low", [0.0, -1e-12])
+def test_full_scale_change_without_current_fails(low):
+    with pytest.raises(compliance.ComplianceError, match="full scale at the low end"):
+        compliance.fs_change_lsb(low, 62e-6, 6)
+
+
+def test_output_current_missing_fails():
+    with pytest.raises(compliance.ComplianceError, match="lacks i\\(vhold_iout\\)"):
+        compliance.output_current({"v(vdd)": 1.8})
+
+
+DAC6_PORTS = "VDD VSS IBIAS D0 D1 D2 D3 D4 D5 REF IOUT IOUTB"
+
+
+def _simulated(currents_ua, runs):
+    """A stand-in for spice.run that prints IOUT by vout and REF level and every other vector at fixed values."""
+    def run(deck, folder, outputs=(), init=()):
+        lines = deck.splitlines()
+        vout = next(float(line.split()[-1]) for line in lines if line.startswith("vhold_iout "))
+        reference = next(line.split()[-1] for line in lines if line.startswith("vin_ref ")) != "0"
+        runs.append((Path(folder).name, vout, reference))
+        printed = []
+        for line in lines:
+            if not line.startswith("print "):
+                continue
+            vector = line.split()[1]
+            if vector == "i(vhold_iout)" and (vout, reference) in currents_ua:
+                printed.append(f"{vector} = {1e-6 * currents_ua[(vout, reference)]:e}")
+            elif vector == "i(vhold_ioutb)":
+                printed.append(f"{vector} = 0")
+            elif vector.endswith("[vdsat]"):
+                printed.append(f"{vector} = 0.2")
+            elif vector.startswith("v(xdut."):
+                printed.append(f"{vector} = 1.2")
+            elif vector != "i(vhold_iout)":
+                printed.append(f"{vector} = 1.8")
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "op.txt").write_text("\n".join(printed) + "\n")
+        return ""
+    return run
+
+
+def _main(tmp_path, monkeypatch, currents_ua):
+    netlist = _netlist(tmp_path, [f"X{index} x{index} IBIAS VDD VDD {PFET} {SIZE}" for index in range(64)],
+                       top="dac6", ports=DAC6_PORTS)
+    (tmp_path / "header.spice").write_text("* tt\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    runs = []
+    monkeypatch.setattr(spice, "run", _simulated(currents_ua, runs))
+    status = compliance.main(["--design", str(ROOT / "designs" / "dac6.toml"), "--vout", "1.2", "--vdd", "1.8"])
+    return status, runs
+
+
+def test_full_scale_change_takes_its_lsb_with_ref_low(tmp_path, monkeypatch, capsys):
+    # REF low: 63 uA falling to 62.37 uA, so 0.63 / (63 / 63) = 0.63 LSB. REF high adds a reference cell
+    # that loses 0.17 uA, so an LSB of |I(0.3 V)| / 63 with REF high gives 0.8 / (64 / 63) = 0.7875 LSB and
+    # the REF-high fall over the REF-low LSB gives 0.8 LSB
+    currents_ua = {(0.3, False): 63.0, (1.2, False): 62.37, (0.3, True): 64.0, (1.2, True): 63.2}
+    status, runs = _main(tmp_path, monkeypatch, currents_ua)
+    output = capsys.readouterr().out
+    assert status == 0
+    assert "fs_change_lsb = 0.63\n" in output
+    assert "margin_mv = 400\n" in output
+    assert "full scale with REF low: 63 uA at 0.3 V, 62.37 uA at 1.2 V" in output
+    assert runs == [("vout_1.2", 1.2, True), ("full_scale_vout_0.3", 0.3, False), ("full_scale_vout_1.2", 1.2, False)]
+
+
+def test_full_scale_run_without_a_current_fails(tmp_path, monkeypatch, capsys):
+    status, _ = _main(tmp_path, monkeypatch, {(0.3, False): 63.0, (1.2, True): 63.2})
+    assert status == 1
+    assert "lacks i(vhold_iout)" in capsys.readouterr().err
+
+
+def test_reference_cell_in_the_schematic_current(tmp_path, monkeypatch, capsys, record):
+    # the dac6 schematic at tt: REF high puts the reference cell's unit on IOUT
+    # (63.669 uA against 62.674 uA at 0.3 V), REF low puts it on IOUTB
+    from necma import netlist
+
+    netlist.write_block(record, tmp_path / "spice")
+    header = tmp_path / "header.spice"
+    header.write_text(f"* tt\n{spice.model_line('tt')}\n.temp 27\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "spice" / "dac6.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    status = compliance.main(["--design", str(ROOT / "designs" / "dac6.toml"), "--vout", "0.3", "--vdd", "1.8"])
+    output = capsys.readouterr().out
+    assert status == 0, output
+
+    every = compliance.read_op(tmp_path / "run" / "vout_0.3" / "op.txt")
+    steered = compliance.read_op(tmp_path / "run" / "full_scale_vout_0.3" / "op.txt")
+    unit = record.unit_current_a
+    assert abs(every["i(vhold_iout)"]) - abs(steered["i(vhold_iout)"]) == pytest.approx(unit, rel=0.02)
+    assert abs(steered["i(vhold_ioutb)"]) == pytest.approx(unit, rel=0.02)
+    assert abs(every["i(vhold_ioutb)"]) < 1e-3 * unit
+    assert abs(steered["i(vhold_iout)"]) == pytest.approx(63 * unit, rel=0.05)
+
+    low = abs(steered["i(vhold_iout)"])
+    high = abs(compliance.read_op(tmp_path / "run" / "full_scale_vout_1.2" / "op.txt")["i(vhold_iout)"])
+    printed = float(next(line for line in output.splitlines() if line.startswith("fs_change_lsb")).split()[-1])
+    assert printed == pytest.approx(63 * (low - high) / low, rel=1e-5)

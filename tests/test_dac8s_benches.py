@@ -2,7 +2,6 @@ import math
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 import pytest
@@ -428,11 +427,6 @@ def test_garbled_hierarchy_fails(tmp_path, text, message):
 # one mismatch sample of the schematic: the summed linearity sweeps against every code
 
 SEED = 7
-# ngspice expands the kit's models for a netlist of this size about fifteen times faster in
-# its HSPICE mode, which is also the mode of the sign-off runs
-def _simulate(deck, folder, output):
-    spice.run(deck, folder, (output,), init=("set ngbehavior=hsa",))
-    return folder
 
 
 def test_summed_sample_equals_its_full_sweep(tmp_path, dac8s, conditions):
@@ -440,15 +434,17 @@ def test_summed_sample_equals_its_full_sweep(tmp_path, dac8s, conditions):
     head = ["* one mismatch sample", spice.model_line("tt", mismatch=True), f".option seed={SEED}", ".temp 27",
             ".param vdd=1.8", ".param vout=0.3", f".include {schematic}"]
     jobs = []
-    for name, output in (("linearity", "binary.txt"), ("transfer", "transfer.txt")):
+    for name, outputs in (("linearity", ("unary.txt", "binary.txt")), ("transfer", ("transfer.txt",))):
         deck = "\n".join(head) + "\n" + benches.text(name, dac8s, conditions).split("\n", 1)[1]
         deck = deck.replace(".param vout=0.75\n", "")
-        jobs.append((deck, tmp_path / name, output))
-    with ThreadPoolExecutor(max_workers=min(2, spice.cores())) as pool:
-        folders = list(pool.map(lambda job: _simulate(*job), jobs))
+        jobs.append((deck, tmp_path / name, outputs))
 
-    summed = measure.read_segments(folders[0] / "unary.txt", folders[0] / "binary.txt", dac8s)
-    full = measure.read_transfer(folders[1] / "transfer.txt", 256)
+    # ngspice expands the kit's models for a netlist of this size about fifteen times faster in
+    # its HSPICE mode, which is also the mode of the sign-off runs
+    spice.run_many(jobs, workers=min(2, spice.cores()), init=("set ngbehavior=hsa",))
+    sweeps = tmp_path / "linearity"
+    summed = measure.read_segments(sweeps / "unary.txt", sweeps / "binary.txt", dac8s)
+    full = measure.read_transfer(tmp_path / "transfer" / "transfer.txt", 256)
     lsb = (full[-1] - full[0]) / 255
     # the sample has mismatch, and the sum holds it
     assert measure.figures(full)["inl_lsb"] > 0.02
@@ -458,9 +454,7 @@ def test_summed_sample_equals_its_full_sweep(tmp_path, dac8s, conditions):
 # the fault decoder_stuck
 
 def test_fault_patch_holds_the_gate_of_cell_32_off(tmp_path, dac8s):
-    patch = ROOT / "tests" / "faults" / "decoder_stuck.patch"
-    assert patch.read_text().splitlines()[0].lower().startswith("deliberate test bug")
-    patched_copy(tmp_path, patch.name)
+    patched_copy(tmp_path, "decoder_stuck.patch")
     program = ("from necma import segmented\n"
                "print(' '.join(','.join(segmented.slot_inputs(cell)) for cell in range(1, 64)))\n")
     found = subprocess.run([sys.executable, "-c", program], cwd=tmp_path, capture_output=True, text=True,

@@ -208,6 +208,14 @@ def test_planted_fault_width_from_the_patch(tmp_path):
     assert "DNL at code 32" in text
 
 
+def test_planted_fault_that_drifted_fails(tmp_path):
+    root = _project(tmp_path)
+    record = root / "designs" / "dac6.toml"
+    record.write_text("# one line more moves every hunk of the patch\n" + record.read_text())
+    with pytest.raises(datasheet.DatasheetError, match="(?s)does not apply to designs/dac6.toml.*offset 1 line"):
+        _render(root)
+
+
 def test_bench_not_in_the_run_is_not_characterised(tmp_path):
     text = _render(_project(tmp_path))
     rows = {row[0]: row for row in _table_rows(text.split("Not characterised")[1])}
@@ -344,3 +352,79 @@ def test_settling_names_the_codes_of_its_resolution(tmp_path, record, half, belo
     assert f"(V({top}) - V(0)) / {top}" in text
     assert f"settling {below} to {half} (ns)" in text
     assert f"tau ln({top + 1})" in text
+
+
+@pytest.mark.parametrize("values, samples, expected", [
+    ([0.3, -0.9, 0.5], [1, 2, 3], (-0.9, 2)),
+    ([0.5, -0.9, 0.3], [1, 2, 3], (-0.9, 2)),
+    ([0.905, -0.904], [1, 2], (0.905, 1)),
+    ([-0.904, 0.905], [1, 2], (0.905, 2)),
+    ([0.5, -0.5], [4, 2], (-0.5, 2)),
+    ([-0.5, 0.5], [4, 2], (0.5, 2)),
+])
+def test_largest_error_keeps_its_sign_and_sample(values, samples, expected):
+    assert datasheet.largest(np.array(values), samples) == expected
+
+
+@pytest.mark.parametrize("values, samples", [([], []), ([0.1, 0.2], [1])])
+def test_largest_error_of_unmatched_samples_fails(values, samples):
+    with pytest.raises(datasheet.DatasheetError, match="values for"):
+        datasheet.largest(np.array(values), samples)
+
+
+SELFCAL = "tt_rload_15k_vout_0.75_sample_{sample}"
+
+
+def _selfcal_runs(root, errors):
+    """Sample folders whose bit 5 has the given recovered errors, the direct ones 0.01 LSB higher."""
+    for sample, error in errors.items():
+        folder = root / RUN / "spec" / "selfcal" / SELFCAL.format(sample=sample)
+        folder.mkdir(parents=True)
+        lines = ["recovery_error_lsb = 0.01"]
+        for index in range(6):
+            recovered = error if index == 5 else 0.001 * sample
+            lines += [f"recovered_b{index}_lsb = {recovered}", f"direct_b{index}_lsb = {recovered + 0.01}"]
+        (folder / "post.log").write_text("\n".join(lines) + "\n")
+
+
+def test_self_measurement_prints_the_largest_error_with_its_sample(tmp_path):
+    # sample 10 sorts between 1 and 2 by name; its -1.2 LSB is the largest magnitude though 0.9 is the greatest
+    root = _project(tmp_path)
+    _selfcal_runs(root, {1: 0.4, 2: 0.9, 10: -1.2})
+    run = datasheet.load(root / RUN, root / "designs" / "dac6.toml", root)
+    text = "\n".join(datasheet.self_measurement(run))
+    rows = {row[0]: row for row in _table_rows(text)}
+    assert rows["5"][1] == "+0.033 / 1.097 / -1.200 (sample 10)"
+    assert rows["5"][2] == "+0.043 / 1.097 / -1.190 (sample 10)"
+    assert rows["0"][1] == "+0.004 / 0.005 / +0.010 (sample 10)"
+    assert rows["bit"][1] == "recovered error mean / sigma / largest (LSB)"
+
+
+def test_self_measurement_of_one_sample_fails(tmp_path):
+    root = _project(tmp_path)
+    _selfcal_runs(root, {1: 0.4})
+    run = datasheet.load(root / RUN, root / "designs" / "dac6.toml", root)
+    with pytest.raises(datasheet.DatasheetError, match="at least two self-measurement samples"):
+        datasheet.self_measurement(run)
+
+
+def test_self_measurement_log_missing_a_bit_fails(tmp_path):
+    root = _project(tmp_path)
+    _selfcal_runs(root, {1: 0.4, 2: 0.9})
+    log = root / RUN / "spec" / "selfcal" / SELFCAL.format(sample=2) / "post.log"
+    log.write_text(log.read_text().replace("direct_b3_lsb", "direct_b3"))
+    run = datasheet.load(root / RUN, root / "designs" / "dac6.toml", root)
+    with pytest.raises(datasheet.DatasheetError, match="prints no direct_b3_lsb"):
+        datasheet.self_measurement(run)
+
+
+def test_saturation_text_takes_full_scale_with_ref_low(tmp_path):
+    root = _project(tmp_path)
+    for vout in VOUTS:
+        folder = root / RUN / "spec" / "compliance" / f"tt_vout_{vout}"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text("margin_mv = 300\nfs_change_lsb = 0.106\n")
+    run = datasheet.load(root / RUN, root / "designs" / "dac6.toml", root)
+    text = " ".join(datasheet.saturation(run))
+    assert "the reference cell adds one unit to IOUT" in text
+    assert "taken with REF low, as the specification defines full scale" in text

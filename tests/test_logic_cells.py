@@ -1,8 +1,8 @@
 from types import SimpleNamespace
 
-import klayout.db as db
 import pytest
 
+from layout_checks import check_ports, region
 from necma import kit, segmented
 from necma.design import Device
 from necma.layout import logic
@@ -38,30 +38,6 @@ def _build(leaf, design):
     return layout, CELLS[leaf][0](layout, design)
 
 
-def _region(layout, cell, name):
-    index = layout.find_layer(*kit.LAYERS[name])
-    return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
-
-
-def _labels(layout, cell):
-    found = {}
-    for metal in ("li", "met1", "met2", "met3"):
-        index = layout.find_layer(*kit.LAYERS[f"{metal}.label"])
-        if index is not None:
-            for shape in cell.each_shape(index):
-                found[shape.text.string] = (metal, shape.text.trans.disp)
-    return found
-
-
-def _check_ports(layout, builder, leaf):
-    labels = _labels(layout, builder.cell)
-    assert sorted(labels) == sorted(segmented.PORTS[leaf])
-    for port, (metal, point) in labels.items():
-        probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
-        assert not (probe & _region(layout, builder.cell, metal)).is_empty(), f"{port} is not on {metal}"
-        assert not (probe & _region(layout, builder.cell, f"{metal}.pin")).is_empty(), f"{port} has no pin"
-
-
 # ports
 
 @pytest.mark.parametrize("size", sorted(SIZES))
@@ -69,14 +45,14 @@ def _check_ports(layout, builder, leaf):
 def test_cell_builds_with_its_ports(leaf, size):
     layout, builder = _build(leaf, _design(**SIZES[size]))
     assert builder.cell.name == f"dac8s_{leaf}"
-    _check_ports(layout, builder, leaf)
+    check_ports(layout, builder.cell, segmented.PORTS[leaf])
     assert all(metal == "met1" for metal, _ in builder.ports.values())
 
 
 @pytest.mark.parametrize("size", sorted(SIZES))
 def test_latch_rails_cross_the_cell_with_the_other_ports_between(size):
     layout, builder = _build("latch", _design(**SIZES[size]))
-    diffusion = _region(layout, builder.cell, "diff").bbox()
+    diffusion = region(layout, builder.cell, "diff").bbox()
     vdd, vss = builder.ports["VDD"][1], builder.ports["VSS"][1]
     for rail in (vdd, vss):
         assert rail.x1 <= diffusion.left and rail.x2 >= diffusion.right
@@ -91,7 +67,7 @@ def test_latch_rails_cross_the_cell_with_the_other_ports_between(size):
 @pytest.mark.parametrize("leaf", sorted(CELLS))
 def test_met1_keeps_its_spacing(leaf, size):
     layout, builder = _build(leaf, _design(**SIZES[size]))
-    met1 = _region(layout, builder.cell, "met1").merged()
+    met1 = region(layout, builder.cell, "met1").merged()
     assert met1.space_check(kit.rule_nm("m1.2")).is_empty()
 
 
@@ -99,9 +75,9 @@ def test_met1_keeps_its_spacing(leaf, size):
 @pytest.mark.parametrize("leaf", sorted(CELLS))
 def test_gates_of_two_lengths_leave_no_narrow_poly_notch(leaf, lengths):
     layout, builder = _build(leaf, _design(**LENGTHS[lengths]))
-    poly = _region(layout, builder.cell, "poly").merged()
+    poly = region(layout, builder.cell, "poly").merged()
     assert poly.space_check(kit.rule_nm("poly.2")).is_empty()
-    _check_ports(layout, builder, leaf)
+    check_ports(layout, builder.cell, segmented.PORTS[leaf])
 
 
 # sizes refused

@@ -3,6 +3,7 @@ from types import SimpleNamespace
 import klayout.db as db
 import pytest
 
+from layout_checks import check_ports, region
 from necma import kit, segmented
 from necma.design import Device
 from necma.layout import logic, slot
@@ -30,30 +31,6 @@ def _design(**override):
     return SimpleNamespace(**values)
 
 
-def _region(layout, cell, name):
-    index = layout.find_layer(*kit.LAYERS[name])
-    return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
-
-
-def _labels(layout, cell):
-    found = {}
-    for metal in ("li", "met1", "met2", "met3"):
-        index = layout.find_layer(*kit.LAYERS[f"{metal}.label"])
-        if index is not None:
-            for shape in cell.each_shape(index):
-                found[shape.text.string] = (metal, shape.text.trans.disp)
-    return found
-
-
-def _check_ports(layout, builder, leaf):
-    labels = _labels(layout, builder.cell)
-    assert sorted(labels) == sorted(segmented.PORTS[leaf])
-    for port, (metal, point) in labels.items():
-        probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
-        assert not (probe & _region(layout, builder.cell, metal)).is_empty(), f"{port} is not on {metal}"
-        assert not (probe & _region(layout, builder.cell, f"{metal}.pin")).is_empty(), f"{port} has no pin"
-
-
 def _row(design, order, pitch_cut=0):
     """Slots of the given kinds side by side in one layout, each at its own width less pitch_cut."""
     layout = new_layout()
@@ -67,7 +44,7 @@ def _row(design, order, pitch_cut=0):
 
 
 def _spacing_errors(layout, cell, layer, rule):
-    return _region(layout, cell, layer).merged().space_check(kit.rule_nm(rule)).count()
+    return region(layout, cell, layer).merged().space_check(kit.rule_nm(rule)).count()
 
 
 # ports
@@ -77,7 +54,7 @@ def _spacing_errors(layout, cell, layer, rule):
 def test_slot_builds_with_its_ports(size, leaf):
     layout, builder = slot.build(leaf, _design(**SIZES[size]))
     assert builder.cell.name == f"dac8s_{leaf}"
-    _check_ports(layout, builder, leaf)
+    check_ports(layout, builder.cell, segmented.PORTS[leaf])
     metals = {name: metal for name, (metal, _) in builder.ports.items()}
     assert {metals[name] for name in ("VDD", "VSS", "IOUT", "IOUTB")} == {"met1"}
     assert {metals[name] for name in PADS[leaf] + ("X",)} == {"met2"}
@@ -96,7 +73,7 @@ def test_rails_and_lines_cross_the_whole_width(leaf):
 def test_pads_are_reachable_from_the_edges(leaf):
     """Every input pad has a clear met2 column down to the bottom edge, and X one up to the top edge."""
     layout, builder = slot.build(leaf, _design())
-    met2 = _region(layout, builder.cell, "met2").merged()
+    met2 = region(layout, builder.cell, "met2").merged()
     space = kit.rule_nm("m2.2")
     height = builder.bbox().height
     columns = {}
@@ -121,7 +98,7 @@ def test_every_kind_has_one_outline(size):
     for leaf in KINDS:
         layout, builder = slot.build(leaf, design)
         box = builder.bbox()
-        boundary = _region(layout, builder.cell, "boundary").bbox()
+        boundary = region(layout, builder.cell, "boundary").bbox()
         assert (boundary.left, boundary.bottom, boundary.right, boundary.top) == (box.x1, box.y1, box.x2, box.y2)
         boxes.add((box.x1, box.y1, box.x2, box.y2))
     assert len(boxes) == 1
@@ -144,7 +121,7 @@ def test_latch_row_sets_the_width_at_long_gates():
     short = slot.build("slot", _design())[1].bbox().width
     assert width > short
     latch = next(instance for instance in builder.cell.each_inst() if instance.cell.name == "dac8s_latch")
-    latch_m1 = _region(layout, latch.cell, "met1").bbox().transformed(latch.trans)
+    latch_m1 = region(layout, latch.cell, "met1").bbox().transformed(latch.trans)
     strip = slot.HALF_SPACE + slot.STRIP + slot.SPACE
     assert width - latch_m1.right == strip
 
@@ -164,7 +141,7 @@ def test_abutted_slots_join_wells_and_implants(size):
     assert _spacing_errors(layout, cell, "nwell", "nwell.2a") == 0
     assert _spacing_errors(layout, cell, "nsdm", "nsdm.1") == 0
     assert _spacing_errors(layout, cell, "psdm", "nsdm.1") == 0
-    assert (_region(layout, cell, "nsdm") & _region(layout, cell, "psdm")).is_empty()
+    assert (region(layout, cell, "nsdm") & region(layout, cell, "psdm")).is_empty()
 
 
 def test_slots_a_little_too_close_break_met1_spacing():

@@ -1,8 +1,8 @@
 from types import SimpleNamespace
 
-import klayout.db as db
 import pytest
 
+from layout_checks import check_ports, region
 from necma import kit, segmented
 from necma.design import Device
 from necma.layout import logic, thermometer
@@ -28,33 +28,13 @@ def _build(**override):
     return layout, thermometer.thermometer(layout, _design(**override))
 
 
-def _region(layout, cell, name):
-    index = layout.find_layer(*kit.LAYERS[name])
-    return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
-
-
-def _labels(layout, cell):
-    found = {}
-    for metal in ("li", "met1", "met2", "met3"):
-        index = layout.find_layer(*kit.LAYERS[f"{metal}.label"])
-        if index is not None:
-            for shape in cell.each_shape(index):
-                found[shape.text.string] = (metal, shape.text.trans.disp)
-    return found
-
-
 # ports and instances
 
 @pytest.mark.parametrize("size", sorted(SIZES))
 def test_thermometer_labels_every_port_on_its_metal(size):
     layout, builder = _build(**SIZES[size])
     assert builder.cell.name == "dac8s_thermometer"
-    labels = _labels(layout, builder.cell)
-    assert sorted(labels) == sorted(segmented.PORTS["thermometer"])
-    for port, (metal, point) in labels.items():
-        probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
-        assert not (probe & _region(layout, builder.cell, metal)).is_empty(), f"{port} is not on {metal}"
-        assert not (probe & _region(layout, builder.cell, f"{metal}.pin")).is_empty(), f"{port} has no pin"
+    check_ports(layout, builder.cell, segmented.PORTS["thermometer"])
 
 
 @pytest.mark.parametrize("size", sorted(SIZES))
@@ -91,7 +71,7 @@ def test_rails_run_the_length_of_the_row(size):
         box, rail = builder.ports[net][1], gate.ports[net][1]
         assert (box.x1, box.y1, box.x2, box.y2) == (rail.x1, rail.y1, rail.x2 + length, rail.y2)
     for layer, count in (("tap", 2), ("nsdm", 2), ("psdm", 2), ("nwell", 1)):
-        assert _region(layout, builder.cell, layer).merged().count() == count, layer
+        assert region(layout, builder.cell, layer).merged().count() == count, layer
 
 
 # spacing
@@ -100,7 +80,7 @@ def test_rails_run_the_length_of_the_row(size):
 @pytest.mark.parametrize("size", sorted(SIZES))
 def test_thermometer_has_no_spacing_error(size, metal):
     layout, builder = _build(**SIZES[size])
-    pieces = _region(layout, builder.cell, metal).merged()
+    pieces = region(layout, builder.cell, metal).merged()
     assert not pieces.is_empty()
     assert pieces.space_check(SPACING[metal]).is_empty()
 
@@ -111,7 +91,7 @@ def test_port_pads_leave_room_for_a_via2_above_the_tracks(monkeypatch, tracks):
     monkeypatch.setattr(thermometer, "TRACKS", tracks)
     layout, builder = _build(**SIZES["least"])
     gate_top = logic.ao21(new_layout(), _design(**SIZES["least"])).bbox().y2
-    met3_top = _region(layout, builder.cell, "met3").bbox().top
+    met3_top = region(layout, builder.cell, "met3").bbox().top
     for port in segmented.PORTS["thermometer"]:
         metal, box = builder.ports[port]
         if metal == "met2":
@@ -129,13 +109,13 @@ def test_three_tracks_are_too_few(monkeypatch):
 
 def test_pitch_is_set_by_the_diffusion_gap():
     gate = logic.ao21(new_layout(), _design())
-    diff = _region(gate.layout, gate.cell, "diff").bbox()
+    diff = region(gate.layout, gate.cell, "diff").bbox()
     assert thermometer.pitch(gate) == diff.width() + kit.rule_nm("difftap.3")
 
 
 def test_pitch_follows_met1_once_it_is_the_wider_need():
     gate = logic.ao21(new_layout(), _design())
-    diff = _region(gate.layout, gate.cell, "diff").bbox()
+    diff = region(gate.layout, gate.cell, "diff").bbox()
     reach = diff.width() + kit.rule_nm("difftap.3") - kit.rule_nm("m1.2")
     gate.rect("met1", Box(0, -100, reach + 100, 0))
     assert thermometer.pitch(gate) == reach + 100 + kit.rule_nm("m1.2")
