@@ -10,7 +10,7 @@ TABLES := build/tables
 TABLE_SOURCES := necma/gmid.py necma/pelgrom.py necma/spice.py signoff/dac6.limits.toml
 
 .PHONY: venv tables design views dac dac5 test signoff signoff-dac5 crossings order design-dac8s views-dac8s \
-	signoff-dac8s signoff-dac8s-benches signoff-dac8s-selfcal check clean
+	signoff-dac8s signoff-dac8s-mc check clean
 
 venv: $(VENV)/installed
 
@@ -33,8 +33,8 @@ views: venv
 
 dac: views
 
-test: venv tables
-	$(RUN) -m pytest -q
+test: venv tables views views-dac8s
+	$(RUN) -m pytest -q -n $$(nproc) --dist loadfile
 
 signoff: views
 	signoff run $(CONFIG)
@@ -65,13 +65,9 @@ views-dac8s: venv
 signoff-dac8s: views-dac8s
 	signoff run signoff/dac8s.toml
 
-# the benches of dac8s, outside CI: about four CPU hours
-signoff-dac8s-benches: views-dac8s
-	signoff run signoff/dac8s-benches.toml
-
-# the self-measurement of dac8s, outside CI: 40 samples, each about 10 CPU minutes on the schematic
-signoff-dac8s-selfcal: views-dac8s
-	signoff run signoff/dac8s-selfcal.toml
+# the locked Monte Carlo rows of dac8s, 40 samples each, outside CI
+signoff-dac8s-mc: views-dac8s
+	signoff run signoff/dac8s-mc.toml
 
 check: test signoff signoff-dac5 signoff-dac8s
 

@@ -272,7 +272,7 @@ def main(argv=None):
 
     command = commands.add_parser("plot-selfcal", help="draw the recovered and direct error of every cell of a "
                                                        "segmented block's self-measurement on its cluster grid")
-    command.add_argument("--runs", default="build/signoff/dac8s-selfcal/spec/selfcal")
+    command.add_argument("--runs", default="build/signoff/dac8s-mc/spec/selfcal")
     command.add_argument("--design", default="designs/dac8s.toml")
     command.add_argument("--out", default="build/plots")
     command.set_defaults(run=plot_selfcal)

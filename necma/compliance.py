@@ -151,35 +151,68 @@ def node(name):
     return f"v(xdut.{name.lower()})"
 
 
-def deck(header, netlist, ports, devices, vdd, vout, bias_a, top, reference=True):
-    """An operating point with every data input high, REF high unless reference is false, both outputs at vout."""
-    if not reference and REFERENCE not in [port.upper() for port in ports]:
+@dataclass(frozen=True)
+class Point:
+    """One operating point of the bench: its file, the outputs' voltage and whether REF is high."""
+    name: str
+    vout: float
+    reference: bool
+
+
+def points(vout, span):
+    """The margin with every source on IOUT, then the full scale at both ends of the range with REF low."""
+    return [Point("margin", vout, True)] + [Point(f"full_scale_vout_{end:g}", end, False) for end in span]
+
+
+def deck(header, netlist, ports, devices, vdd, bias_a, top, sequence, option_line=""):
+    """Every operating point of sequence in one run, each written to its own file.
+
+    Every data input is high. The first point sets the sources' values, and
+    alter moves the outputs and REF for each point after it, so the kit's
+    models are expanded once.
+    """
+    sequence = list(sequence)
+    if not sequence:
+        raise ComplianceError("the bench has no operating point to run")
+    upper = [port.upper() for port in ports]
+    if any(not point.reference for point in sequence) and REFERENCE not in upper:
         raise ComplianceError(f"{top} has no {REFERENCE} port to steer the reference cell away with")
-    lines = ["* compliance at one operating point", f".include {header}", f".include {netlist}"]
+    first = sequence[0]
+    lines = ["* compliance at its operating points", f".include {header}", f".include {netlist}"]
+    if option_line:
+        lines.append(option_line)
     drives = []
     for port in ports:
-        upper = port.upper()
-        if upper == "VDD":
+        name = port.upper()
+        if name == "VDD":
             drives.append(f"vsup {port} 0 {vdd}")
-        elif upper == "VSS":
+        elif name == "VSS":
             drives.append(f"vgnd {port} 0 0")
-        elif upper == "IBIAS":
+        elif name == "IBIAS":
             drives.append(f"ibias {port} 0 {bias_a:g}")
-        elif upper in ("IOUT", "IOUTB"):
-            drives.append(f"vhold_{upper.lower()} {port} 0 {vout}")
-        elif upper == REFERENCE and not reference:
-            drives.append(f"vin_{upper.lower()} {port} 0 0")
+        elif name in ("IOUT", "IOUTB"):
+            drives.append(f"vhold_{name.lower()} {port} 0 {first.vout}")
+        elif name == REFERENCE:
+            drives.append(f"vin_{name.lower()} {port} 0 {vdd if first.reference else 0}")
         else:
-            drives.append(f"vin_{upper.lower()} {port} 0 {vdd}")
+            drives.append(f"vin_{name.lower()} {port} 0 {vdd}")
     lines.append("xdut " + " ".join(ports) + " " + top)
     lines += drives
+
     vectors = [f"v({port})" for port in ports if port.upper() == "VDD"]
     for device in devices:
         vectors += [node(device.other()), f"{probe(device)}[vdsat]"]
-    vectors += ["i(vhold_iout)", "i(vhold_ioutb)"]
-    lines += [".control", "save " + " ".join(vectors), "op"]
-    for index, vector in enumerate(vectors):
-        lines.append(f"print {vector} {'>' if index == 0 else '>>'} op.txt")
+    currents = ["i(vhold_iout)", "i(vhold_ioutb)"]
+    lines += [".control", "save " + " ".join(vectors + currents)]
+    for index, point in enumerate(sequence):
+        if index:
+            lines += [f"alter vhold_iout dc = {point.vout}", f"alter vhold_ioutb dc = {point.vout}"]
+            if REFERENCE in upper:
+                lines.append(f"alter vin_{REFERENCE.lower()} dc = {vdd if point.reference else 0}")
+        lines.append("op")
+        printed = (vectors if point.reference else []) + currents
+        for order, vector in enumerate(printed):
+            lines.append(f"print {vector} {'>' if order == 0 else '>>'} {point.name}.txt")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -253,9 +286,12 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--range", type=float, nargs=2, default=(0.3, 1.2), metavar=("LOW", "HIGH"),
                         help="output voltages between which the full-scale change is printed")
+    parser.add_argument("--spice", default=str(spice.SETTING),
+                        help="the [spice] table whose start-up and options the run takes, as signoff's benches do")
     arguments = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
+        setting = spice.setting(arguments.spice)
         record = design_record.load(arguments.design)
         header = os.environ.get("SIGNOFF_HEADER")
         netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -266,20 +302,15 @@ def main(argv=None):
         selected = check_count(current_sources(devices), expected)
         header, netlist = Path(header).resolve(), Path(netlist).resolve()
 
-        def operating_point(name, vout, sources, reference):
-            text = deck(header, netlist, ports, sources, arguments.vdd, vout, record.unit_current_a, record.name,
-                        reference)
-            # HSPICE mode, as in the sign-off runs, expands the kit's models for 2,500 transistors in 15 s, not 220 s
-            spice.run(text, folder / name, outputs=("op.txt",), init=("set ngbehavior=hsa",))
-            return read_op(folder / name / "op.txt")
+        sequence = points(arguments.vout, arguments.range)
+        text = deck(header, netlist, ports, selected, arguments.vdd, record.unit_current_a, record.name, sequence,
+                    setting.option_line())
+        spice.run(text, folder / "op", outputs=tuple(f"{point.name}.txt" for point in sequence), init=setting.init)
+        found = {point.name: read_op(folder / "op" / f"{point.name}.txt") for point in sequence}
 
-        # margin with every source on IOUT
-        worst = least(margins(operating_point(f"vout_{arguments.vout:g}", arguments.vout, selected, True),
-                              ports, selected))
-
-        # full scale with the reference cell on IOUTB
-        low, high = (output_current(operating_point(f"full_scale_vout_{vout:g}", vout, [], False))
-                     for vout in arguments.range)
+        # margin with every source on IOUT, full scale with the reference cell on IOUTB
+        worst = least(margins(found["margin"], ports, selected))
+        low, high = (output_current(found[point.name]) for point in sequence[1:])
         change = fs_change_lsb(low, high, record.bits)
     except (ComplianceError, design_record.DesignError, spice.SpiceError) as error:
         print(f"compliance: {error}", file=sys.stderr)

@@ -132,6 +132,23 @@ def figures(current):
     }
 
 
+def unit_sigma_pct(current, binary_bits):
+    """sigma(I)/I of one unit source, in %, from the steps of a segmented transfer at its unary cells.
+
+    Unary cell m is the step from code (m - 1) 2^b to m 2^b, and it holds 2^b
+    units, so a unit's spread is sqrt(2^b) times the cells' relative spread.
+    """
+    current = np.asarray(current, dtype=float)
+    group = 2 ** binary_bits
+    if binary_bits < 1 or len(current) % group or len(current) // group < 3:
+        raise MeasureError(f"{len(current)} codes do not hold three or more unary cells of {group} units")
+    cells = np.diff(current[::group])
+    mean = cells.mean()
+    if not mean > 0:
+        raise MeasureError(f"the unary cells carry a mean current of {mean:.3e} A")
+    return 100.0 * cells.std(ddof=1) / mean * math.sqrt(group)
+
+
 def passes(value, limit):
     if not math.isfinite(limit) or limit <= 0:
         raise MeasureError(f"a window of {limit} LSB is not a positive number")
@@ -460,7 +477,8 @@ def main(argv=None):
     parser.add_argument("data", nargs="?", help="wrdata file of the code sweep, relative to the run folder; for a "
                                                 "segmented block, that of the unary states (linearity) or of both "
                                                 "steps (step)")
-    parser.add_argument("--binary", help="wrdata file of the binary states of a segmented block's linearity bench")
+    parser.add_argument("--binary", help="wrdata file of the binary states of a segmented block's transfer and "
+                                         "linearity benches")
     parser.add_argument("--dnl-limit", type=float)
     parser.add_argument("--inl-limit", type=float)
     parser.add_argument("--rload", help="the step bench's load resistance, as the condition gives it")
@@ -490,13 +508,12 @@ def main(argv=None):
         else:
             if arguments.data is None:
                 raise MeasureError(f"the {arguments.bench} bench needs its data file")
+            segments = record is not None and record.unary_bits > 0
             if arguments.binary is None:
                 current = read_transfer(folder / arguments.data, None if bits is None else 2 ** bits)
-            elif arguments.bench != "linearity":
-                raise MeasureError("only the linearity bench sums a binary sweep")
             else:
                 current = read_segments(folder / arguments.data, folder / arguments.binary,
-                                        record if record is not None and record.unary_bits else None)
+                                        record if segments else None)
                 if bits is not None and len(current) != 2 ** bits:
                     raise MeasureError(f"the sweeps add up to {len(current)} codes, expected {2 ** bits}")
             found = figures(current)
@@ -509,6 +526,9 @@ def main(argv=None):
                 found["dnl_pass"] = passes(found["dnl_lsb"], arguments.dnl_limit)
                 found["inl_pass"] = passes(found["inl_lsb"], arguments.inl_limit)
                 names = ("dnl_pass", "inl_pass", "dnl_lsb", "inl_lsb")
+                if segments:
+                    found["unit_sigma_pct"] = unit_sigma_pct(current, record.bits - record.unary_bits)
+                    names += ("unit_sigma_pct",)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

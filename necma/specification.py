@@ -11,6 +11,8 @@ from necma.conditions import Conditions
 from necma.layout.cells import cell_name, own_unit_name
 
 TEMPLATE_LIMITS = Path("signoff/dac6.limits.toml")
+# the ngspice start-up of every block's benches
+SPICE_SETTING = "signoff/spice.toml"
 TEMPLATE_DESIGN = Path("designs/dac6.toml")
 TOP_KEYS = ("kind", "kit", "corner", "spec", "fault")
 PYTHON = ".venv/bin/python"
@@ -407,7 +409,7 @@ def configuration_text(record, paths, command):
              f"# {command}",
              f"# signoff run {paths.configuration} signs the block off from the project's root.",
              "",
-             f"include = {_value(paths.limits)}",
+             f"include = {_value([str(paths.limits), SPICE_SETTING])}",
              "",
              "[library]",
              f"cells = {_value(cells(record))}",

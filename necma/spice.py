@@ -21,6 +21,36 @@ class SpiceError(Exception):
     pass
 
 
+# the ngspice start-up of every bench, as the [spice] table that each block's signoff configuration includes
+SETTING = Path(__file__).resolve().parents[1] / "signoff" / "spice.toml"
+
+
+@dataclass(frozen=True)
+class Setting:
+    init: tuple
+    options: str
+
+    def option_line(self):
+        return f".option {self.options}" if self.options else ""
+
+
+def setting(path=SETTING):
+    """The .spiceinit lines and .option of a [spice] table."""
+    data = records.read_toml(Path(path), "ngspice setting", SpiceError)
+    table = data.get("spice")
+    if not isinstance(table, dict):
+        raise SpiceError(f"{path} holds no [spice] table")
+    init, options = table.get("init", []), table.get("options", "")
+    if not isinstance(init, list) or not all(isinstance(line, str) for line in init):
+        raise SpiceError(f"{path}: spice.init must be a list of .spiceinit lines")
+    if not isinstance(options, str):
+        raise SpiceError(f"{path}: spice.options must be one string")
+    unknown = sorted(set(table) - {"init", "options"})
+    if unknown:
+        raise SpiceError(f"{path}: spice.{unknown[0]} is not read here")
+    return Setting(tuple(init), options)
+
+
 @dataclass(frozen=True)
 class Corner:
     name: str

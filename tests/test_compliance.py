@@ -80,12 +80,23 @@ def test_deck_of_a_five_bit_block_drives_every_input(tmp_path):
     ports = "VDD VSS IBIAS D0 D1 D2 D3 D4 REF IOUT IOUTB"
     path = _netlist(tmp_path, [f"X0 x_b0 IBIAS VDD VDD {PFET} {SIZE}"], top="dac5", ports=ports)
     ports, devices = compliance.read_netlist(path, "dac5")
-    deck = compliance.deck("header.spice", path, ports, devices, 1.8, 0.3, 2e-6, "dac5")
+    deck = compliance.deck("header.spice", path, ports, devices, 1.8, 2e-6, "dac5", compliance.points(0.3, (0.3, 1.2)),
+                           ".option klu")
     assert "xdut VDD VSS IBIAS D0 D1 D2 D3 D4 REF IOUT IOUTB dac5" in deck
     assert "ibias IBIAS 0 2e-06" in deck
+    assert ".option klu" in deck.split(".control")[0]
     assert [line for line in deck.splitlines() if line.startswith("vin_")] == \
         [f"vin_{port} {port.upper()} 0 1.8" for port in ("d0", "d1", "d2", "d3", "d4", "ref")]
     assert "vhold_iout IOUT 0 0.3" in deck and "vhold_ioutb IOUTB 0 0.3" in deck
+    # one run: the margin, then the full scale at both ends with REF low, each into its own file
+    control = deck.split(".control")[1].splitlines()
+    assert control.count("op") == 3
+    assert [line for line in control if line.startswith("alter")] == [
+        "alter vhold_iout dc = 0.3", "alter vhold_ioutb dc = 0.3", "alter vin_ref dc = 0",
+        "alter vhold_iout dc = 1.2", "alter vhold_ioutb dc = 1.2", "alter vin_ref dc = 0"]
+    files = [line.split()[-1] for line in control if line.startswith("print")]
+    assert files[-4:] == ["full_scale_vout_0.3.txt"] * 2 + ["full_scale_vout_1.2.txt"] * 2
+    assert set(files[:-4]) == {"margin.txt"}
 
 
 def _values(margins_mv):
@@ -188,12 +199,12 @@ def test_margin_against_a_direct_operating_point(tmp_path, record):
     ports, devices = compliance.read_netlist(netlist, "blk")
     found = compliance.current_sources(devices)
     assert _names(found) == ["X0"]
-    deck = compliance.deck(header, netlist, ports, found, 1.8, 1.2, 1e-6, "blk")
-    deck = deck.replace("print i(vhold_iout) >> op.txt",
-                        f"print i(vhold_iout) >> op.txt\nprint {compliance.probe(found[0])}[vds] >> op.txt")
+    deck = compliance.deck(header, netlist, ports, found, 1.8, 1e-6, "blk", [compliance.Point("margin", 1.2, True)])
+    deck = deck.replace("print i(vhold_ioutb) >> margin.txt",
+                        f"print i(vhold_ioutb) >> margin.txt\nprint {compliance.probe(found[0])}[vds] >> margin.txt")
     deck = deck.replace("save ", f"save {compliance.probe(found[0])}[vds] ")
-    spice.run(deck, tmp_path / "run", outputs=("op.txt",))
-    values = compliance.read_op(tmp_path / "run" / "op.txt")
+    spice.run(deck, tmp_path / "run", outputs=("margin.txt",))
+    values = compliance.read_op(tmp_path / "run" / "margin.txt")
     margin = compliance.margins(values, ports, found)[0].margin_v
     direct = abs(values[f"{compliance.probe(found[0])}[vds]".lower()]) - \
         abs(values[f"{compliance.probe(found[0])}[vdsat]".lower()])
@@ -208,7 +219,7 @@ def test_full_scale_deck_steers_the_reference_cell_away(tmp_path):
     ports = "VDD VSS IBIAS D0 D1 D2 D3 D4 REF IOUT IOUTB"
     path = _netlist(tmp_path, [f"X0 x_b0 IBIAS VDD VDD {PFET} {SIZE}"], top="dac5", ports=ports)
     ports, _ = compliance.read_netlist(path, "dac5")
-    deck = compliance.deck("header.spice", path, ports, [], 1.8, 0.3, 1e-6, "dac5", reference=False)
+    deck = compliance.deck("header.spice", path, ports, [], 1.8, 1e-6, "dac5", [compliance.Point("low", 0.3, False)])
     assert [line for line in deck.splitlines() if line.startswith("vin_")] == \
         [f"vin_{port} {port.upper()} 0 1.8" for port in ("d0", "d1", "d2", "d3", "d4")] + ["vin_ref REF 0 0"]
 
@@ -216,9 +227,12 @@ def test_full_scale_deck_steers_the_reference_cell_away(tmp_path):
 def test_full_scale_deck_without_a_reference_port_fails(tmp_path):
     path = _netlist(tmp_path, [f"X0 x_b0 IBIAS VDD VDD {PFET} {SIZE}"])
     ports, _ = compliance.read_netlist(path, "blk")
-    assert "vin_" not in compliance.deck("header.spice", path, ports, [], 1.8, 0.3, 1e-6, "blk")
+    assert "vin_" not in compliance.deck("header.spice", path, ports, [], 1.8, 1e-6, "blk",
+                                         [compliance.Point("margin", 0.3, True)])
     with pytest.raises(compliance.ComplianceError, match="blk has no REF port"):
-        compliance.deck("header.spice", path, ports, [], 1.8, 0.3, 1e-6, "blk", reference=False)
+        compliance.deck("header.spice", path, ports, [], 1.8, 1e-6, "blk", compliance.points(0.3, (0.3, 1.2)))
+    with pytest.raises(compliance.ComplianceError, match="no operating point"):
+        compliance.deck("header.spice", path, ports, [], 1.8, 1e-6, "blk", [])
 
 
 def test_full_scale_change_by_hand():
@@ -242,29 +256,40 @@ DAC6_PORTS = "VDD VSS IBIAS D0 D1 D2 D3 D4 D5 REF IOUT IOUTB"
 
 
 def _simulated(currents_ua, runs):
-    """A stand-in for spice.run that prints IOUT by vout and REF level and every other vector at fixed values."""
+    """A stand-in for spice.run that prints IOUT by vout and REF level and every other vector at fixed values.
+
+    It follows the deck's alter lines from the sources' first values, and records each operating
+    point as (file, vout, REF high).
+    """
     def run(deck, folder, outputs=(), init=()):
         lines = deck.splitlines()
         vout = next(float(line.split()[-1]) for line in lines if line.startswith("vhold_iout "))
         reference = next(line.split()[-1] for line in lines if line.startswith("vin_ref ")) != "0"
-        runs.append((Path(folder).name, vout, reference))
-        printed = []
-        for line in lines:
-            if not line.startswith("print "):
-                continue
-            vector = line.split()[1]
-            if vector == "i(vhold_iout)" and (vout, reference) in currents_ua:
-                printed.append(f"{vector} = {1e-6 * currents_ua[(vout, reference)]:e}")
-            elif vector == "i(vhold_ioutb)":
-                printed.append(f"{vector} = 0")
-            elif vector.endswith("[vdsat]"):
-                printed.append(f"{vector} = 0.2")
-            elif vector.startswith("v(xdut."):
-                printed.append(f"{vector} = 1.2")
-            elif vector != "i(vhold_iout)":
-                printed.append(f"{vector} = 1.8")
+        files = {}
+        for line in lines[lines.index(".control"):]:
+            words = line.split()
+            if line.startswith("alter vhold_iout "):
+                vout = float(words[-1])
+            elif line.startswith("alter vin_ref "):
+                reference = words[-1] != "0"
+            elif line.startswith("print "):
+                vector, name = words[1], words[-1]
+                if name not in files:
+                    files[name] = []
+                    runs.append((name, vout, reference))
+                if vector == "i(vhold_iout)" and (vout, reference) in currents_ua:
+                    files[name].append(f"{vector} = {1e-6 * currents_ua[(vout, reference)]:e}")
+                elif vector == "i(vhold_ioutb)":
+                    files[name].append(f"{vector} = 0")
+                elif vector.endswith("[vdsat]"):
+                    files[name].append(f"{vector} = 0.2")
+                elif vector.startswith("v(xdut."):
+                    files[name].append(f"{vector} = 1.2")
+                elif vector != "i(vhold_iout)":
+                    files[name].append(f"{vector} = 1.8")
         Path(folder).mkdir(parents=True, exist_ok=True)
-        (Path(folder) / "op.txt").write_text("\n".join(printed) + "\n")
+        for name, printed in files.items():
+            (Path(folder) / name).write_text("\n".join(printed) + "\n")
         return ""
     return run
 
@@ -293,7 +318,8 @@ def test_full_scale_change_takes_its_lsb_with_ref_low(tmp_path, monkeypatch, cap
     assert "fs_change_lsb = 0.63\n" in output
     assert "margin_mv = 400\n" in output
     assert "full scale with REF low: 63 uA at 0.3 V, 62.37 uA at 1.2 V" in output
-    assert runs == [("vout_1.2", 1.2, True), ("full_scale_vout_0.3", 0.3, False), ("full_scale_vout_1.2", 1.2, False)]
+    assert runs == [("margin.txt", 1.2, True), ("full_scale_vout_0.3.txt", 0.3, False),
+                    ("full_scale_vout_1.2.txt", 1.2, False)]
 
 
 def test_full_scale_run_without_a_current_fails(tmp_path, monkeypatch, capsys):
@@ -317,8 +343,8 @@ def test_reference_cell_in_the_schematic_current(tmp_path, monkeypatch, capsys, 
     output = capsys.readouterr().out
     assert status == 0, output
 
-    every = compliance.read_op(tmp_path / "run" / "vout_0.3" / "op.txt")
-    steered = compliance.read_op(tmp_path / "run" / "full_scale_vout_0.3" / "op.txt")
+    every = compliance.read_op(tmp_path / "run" / "op" / "margin.txt")
+    steered = compliance.read_op(tmp_path / "run" / "op" / "full_scale_vout_0.3.txt")
     unit = record.unit_current_a
     assert abs(every["i(vhold_iout)"]) - abs(steered["i(vhold_iout)"]) == pytest.approx(unit, rel=0.02)
     assert abs(steered["i(vhold_ioutb)"]) == pytest.approx(unit, rel=0.02)
@@ -326,6 +352,6 @@ def test_reference_cell_in_the_schematic_current(tmp_path, monkeypatch, capsys, 
     assert abs(steered["i(vhold_iout)"]) == pytest.approx(63 * unit, rel=0.05)
 
     low = abs(steered["i(vhold_iout)"])
-    high = abs(compliance.read_op(tmp_path / "run" / "full_scale_vout_1.2" / "op.txt")["i(vhold_iout)"])
+    high = abs(compliance.read_op(tmp_path / "run" / "op" / "full_scale_vout_1.2.txt")["i(vhold_iout)"])
     printed = float(next(line for line in output.splitlines() if line.startswith("fs_change_lsb")).split()[-1])
     assert printed == pytest.approx(63 * (low - high) / low, rel=1e-5)

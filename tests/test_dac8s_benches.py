@@ -2,6 +2,7 @@ import math
 import re
 import subprocess
 import sys
+import tomllib
 
 import numpy as np
 import pytest
@@ -86,9 +87,11 @@ def test_sweeps_hold_clk_high_and_every_code(dac8s, conditions):
         assert "xdut vdd vss ibias d0 d1 d2 d3 d4 d5 d6 d7 clk ref iout ioutb dac8s" in text
         assert "vclk clk 0 {vdd}" in text and "vref ref 0 0" in text
         assert "vout iout 0 {vout}" in text and "voutb ioutb 0 {vout}" in text
-    assert "dc vcode 0 255 1\nwrdata transfer.txt i(vout)" in transfer
-    assert "bcode code 0 v = 4 * v(unary) + v(binary)" in linearity
-    assert "dc vunary 0 63 1\nwrdata unary.txt i(vout)\ndc vbinary 0 3 1\nwrdata binary.txt i(vout)" in linearity
+    for text in (transfer, linearity):
+        assert "bcode code 0 v = 4 * v(unary) + v(binary)" in text
+        assert "dc vunary 0 63 1\nwrdata unary.txt i(vout)\ndc vbinary 0 3 1\nwrdata binary.txt i(vout)" in text
+        assert ".option reltol=1e-5" in text
+    assert ".option reltol" not in benches.text("step", dac8s, conditions)
 
 
 # the clocked step deck, its times evaluated as ngspice would
@@ -257,10 +260,55 @@ def test_missing_or_garbled_sweeps_fail(tmp_path, name, text, message):
     assert printed == {}
 
 
-def test_binary_sweep_only_for_the_linearity_bench(tmp_path):
+def test_transfer_sums_the_sweeps_as_the_linearity_bench_does(tmp_path):
     _stuck_cell(tmp_path)
-    result, _ = _post(tmp_path, "transfer", "unary.txt", "--binary", "binary.txt")
-    assert result.returncode == 1 and "only the linearity bench" in result.stderr
+    result, printed = _post(tmp_path, "transfer", "unary.txt", "--binary", "binary.txt", "--design",
+                            str(ROOT / "designs" / "dac8s.toml"))
+    assert result.returncode == 0, result.stderr
+    assert float(printed["dnl_lsb"]) == pytest.approx(3 * 255 / 251 + 1, rel=1e-5)
+    assert float(printed["fs_ua"]) == pytest.approx(251.0, rel=1e-9)
+    assert "unit_sigma_pct" not in printed
+
+
+# spread of the unit sources from the unary cells' steps
+
+def test_unit_sigma_by_hand():
+    # cells of 3.96, 4.00 and 4.04 units: a spread of 1% over three cells of four units is 2% of one unit
+    current = np.repeat([0.0, 3.96, 7.96, 12.0], 4) * UNIT
+    assert measure.unit_sigma_pct(current, 2) == pytest.approx(2.0, abs=1e-9)
+
+
+def test_unit_sigma_of_equal_cells_is_zero():
+    assert measure.unit_sigma_pct(np.arange(256) * UNIT, 2) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("current, binary_bits, message", [
+    (np.arange(8) * UNIT, 2, "do not hold three or more unary cells"),
+    (np.arange(255) * UNIT, 2, "do not hold three or more unary cells"),
+    (np.arange(256) * UNIT, 0, "do not hold three or more unary cells"),
+    (-np.arange(256) * UNIT, 2, "mean current"),
+])
+def test_unit_sigma_of_too_few_or_falling_cells_fails(current, binary_bits, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.unit_sigma_pct(current, binary_bits)
+
+
+def test_unit_sigma_row_is_the_record_limit(dac8s):
+    configuration = tomllib.loads((ROOT / "signoff" / "dac8s.toml").read_text())
+    rows = {row["name"]: row for row in configuration["spec"]}
+    record = tomllib.loads((ROOT / "designs" / "dac8s.toml").read_text())
+    assert rows["unit_sigma_short"]["max"] == record["prediction"]["sigma_limit_pct"]
+    assert rows["unit_sigma_short"]["figure"] == "linearity_short.unit_sigma_pct"
+
+
+def test_linearity_prints_the_unit_sigma_of_the_sample(tmp_path):
+    rng = np.random.default_rng(3)
+    cells = 4 * (1 + 0.01 * rng.standard_normal(63))
+    _sweep(tmp_path / "unary.txt", np.concatenate([[0.0], np.cumsum(cells)]) * UNIT)
+    _sweep(tmp_path / "binary.txt", np.arange(4) * UNIT)
+    result, printed = _post(tmp_path, *LINEARITY, "--design", str(ROOT / "designs" / "dac8s.toml"))
+    assert result.returncode == 0, result.stderr
+    assert float(printed["unit_sigma_pct"]) == pytest.approx(200 * np.std(cells, ddof=1) / np.mean(cells), rel=1e-5)
 
 
 # the clocked step run
@@ -424,31 +472,32 @@ def test_garbled_hierarchy_fails(tmp_path, text, message):
         compliance.read_netlist(path, "blk")
 
 
-# one mismatch sample of the schematic: the summed linearity sweeps against every code
+# the summed sweeps against every code, on the schematic
 
 SEED = 7
 
 
-def test_summed_sample_equals_its_full_sweep(tmp_path, dac8s, conditions):
+@pytest.mark.parametrize("corner, mismatch", [("tt", True), ("ss_hot", False)])
+def test_summed_sweeps_equal_the_full_sweep(tmp_path, dac8s, conditions, corner, mismatch):
+    found = {corner.name: corner for corner in spice.corners(LIMITS)}[corner]
+    setting = spice.setting()
     schematic = segmented.write_block(dac8s, tmp_path / "spice")
-    head = ["* one mismatch sample", spice.model_line("tt", mismatch=True), f".option seed={SEED}", ".temp 27",
-            ".param vdd=1.8", ".param vout=0.3", f".include {schematic}"]
+    head = [f"* {corner}", spice.model_line(found.process, mismatch=mismatch), f".option seed={SEED}",
+            f".temp {found.temp:g}", f".param vdd={found.vdd:g}", setting.option_line(), f".include {schematic}"]
+    full = benches._sweep(dac8s, "transfer at vout, every code", "transfer.txt", conditions, None)
     jobs = []
-    for name, outputs in (("linearity", ("unary.txt", "binary.txt")), ("transfer", ("transfer.txt",))):
-        deck = "\n".join(head) + "\n" + benches.text(name, dac8s, conditions).split("\n", 1)[1]
-        deck = deck.replace(".param vout=0.75\n", "")
-        jobs.append((deck, tmp_path / name, outputs))
+    for name, lines, outputs in (("summed", benches.transfer(dac8s, conditions), ("unary.txt", "binary.txt")),
+                                 ("full", full, ("transfer.txt",))):
+        deck = "\n".join([lines[0]] + head + [line for line in lines[1:] if line != ".param vout=0.75"])
+        jobs.append((deck.replace(".param vdd=", ".param vout=0.3\n.param vdd=", 1), tmp_path / name, outputs))
+    spice.run_many(jobs, workers=min(2, spice.cores()), init=setting.init)
 
-    # ngspice expands the kit's models for a netlist of this size about fifteen times faster in
-    # its HSPICE mode, which is also the mode of the sign-off runs
-    spice.run_many(jobs, workers=min(2, spice.cores()), init=("set ngbehavior=hsa",))
-    sweeps = tmp_path / "linearity"
-    summed = measure.read_segments(sweeps / "unary.txt", sweeps / "binary.txt", dac8s)
-    full = measure.read_transfer(tmp_path / "transfer" / "transfer.txt", 256)
-    lsb = (full[-1] - full[0]) / 255
-    # the sample has mismatch, and the sum holds it
-    assert measure.figures(full)["inl_lsb"] > 0.02
-    assert np.max(np.abs(summed - full)) / lsb < 1e-3
+    summed = measure.read_segments(tmp_path / "summed" / "unary.txt", tmp_path / "summed" / "binary.txt", dac8s)
+    swept = measure.read_transfer(tmp_path / "full" / "transfer.txt", 256)
+    lsb = (swept[-1] - swept[0]) / 255
+    if mismatch:
+        assert measure.figures(swept)["inl_lsb"] > 0.02
+    assert np.max(np.abs(summed - swept)) / lsb < 1e-5
 
 
 # the fault decoder_stuck
