@@ -157,14 +157,15 @@ def step(record, conditions, source=None):
     return lines
 
 
-# CLK rises at each release of the clocked step bench; the data change while it is low
-RELEASES = ("tstep", "tstep + tsettle + tgap", "tstep + tsettle + tgap + trest")
+# the clocked step bench: CLK falls, the data change while it is low, and CLK rises at the release
 CLOCK_FALLS_NS = 6
 DATA_CHANGE_NS = 4
+LEAD_NS = 10
+MARGIN_NS = 10
 
 
-def _time(base, *terms):
-    return "{" + " ".join((base,) + terms) + "}"
+def _time(*terms):
+    return "{" + " ".join(terms) + "}"
 
 
 def _pwl(points):
@@ -173,49 +174,43 @@ def _pwl(points):
 
 def _clocked_step(record, conditions, source):
     zero, top, below, half = step_codes(record.bits)
-    first, _, third = RELEASES
     lines = _loaded(record, conditions, "steps into rload and cload", source,
-                    f"tstep=20n tedge=1n tgap=10n trest=40n start={zero} stop={half} below={below}")
+                    f"tstep=20n tedge=1n start={zero} stop={half}")
 
-    lines.append(f"* data inputs: start, then stop, below and stop again, each change {DATA_CHANGE_NS} ns before a "
-                 "release")
+    lines.append(f"* data inputs: bit k of start, then of stop from {DATA_CHANGE_NS} ns before the release, "
+                 "each edge tedge long")
     for index in range(record.bits):
         low, high = 2 ** index, 2 ** (index + 1)
-        lines.append(".param " + " ".join(f"{name}{index}={{floor({code} / {low}) - 2 * floor({code} / {high})}}"
-                                          for name, code in (("from", "start"), ("to", "stop"), ("back", "below"))))
+        lines.append(f".param from{index}={{floor(start / {low}) - 2 * floor(start / {high})}} "
+                     f"to{index}={{floor(stop / {low}) - 2 * floor(stop / {high})}}")
+    change = f"- {DATA_CHANGE_NS}n"
     for index in range(record.bits):
-        levels = [f"{{vdd * {name}{index}}}" for name in ("from", "to", "back", "to")]
-        points = [("0", levels[0])]
-        for release, before, after in zip(RELEASES, levels, levels[1:]):
-            points += [(_time(release, f"- {DATA_CHANGE_NS}n"), before),
-                       (_time(release, f"- {DATA_CHANGE_NS}n", "+ tedge"), after)]
+        points = [("0", f"{{vdd * from{index}}}"), (_time("tstep", change), f"{{vdd * from{index}}}"),
+                  (_time("tstep", change, "+ tedge"), f"{{vdd * to{index}}}")]
         lines.append(f"vd{index} d{index} 0 {_pwl(points)}")
 
-    clock = [("0", "{vdd}")]
-    for release in RELEASES:
-        falls = f"- {CLOCK_FALLS_NS}n"
-        clock += [(_time(release, falls), "{vdd}"), (_time(release, falls, "+ tedge"), 0),
-                  (_time(release), 0), (_time(release, "+ tedge"), "{vdd}")]
-    lines += ["", f"* CLK falls {CLOCK_FALLS_NS} ns before each release and rises at it, so every latch takes its "
+    falls = f"- {CLOCK_FALLS_NS}n"
+    clock = [("0", "{vdd}"), (_time("tstep", falls), "{vdd}"), (_time("tstep", falls, "+ tedge"), 0),
+             (_time("tstep"), 0), (_time("tstep", "+ tedge"), "{vdd}")]
+    lines += ["", f"* CLK falls {CLOCK_FALLS_NS} ns before the release and rises at it, so every latch takes its "
                   "new state at once",
               f"vclk clk 0 {_pwl(clock)}", ""]
 
-    mark = [("0", 0), (_time(first), 0), (_time(first, "+ tedge"), 1),
-            (_time(first, "+ tsettle"), 1), (_time(first, "+ tsettle + 10p"), 2),
-            (_time(first, "+ tsettle + 2n"), 2), (_time(first, "+ tsettle + 2n + 10p"), 3),
-            (_time(third, "- 10n"), 3), (_time(third, "- 10n + 10p"), 4),
-            (_time(third), 4), (_time(third, "+ tedge"), 5),
-            (_time(third, "+ tsettle"), 5), (_time(third, "+ tsettle + 10p"), 6)]
-    lines += ["* mark, for the post script: 1 with the first release and 2 at tsettle after it, 3 from 2 ns later",
-              "* while the code goes back to below, 4 from 10 ns before the third release, 5 with it and 6 at",
-              "* tsettle after it",
+    lead = f"- {LEAD_NS}n"
+    mark = [("0", -1), (_time("tstep", lead), -1), (_time("tstep", lead, "+ 10p"), 0),
+            (_time("tstep"), 0), (_time("tstep", "+ tedge"), 1),
+            (_time("tstep", "+ tsettle"), 1), (_time("tstep", "+ tsettle + 10p"), 2)]
+    lines += ["* mark, for the post script: -1 while the output must sit at the first code's operating point,",
+              f"* 0 from {LEAD_NS} ns before the release, 1 with it and 2 at tsettle after it",
               f"vmark mark 0 {_pwl(mark)}",
-              f".tran 0.1n {_time(third, '+ tsettle + 10n')} 0 0.2n", ""]
+              f".tran 0.1n {_time('tstep', '+ tsettle', f'+ {MARGIN_NS}n')} 0 0.2n", ""]
 
     lines += [".control"] + _levels(record)
-    lines += ["", "* the half-scale step and the major carry in one run",
+    lines += ["", "* half scale, then the major carry, each from the operating point at its first code",
               f"alterparam start={zero}", f"alterparam stop={half}", "reset", "run",
-              "wrdata steps.txt v(iout) v(mark)",
+              "wrdata half.txt v(iout) v(mark)",
+              f"alterparam start={below}", "reset", "run",
+              "wrdata carry.txt v(iout) v(mark)",
               ".endc", ".end"]
     return lines
 

@@ -322,27 +322,41 @@ def step(time, output, mark, start, final, lsb, tau):
     return Step(error, settle, settled, float(deviation.max()), area)
 
 
-def windows(time, output, mark):
-    """The half-scale step and the major carry of a clocked step run, each with its mark from 0 to 2.
+# A clocked run must start this close to its first code's operating point. The band is a few times
+# ngspice's vntol of 1 uV at an LSB near 3.7 mV, so the solver cannot trip it, and an offset inside it
+# moves an error figure by at most 0.001 LSB and the glitch figure by at most 0.22 LSB ns over the
+# 220 ns window of tsettle 200 ns.
+START_BAND_LSB = 0.001
 
-    The mark rises through 0 to 2 over the half-scale step, is 3 while the code
-    goes back below the carry, and rises through 4 to 6 over the major carry.
+
+def settled_start(time, output, mark, level, lsb, name, band=START_BAND_LSB):
+    """The window of a clocked step run, once its output is found at its first code's operating point.
+
+    The mark is -1 from the start of the run until 10 ns before the release, a
+    stretch in which nothing in the bench moves, then rises through 0 to 2 as
+    the mark of dac6's step does. The window opens with the mark's rise through -0.5.
     """
-    end = crossing(time, mark, 2.5)
-    begin = crossing(time, mark, 3.5)
-    first = time < end
-    second = time > begin
-    if first.sum() < 3 or second.sum() < 3:
-        raise MeasureError("a step window holds fewer than three points")
-    return ((time[first], output[first], mark[first]),
-            (time[second], output[second], mark[second] - 4.0))
+    ahead = mark < -0.5
+    if not ahead[0]:
+        raise MeasureError(f"the {name} has no stretch marked -1 ahead of its release, so its start cannot be "
+                           "checked")
+    opens = crossing(time, mark, -0.5)
+    off = float(np.max(np.abs(output[ahead & (time < opens)] - level))) / lsb
+    if off > band:
+        raise MeasureError(f"the {name} starts {off:.3g} LSB off the operating point of its first code, more than "
+                           f"{band:g} LSB, so what is left of an earlier state would be read as its error")
+    inside = time > opens
+    if inside.sum() < 3:
+        raise MeasureError(f"the {name} holds fewer than three points after its mark opens")
+    return time[inside], output[inside], mark[inside]
 
 
-def step_figures(folder, rload, cload, bits=None, wave=None):
+def step_figures(folder, rload, cload, bits=None, clocked=None):
     """Figures of a step run; without bits, the resolution is that of the highest code in levels.txt.
 
-    wave names the one waveform of a clocked step run, which holds both steps;
-    without it, the half-scale step and the major carry are in half.txt and carry.txt.
+    A clocked run, such as that of a segmented block, must start at the operating
+    point of its first code. Without clocked, a run is taken as clocked where the
+    mark of half.txt starts below -0.5.
     """
     levels = read_levels(folder / "levels.txt")
     if bits is None:
@@ -358,10 +372,13 @@ def step_figures(folder, rload, cload, bits=None, wave=None):
     tau = spice_number(rload) * spice_number(cload)
     if not tau > 0:
         raise MeasureError(f"rload {rload} and cload {cload} give no time constant")
-    if wave is None:
-        half_wave, carry_wave = read_wave(folder / "half.txt"), read_wave(folder / "carry.txt")
-    else:
-        half_wave, carry_wave = windows(*read_wave(folder / wave))
+    half_wave, carry_wave = read_wave(folder / "half.txt"), read_wave(folder / "carry.txt")
+    if clocked is None:
+        clocked = half_wave[2][0] < -0.5
+    if clocked:
+        half_wave = settled_start(*half_wave, levels[0], lsb, "half-scale step from code 0 (half.txt)")
+        carry_wave = settled_start(*carry_wave, levels[half - 1], lsb,
+                                   f"major carry from code {half - 1} (carry.txt)")
     half_step = step(*half_wave, levels[0], levels[half], lsb, tau)
     carry = step(*carry_wave, levels[half - 1], levels[half], lsb, tau)
     return {
@@ -475,8 +492,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m necma.measure")
     parser.add_argument("bench", choices=("transfer", "linearity", "step", "selfcal"))
     parser.add_argument("data", nargs="?", help="wrdata file of the code sweep, relative to the run folder; for a "
-                                                "segmented block, that of the unary states (linearity) or of both "
-                                                "steps (step)")
+                                                "segmented block, that of the unary states (linearity); the step "
+                                                "bench takes none")
     parser.add_argument("--binary", help="wrdata file of the binary states of a segmented block's transfer and "
                                          "linearity benches")
     parser.add_argument("--dnl-limit", type=float)
@@ -502,7 +519,10 @@ def main(argv=None):
         elif arguments.bench == "step":
             if arguments.rload is None or arguments.cload is None:
                 raise MeasureError("the step bench needs --rload and --cload")
-            found = step_figures(folder, arguments.rload, arguments.cload, bits, arguments.data)
+            if arguments.data is not None:
+                raise MeasureError("the step bench reads half.txt and carry.txt and takes no data file")
+            clocked = None if record is None else record.unary_bits > 0
+            found = step_figures(folder, arguments.rload, arguments.cload, bits, clocked)
             names = ("half_error_lsb", "carry_error_lsb", "half_settle_ns", "carry_settle_ns", "glitch_peak_lsb",
                      "glitch_lsb_ns")
         else:

@@ -96,7 +96,7 @@ def test_sweeps_hold_clk_high_and_every_code(dac8s, conditions):
 
 # the clocked step deck, its times evaluated as ngspice would
 
-PARAMETERS = {"tstep": 20e-9, "tedge": 1e-9, "tgap": 10e-9, "trest": 40e-9, "tsettle": 200e-9, "vdd": 1.8}
+PARAMETERS = {"tstep": 20e-9, "tedge": 1e-9, "tsettle": 200e-9, "vdd": 1.8}
 
 
 def _value(text, values):
@@ -110,15 +110,11 @@ def _points(line, values):
     return [(_value(time, values), _value(level, values)) for time, level in zip(fields[::2], fields[1::2])]
 
 
-def _bits(code, values, name):
-    return {f"{name}{index}": code >> index & 1 for index in range(8)}
-
-
-def _deck(dac8s, conditions, tsettle=200e-9):
+def _deck(dac8s, conditions, start=0, stop=128, tsettle=200e-9):
     text = benches.text("step", dac8s, conditions)
     values = dict(PARAMETERS, tsettle=tsettle)
-    for name, code in (("from", 0), ("to", 128), ("back", 127)):
-        values.update(_bits(code, values, name))
+    for name, code in (("from", start), ("to", stop)):
+        values.update({f"{name}{index}": code >> index & 1 for index in range(8)})
     lines = {line.split()[0]: line for line in text.splitlines() if re.match(r"(vd\d|vclk|vmark) ", line)}
     return text, values, lines
 
@@ -128,40 +124,52 @@ def _level(points, time):
 
 
 @pytest.mark.parametrize("tsettle", [50e-9, 200e-9])
-def test_step_data_change_while_clk_is_low(dac8s, conditions, tsettle):
-    text, values, lines = _deck(dac8s, conditions, tsettle)
+@pytest.mark.parametrize("start", [0, 127])
+def test_step_data_change_while_clk_is_low(dac8s, conditions, tsettle, start):
+    text, values, lines = _deck(dac8s, conditions, start, 128, tsettle)
+    release = 20e-9
     clock = _points(lines["vclk"], values)
-    releases = [20e-9, 20e-9 + tsettle + 10e-9, 20e-9 + tsettle + 50e-9]
-    for release in releases:
-        # CLK is low from 5 ns before the release to its rising edge
-        for time in np.linspace(release - 5e-9, release, 11):
-            assert _level(clock, time) == pytest.approx(0.0)
-        assert _level(clock, release + 1e-9) == pytest.approx(1.8)
-    codes = [0, 128, 127, 128]
+    assert _level(clock, release - 6e-9) == pytest.approx(1.8)
+    for time in np.linspace(release - 5e-9, release, 11):
+        assert _level(clock, time) == pytest.approx(0.0)
+    assert _level(clock, release + 1e-9) == pytest.approx(1.8)
     for index in range(8):
         data = _points(lines[f"vd{index}"], values)
         changes = [time for (time, level), (_, after) in zip(data, data[1:]) if level != after]
-        assert all(release - 5e-9 < time < release - 1e-9 for time in changes
-                   for release in [min(releases, key=lambda value: abs(value - time))])
-        for position, release in enumerate(releases):
-            assert _level(data, release) == pytest.approx(1.8 * (codes[position + 1] >> index & 1))
-            assert _level(data, release - 6e-9) == pytest.approx(1.8 * (codes[position] >> index & 1))
-    # the run ends 10 ns after the major carry's tsettle
+        assert all(release - 5e-9 < time < release - 1e-9 for time in changes)
+        assert _level(data, release - 6e-9) == pytest.approx(1.8 * (start >> index & 1))
+        assert _level(data, release) == pytest.approx(1.8 * (128 >> index & 1))
+    # each run ends 10 ns after its tsettle
     stop = _value(re.search(r"\.tran 0\.1n (\{[^}]*\})", text).group(1), values)
-    assert stop == pytest.approx(releases[2] + tsettle + 10e-9)
+    assert stop == pytest.approx(release + tsettle + 10e-9)
 
 
-def test_step_mark_opens_both_windows(dac8s, conditions):
+def test_step_mark_opens_the_window(dac8s, conditions):
     _, values, lines = _deck(dac8s, conditions)
     mark = _points(lines["vmark"], values)
-    time = np.linspace(0, mark[-1][0], 47001)
+    time = np.linspace(0, mark[-1][0], 23001)
     level = np.array([_level(mark, moment) for moment in time])
+    assert level[0] == -1
+    # the window opens before CLK falls, at 14 ns
+    assert measure.crossing(time, level, -0.5) == pytest.approx(10e-9, abs=1e-11)
     assert measure.crossing(time, level, 0.5) == pytest.approx(20.5e-9)
     assert measure.crossing(time, level, 1.5) == pytest.approx(220e-9, abs=1e-11)
-    assert measure.crossing(time, level, 2.5) == pytest.approx(222e-9, abs=1e-11)
-    assert measure.crossing(time, level, 3.5) == pytest.approx(260e-9, abs=1e-11)
-    assert measure.crossing(time, level, 4.5) == pytest.approx(270.5e-9)
-    assert measure.crossing(time, level, 5.5) == pytest.approx(470e-9, abs=1e-11)
+    assert level[-1] == 2
+
+
+def test_each_step_starts_from_its_own_operating_point(dac8s, conditions):
+    text, _, _ = _deck(dac8s, conditions)
+    control = text.split(".control\n", 1)[1]
+    runs = control.split("* half scale, then the major carry", 1)[1].splitlines()[1:]
+    assert runs == ["alterparam start=0", "alterparam stop=128", "reset", "run", "wrdata half.txt v(iout) v(mark)",
+                    "alterparam start=127", "reset", "run", "wrdata carry.txt v(iout) v(mark)", ".endc", ".end"]
+    assert re.search(r"^\.tran 0\.1n \{[^}]*\} 0 0\.2n$", text, re.M)
+    assert "uic" not in text.lower() and text.count("\nrun\n") == 2
+    # the operating points of levels.txt are taken at the same codes with every source at its value at t = 0
+    for code in (0, 255, 127, 128):
+        assert f"alterparam start={code}\nalterparam stop={code}\nreset\nop\nlet code_{code} = v(iout)" in control
+    for name in ("rload", "cload", "tsettle"):
+        assert re.search(rf"^[^*.].*\{{[^}}]*\b{name}\b", text, re.M), name
 
 
 # the summed transfer
@@ -311,125 +319,198 @@ def test_linearity_prints_the_unit_sigma_of_the_sample(tmp_path):
     assert float(printed["unit_sigma_pct"]) == pytest.approx(200 * np.std(cells, ddof=1) / np.mean(cells), rel=1e-5)
 
 
-# the clocked step run
+# the clocked step runs
 
 LSB = 3.7e-3
 TAU = 3.7e-9
-RELEASES = (20e-9, 230e-9, 270e-9)
-HALF_END, CARRY_START = 222e-9, 260e-9
-TIME = np.linspace(0, 480e-9, 48001)
+RELEASE = 20e-9
+EDGE = RELEASE + 0.5e-9
+TIME = np.linspace(0, 230e-9, 23001)
+DESIGN = ("--design", str(ROOT / "designs" / "dac8s.toml"))
+STEP = ("step", "--rload", "3.7k", "--cload", "1p", *DESIGN)
 
 
 def _mark(time):
-    first, _, third = RELEASES
-    points = [(0, 0), (first, 0), (first + 1e-9, 1), (first + 200e-9, 1), (first + 200.01e-9, 2),
-              (HALF_END, 2), (HALF_END + 1e-11, 3), (CARRY_START, 3), (CARRY_START + 1e-11, 4),
-              (third, 4), (third + 1e-9, 5), (third + 200e-9, 5), (third + 200.01e-9, 6)]
+    points = [(0, -1), (RELEASE - 10e-9, -1), (RELEASE - 9.99e-9, 0), (RELEASE, 0), (RELEASE + 1e-9, 1),
+              (RELEASE + 200e-9, 1), (RELEASE + 200.01e-9, 2)]
     return np.interp(time, [point[0] for point in points], [point[1] for point in points])
 
 
-def _pole(time, start, final, release):
-    edge = release + 0.5e-9
-    return np.where(time < edge, start, final + (start - final) * np.exp(-np.clip(time - edge, 0, None) / TAU))
+def _pole(start, final, tau=TAU):
+    return np.where(TIME < EDGE, start, final + (start - final) * np.exp(-np.clip(TIME - EDGE, 0, None) / tau))
 
 
-def _steps(time):
-    """0 to 128 LSB at the first release, to 127 at the second and back to 128 at the third."""
-    output = _pole(time, 0.0, 128 * LSB, RELEASES[0])
-    output = np.where(time < RELEASES[1] + 0.5e-9, output, _pole(time, 128 * LSB, 127 * LSB, RELEASES[1]))
-    return np.where(time < RELEASES[2] + 0.5e-9, output, _pole(time, 127 * LSB, 128 * LSB, RELEASES[2]))
-
-
-def _step_folder(folder, output, mark=None):
+def _write_wave(path, output, mark=None):
     mark = _mark(TIME) if mark is None else mark
+    path.write_text("".join(f" {t:.9e} {v:.9e} {t:.9e} {m:.9e}\n" for t, v, m in zip(TIME, output, mark)))
+
+
+def _step_folder(folder, half=None, carry=None):
+    """A run folder of both steps, each a single pole of TAU unless given."""
     (folder / "levels.txt").write_text("".join(f"code_{code} = {code * LSB:.9e}\n" for code in (0, 255, 127, 128)))
-    (folder / "steps.txt").write_text("".join(f" {t:.9e} {v:.9e} {t:.9e} {m:.9e}\n"
-                                              for t, v, m in zip(TIME, output, mark)))
+    _write_wave(folder / "half.txt", _pole(0.0, 128 * LSB) if half is None else half)
+    _write_wave(folder / "carry.txt", _pole(127 * LSB, 128 * LSB) if carry is None else carry)
     return folder
 
 
-def test_step_windows_of_one_run(tmp_path):
-    found = measure.step_figures(_step_folder(tmp_path, _steps(TIME)), "3.7k", "1p", wave="steps.txt")
-    # a single pole settles 128 LSB to half an LSB in tau ln(256) and 1 LSB in tau ln(2)
-    assert found["half_settle_ns"] == pytest.approx(3.7 * math.log(256), rel=5e-3)
-    assert found["carry_settle_ns"] == pytest.approx(3.7 * math.log(2), rel=5e-3)
+def _residual(size_lsb):
+    # what is left of an earlier step, decaying over a microsecond as the bias net does
+    return size_lsb * LSB * np.exp(-TIME / 1e-6)
+
+
+def test_step_figures_by_hand(tmp_path):
+    # the carry settles with 10 ns against the reference's 3.7 ns, so |v - r| is 1 LSB times
+    # exp(-t / 10 ns) - exp(-t / 3.7 ns), whose area is 10 - 3.7 = 6.3 LSB ns and whose peak, at
+    # t = ln(10 / 3.7) / (1 / 3.7 - 1 / 10) = 5.839 ns, is 0.5577 - 0.2064 = 0.3513 LSB
+    folder = _step_folder(tmp_path, carry=_pole(127 * LSB, 128 * LSB, tau=10e-9))
+    found = measure.step_figures(folder, "3.7k", "1p", 8, clocked=True)
+    # a single pole settles 128 LSB to half an LSB in tau ln(256), and 1 LSB in tau ln(2)
+    assert found["half_settle_ns"] == pytest.approx(3.7 * math.log(256), rel=2e-3)
+    assert found["carry_settle_ns"] == pytest.approx(10 * math.log(2), rel=2e-3)
     assert found["half_error_lsb"] == pytest.approx(0.0, abs=1e-6)
     assert found["carry_error_lsb"] == pytest.approx(0.0, abs=1e-6)
-    # the tail of the step back to 127, exp(-29.5 / 3.7) LSB where the window opens 10.5 ns ahead of the
-    # major carry, adds 1.2e-3 LSB ns
-    assert found["glitch_lsb_ns"] == pytest.approx(3.7 * math.exp(-29.5 / 3.7) * (1 - math.exp(-10.5 / 3.7)),
-                                                   rel=0.01)
+    assert found["glitch_lsb_ns"] == pytest.approx(6.3, rel=1e-3)
+    assert found["glitch_peak_lsb"] == pytest.approx(0.3513, rel=1e-3)
+    assert found["lsb_mv"] == pytest.approx(3.7) and found["tau_ns"] == pytest.approx(3.7)
     assert found["settled"]
 
 
-def _triangle(time, start, height):
-    return np.interp(time, [start, start + 1e-9, start + 2e-9], [0, height, 0], left=0, right=0)
+def test_single_pole_steps_have_no_glitch(tmp_path):
+    found = measure.step_figures(_step_folder(tmp_path), "3.7k", "1p", 8, clocked=True)
+    assert found["glitch_lsb_ns"] == pytest.approx(0.0, abs=1e-5)
+    assert found["glitch_peak_lsb"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", ["half", "carry"])
+def test_residual_of_an_earlier_step_fails(tmp_path, name):
+    # 0.3 LSB left of an earlier step, decaying over a microsecond, would read as 0.24 LSB of error
+    # at tsettle if it were measured
+    waves = {"half": _pole(0.0, 128 * LSB) + _residual(0.3), "carry": _pole(127 * LSB, 128 * LSB) + _residual(0.3)}
+    folder = _step_folder(tmp_path, **{name: waves[name]})
+    step = "half-scale step from code 0" if name == "half" else "major carry from code 127"
+    with pytest.raises(measure.MeasureError, match=rf"the {step} \({name}.txt\) starts 0.3 LSB off"):
+        measure.step_figures(folder, "3.7k", "1p", 8, clocked=True)
+    result, printed = _post(folder, *STEP)
+    assert result.returncode == 1
+    assert re.search(rf"the {step} .* starts 0.3 LSB off the operating point of its first code", result.stderr)
+    assert printed == {}
+
+
+def test_residual_is_found_without_the_design(tmp_path):
+    # the mark's stretch at -1 marks a clocked run
+    folder = _step_folder(tmp_path, carry=_pole(127 * LSB, 128 * LSB) - _residual(0.05))
+    with pytest.raises(measure.MeasureError, match="major carry from code 127 .* starts 0.05 LSB off"):
+        measure.step_figures(folder, "3.7k", "1p")
+    result, _ = _post(folder, "step", "--rload", "3.7k", "--cload", "1p")
+    assert result.returncode == 1 and "starts 0.05 LSB off" in result.stderr
+
+
+@pytest.mark.parametrize("offset_lsb, passes", [(0.0009, True), (-0.0009, True), (0.0011, False), (-0.0011, False)])
+def test_start_at_the_band(tmp_path, offset_lsb, passes):
+    # a level offset over the stretch ahead of the window, gone by the time it opens
+    carry = _pole(127 * LSB, 128 * LSB) + np.where(TIME < RELEASE - 10e-9, offset_lsb * LSB, 0.0)
+    folder = _step_folder(tmp_path, carry=carry)
+    if passes:
+        assert measure.step_figures(folder, "3.7k", "1p", 8, clocked=True)["carry_error_lsb"] < 1e-6
+    else:
+        with pytest.raises(measure.MeasureError, match="starts 0.0011 LSB off .* more than 0.001 LSB"):
+            measure.step_figures(folder, "3.7k", "1p", 8, clocked=True)
+
+
+def _triangle(start, height):
+    return np.interp(TIME, [start, start + 1e-9, start + 2e-9], [0, height, 0], left=0, right=0)
 
 
 @pytest.mark.parametrize("dip_first", [True, False])
 def test_glitch_of_the_major_carry_in_both_orders(tmp_path, dip_first):
-    # a dip of 2 LSB and a peak of 1 LSB, each 2 ns wide, after the third release; a peak of
-    # 5 LSB after the first release, which the carry's figure must leave out
-    edge = RELEASES[2] + 0.5e-9
+    # a dip of 2 LSB and a peak of 1 LSB, each 2 ns wide, after the release; a peak of 5 LSB
+    # in the half-scale step, which the carry's figure must leave out
     heights = (-2 * LSB, LSB) if dip_first else (LSB, -2 * LSB)
-    output = _steps(TIME) + _triangle(TIME, edge, heights[0]) + _triangle(TIME, edge + 3e-9, heights[1])
-    output += _triangle(TIME, RELEASES[0] + 2e-9, 5 * LSB)
-    found = measure.step_figures(_step_folder(tmp_path, output), "3.7k", "1p", wave="steps.txt")
+    carry = _pole(127 * LSB, 128 * LSB) + _triangle(EDGE, heights[0]) + _triangle(EDGE + 3e-9, heights[1])
+    half = _pole(0.0, 128 * LSB) + _triangle(RELEASE + 2e-9, 5 * LSB)
+    found = measure.step_figures(_step_folder(tmp_path, half, carry), "3.7k", "1p", 8, clocked=True)
     # 2 LSB x 2 ns / 2 + 1 LSB x 2 ns / 2
     assert found["glitch_lsb_ns"] == pytest.approx(3.0, rel=1e-3)
     assert found["glitch_peak_lsb"] == pytest.approx(2.0, rel=1e-3)
 
 
 def test_glitch_before_the_release_counts(tmp_path):
-    # feedthrough of 1 LSB for 2 ns while CLK is low ahead of the major carry
-    output = _steps(TIME) + _triangle(TIME, RELEASES[2] - 5e-9, -LSB)
-    found = measure.step_figures(_step_folder(tmp_path, output), "3.7k", "1p", wave="steps.txt")
+    # feedthrough of 1 LSB for 2 ns while CLK is low ahead of the release
+    carry = _pole(127 * LSB, 128 * LSB) + _triangle(RELEASE - 5e-9, -LSB)
+    found = measure.step_figures(_step_folder(tmp_path, carry=carry), "3.7k", "1p", 8, clocked=True)
     assert found["glitch_lsb_ns"] == pytest.approx(1.0, rel=1e-3)
+    assert found["glitch_peak_lsb"] == pytest.approx(1.0, rel=1e-3)
 
 
+@pytest.mark.parametrize("name", ["half", "carry"])
 @pytest.mark.parametrize("error_lsb, passes", [(0.49, True), (0.51, False)])
-def test_carry_error_at_the_window(tmp_path, error_lsb, passes):
-    output = _steps(TIME) + np.where(TIME > RELEASES[2] + 0.5e-9, error_lsb * LSB, 0.0)
-    found = measure.step_figures(_step_folder(tmp_path, output), "3.7k", "1p", wave="steps.txt")
-    assert found["carry_error_lsb"] == pytest.approx(error_lsb, rel=1e-3)
-    assert (found["carry_error_lsb"] <= 0.5) is passes
-    assert found["half_error_lsb"] == pytest.approx(0.0, abs=1e-6)
+def test_settling_error_at_the_window(tmp_path, name, error_lsb, passes):
+    # a slow pole chosen so that the error at tsettle, 199.5 ns after the middle of the release, is error_lsb
+    size = 128 if name == "half" else 1
+    tau = 199.5e-9 / math.log(size / error_lsb)
+    waves = {"half": _pole(0.0, 128 * LSB, tau), "carry": _pole(127 * LSB, 128 * LSB, tau)}
+    found = measure.step_figures(_step_folder(tmp_path, **{name: waves[name]}), "3.7k", "1p", 8, clocked=True)
+    assert found[f"{name}_error_lsb"] == pytest.approx(error_lsb, rel=1e-3)
+    assert (found[f"{name}_error_lsb"] <= 0.5) is passes
+    assert found[f"{name}_settle_ns"] == pytest.approx(tau * math.log(2 * size) * 1e9, rel=2e-3)
+    other = "carry" if name == "half" else "half"
+    assert found[f"{other}_error_lsb"] == pytest.approx(0.0, abs=1e-6)
 
 
-def test_post_script_prints_the_step_figures(tmp_path):
-    _step_folder(tmp_path, _steps(TIME))
-    result, printed = _post(tmp_path, "step", "steps.txt", "--rload", "3.7k", "--cload", "1p", "--design",
-                            str(ROOT / "designs" / "dac8s.toml"))
+def test_post_script_prints_every_figure_the_rows_read(tmp_path):
+    _step_folder(tmp_path)
+    result, printed = _post(tmp_path, *STEP)
     assert result.returncode == 0, result.stderr
     assert sorted(printed) == ["carry_error_lsb", "carry_settle_ns", "glitch_lsb_ns", "glitch_peak_lsb",
                                "half_error_lsb", "half_settle_ns"]
-    assert float(printed["half_settle_ns"]) == pytest.approx(3.7 * math.log(256), rel=5e-3)
+    assert float(printed["half_settle_ns"]) == pytest.approx(3.7 * math.log(256), rel=2e-3)
+    rows = tomllib.loads(LIMITS.read_text())["spec"]
+    read = {row["figure"].split(".", 1)[1] for row in rows if row["figure"].startswith("step.")}
+    assert read == {"half_error_lsb", "carry_error_lsb", "glitch_lsb_ns"}
+    assert read <= set(printed)
+    configuration = tomllib.loads((ROOT / "signoff" / "dac8s.toml").read_text())
+    bench = next(bench for bench in configuration["bench"] if bench["name"] == "step")
+    assert bench["post"].split()[1:5] == ["-m", "necma.measure", "step", "--design"]
 
 
 @pytest.mark.parametrize("change, message", [
-    ("missing", "waveform .* not found"),
-    ("garbled", "unparsed line"),
-    ("short", "the mark never rises through 3.5"),
+    ("missing half", "waveform .*half.txt not found"),
+    ("missing carry", "waveform .*carry.txt not found"),
+    ("garbled", "carry.txt:23002: unparsed line"),
+    ("fields", "carry.txt:1: expected time, output, time and mark"),
+    ("not finite", "half.txt:23002: value is not finite"),
+    ("short", "the mark never rises through -0.5"),
     ("before tsettle", "the mark never rises through 1.5"),
+    ("no stretch", "half-scale step from code 0 \\(half.txt\\) has no stretch marked -1"),
     ("levels", "lacks code 128"),
+    ("data file", "takes no data file"),
 ])
 def test_missing_or_garbled_step_output_fails(tmp_path, change, message):
-    _step_folder(tmp_path, _steps(TIME))
-    if change == "missing":
-        (tmp_path / "steps.txt").unlink()
+    _step_folder(tmp_path)
+    arguments = STEP
+    if change.startswith("missing"):
+        (tmp_path / f"{change.split()[1]}.txt").unlink()
     elif change == "garbled":
-        with (tmp_path / "steps.txt").open("a") as stream:
-            stream.write(" 4.8e-07 0.47 4.8e-07 six\n")
+        with (tmp_path / "carry.txt").open("a") as stream:
+            stream.write(" 2.3e-07 0.47 2.3e-07 six\n")
+    elif change == "fields":
+        (tmp_path / "carry.txt").write_text(" 0 0.47 0\n" * 5)
+    elif change == "not finite":
+        with (tmp_path / "half.txt").open("a") as stream:
+            stream.write(" 2.3e-07 nan 2.3e-07 2\n")
     elif change in ("short", "before tsettle"):
-        # a run cut before the major carry, or before its tsettle
-        end = CARRY_START - 1e-9 if change == "short" else RELEASES[2] + 100e-9
-        keep = TIME < end
-        lines = (tmp_path / "steps.txt").read_text().splitlines()
-        (tmp_path / "steps.txt").write_text("\n".join(line for line, kept in zip(lines, keep) if kept) + "\n")
-    else:
+        # a carry run cut before its window opens, or before its tsettle
+        end = RELEASE - 12e-9 if change == "short" else RELEASE + 100e-9
+        lines = (tmp_path / "carry.txt").read_text().splitlines()
+        (tmp_path / "carry.txt").write_text("\n".join(line for line, kept in zip(lines, TIME < end) if kept) + "\n")
+    elif change == "no stretch":
+        # a waveform of the unclocked deck, whose mark starts at 0
+        _write_wave(tmp_path / "half.txt", _pole(0.0, 128 * LSB), np.clip(_mark(TIME), 0, None))
+    elif change == "levels":
         (tmp_path / "levels.txt").write_text("code_0 = 0\ncode_255 = 0.94\ncode_127 = 0.47\n")
-    result, printed = _post(tmp_path, "step", "steps.txt", "--rload", "3.7k", "--cload", "1p", "--design",
-                            str(ROOT / "designs" / "dac8s.toml"))
+    else:
+        arguments = ("step", "steps.txt", *STEP[1:])
+    result, printed = _post(tmp_path, *arguments)
     assert result.returncode == 1
     assert re.search(message, result.stderr), result.stderr
     assert printed == {}

@@ -130,6 +130,30 @@ def test_binary_cluster_holds_bit_1_left_and_bit_0_below_the_reference(dac8s, bl
                      wiring.port("REF"): drains["ref"].pop()}
 
 
+def test_ibias_lies_under_no_drain_net(wiring):
+    # every crossing of a drain track over the gates' li runs over a VDD tongue, and IBIAS's metal
+    # never meets a drain net's metal above it
+    def shapes(cluster_id, layer):
+        net = wiring.circuit.net_by_cluster_id(cluster_id)
+        return wiring.l2n.shapes_of_net(net, wiring.layers[layer], True)
+
+    drains = {nets["X"] for _, nets in wiring.pins("dac8s_unit_source")}
+    drains |= {nets[port] for _, nets in wiring.pins("dac8s_cluster") for port in ("XA", "XB")}
+    assert len(drains) == 66
+    ibias, vdd = wiring.port("IBIAS"), wiring.port("VDD")
+    tracks = {layer: db.Region() for layer in ("met2", "met3")}
+    for drain in drains:
+        for layer in tracks:
+            tracks[layer] += shapes(drain, layer)
+    for layer in ("met1", "met2"):
+        for above in ("met2", "met3"):
+            if above != layer:
+                assert (shapes(ibias, layer) & tracks[above]).is_empty(), f"IBIAS {layer} under a drain's {above}"
+    crossings = shapes(ibias, "li") & tracks["met2"]
+    assert not crossings.is_empty()
+    assert (crossings - shapes(vdd, "met1")).is_empty()
+
+
 def test_every_port_is_labelled_on_metal_at_the_edge(dac8s, built):
     layout, cell = check.load(built)
     box = cell.bbox()

@@ -4,7 +4,7 @@ import klayout.db as db
 
 from necma.kit import rule_nm
 from necma.layout import cells, devices, top
-from necma.layout.geometry import Box, CellBuilder, new_layout, snap_down, snap_up
+from necma.layout.geometry import Box, CellBuilder, LayoutError, new_layout, snap_down, snap_up
 from necma.layout.router import WIDTH
 
 # a cluster's drains are split over the channels on its two sides
@@ -25,6 +25,24 @@ def track_x(unit, column):
     return column * pitch_x + unit.ports["X"][1].x2 + 10 + top.TRACK_MARGIN
 
 
+def gate_li(unit):
+    """The li strip under a unit's IBIAS pad, which its gate contacts land on."""
+    pad = unit.ports["IBIAS"][1]
+    pad = db.Box(pad.x1, pad.y1, pad.x2, pad.y2)
+    strips = [polygon.bbox() for polygon in db.Region(unit.cell.begin_shapes_rec(unit.layer("li"))).merged().each()
+              if polygon.bbox().overlaps(pad)]
+    if len(strips) != 1:
+        raise LayoutError(f"{unit.cell.name}: {len(strips)} li strips lie under the IBIAS pad, not one")
+    box = strips[0]
+    return Box(box.left, box.bottom, box.right, box.top)
+
+
+def gate_bridge(unit, left, right):
+    """li from the gate strip of the unit at x = left to that of the unit at x = right, in one row."""
+    strip = gate_li(unit)
+    return Box(left + strip.x2 - 10, strip.y1, right + strip.x1 + 10, strip.y2)
+
+
 def cluster(layout, design, unit=None):
     """Four unit sources at the matrix pitch; the left column drains to XA, the right column to XB.
 
@@ -41,12 +59,13 @@ def cluster(layout, design, unit=None):
     well = db.Region(unit.cell.begin_shapes_rec(unit.layer("nwell"))).bbox()
     builder.rect("nwell", Box(well.left, well.bottom, pitch_x + well.right, pitch_y + well.top))
 
-    # straps
+    # straps; the two gates of a row are joined on li, so that no IBIAS met1 lies under the drain tracks
     vdd, ibias, drain = (unit.ports[name][1] for name in ("VDD", "IBIAS", "X"))
     for row in range(2):
         y = row * pitch_y
         strap = builder.rect("met1", Box(0, vdd.y1 + y, 2 * pitch_x, vdd.y2 + y))
-        bias = builder.rect("met1", Box(ibias.x1, ibias.y1 + y, pitch_x + ibias.x2, ibias.y2 + y))
+        builder.rect("li", gate_bridge(unit, 0, pitch_x).moved(0, y))
+    bias = builder.rect("met1", ibias.moved(0, pitch_y))
     builder.port("VDD", "met1", strap)
     builder.port("IBIAS", "met1", bias)
 

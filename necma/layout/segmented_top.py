@@ -38,6 +38,7 @@ STUB = rule_nm("m2.1")
 # only the slots' metal this near their edges meets the block's wiring
 SLOT_BAND = 1200
 SLOT_MARGIN = WIDTH["met2"] // 2
+CLOCK_CLEAR = 500
 PIN_DEPTH = top.PIN_DEPTH
 # a decoder stands this far from the end of its slot row, so that their wells keep apart
 ROW_GAP = rule_nm("nwell.2a") + 200
@@ -274,10 +275,39 @@ class Block(top.Block):
             if owner in kinds:
                 self.place(self.leaf[kinds[owner]], *self.origin(row, column), {})
 
+    def straps(self):
+        """VDD across every row on met1, and IBIAS from gate to gate on li under a VDD shield in each channel.
+
+        A met1 IBIAS strap across the channels would pass under every drain track on its way
+        down, so the gates are joined on li, and a tongue of the VDD strap above covers the li
+        wherever a channel crosses it.
+        """
+        unit = self.leaf["unit_source"]
+        vdd, ibias, drain = (self.unit_ports[name][1] for name in ("VDD", "IBIAS", "X"))
+        left, right = self.ring_inner.x1, self.ring_inner.x2
+        for row in range(self.rows + 2):
+            self.router.draw("met1", Box(left, vdd.y1 + row * self.pitch_y, right, vdd.y2 + row * self.pitch_y), "VDD")
+        inside = {(row + up, column) for row, column in self.clusters.values() for up in (0, 1)}
+        space = SPACING["met1"]
+        for row in range(1, self.rows + 1):
+            y = row * self.pitch_y
+            for column in range(1, self.columns):
+                x, x_next = self.origin(row, column)[0], self.origin(row, column + 1)[0]
+                if (row, column) not in inside:
+                    self.top.rect("li", cluster.gate_bridge(unit, x, x_next).moved(0, y))
+                self.router.draw("met1", Box(x + ibias.x2 + space, y + drain.y2 + space, x_next + ibias.x1 - space,
+                                             y + self.pitch_y + vdd.y2), "VDD")
+
     # drain lines down the channels
 
     def drain_y(self, row):
         return row * self.pitch_y + snap_down(self.unit_ports["X"][1].cy)
+
+    def join_y(self, row):
+        """Height of a met3 join between core rows row and row + 1, midway between their gates' poly, so that
+        the join crosses no gate."""
+        poly = _region(self.leaf["unit_source"], "poly").bbox()
+        return row * self.pitch_y + snap_down((poly.top + self.pitch_y + poly.bottom) // 2)
 
     def drain_lines(self):
         """A channel track for every drain net, from where its cell joins it down to the fan-out channel.
@@ -318,7 +348,7 @@ class Block(top.Block):
     def join_cluster(self, number):
         row, column = self.clusters[number]
         net = segmented.cell_net(number)
-        y = self.drain_y(row)
+        y = self.join_y(row)
         x = self.claim((column, column + 1), y, net)
         drains = [self.channel(channel).positions[0] for channel in (column, column + 1)]
         for place in sorted(set(drains + [x])):
@@ -355,16 +385,19 @@ class Block(top.Block):
             self.drains[net] = Drain(net, x, y)
             return
 
-        # its stub lands on the free end of the drain track, and met3 across the drain row above
-        # the other clusters' joins carries it to the nearest neighbouring channel
+        # its stub lands on the free end of the drain track, which rises to the gap above the
+        # cell, and met3 there, clear of the gates and above the other clusters' joins, carries
+        # it to the nearest neighbouring channel
+        join = self.join_y(row + 1)
         neighbours = [channel for channel in (column + 2, column - 1) if 1 <= channel <= self.columns]
-        x = self.claim(neighbours, y, net)
-        start = self.channel(column + 1).claim(y - HALF_PAD, y + HALF_PAD, net, index=0)
+        x = self.claim(neighbours, join, net)
+        start = self.channel(column + 1).claim(y - HALF_PAD, join + HALF_PAD, net, index=0)
         self.stub(row + 1, column + 1, start, net)
-        self.via2(start, y, net)
-        self.via2(x, y, net)
-        self.router.draw("met3", self._bar(start, x, y), net)
-        self.drains[net] = Drain(net, x, y)
+        self.router.vertical("met2", start, y, join, net)
+        self.via2(start, join, net)
+        self.via2(x, join, net)
+        self.router.draw("met3", self._bar(start, x, join), net)
+        self.drains[net] = Drain(net, x, join)
 
     # rings
 
@@ -465,6 +498,8 @@ class Block(top.Block):
             pad = self.leaf[seat.leaf].ports["X"][1]
             return pad.width, seat.x
 
+        clock = {leaf: [(polygon.bbox().left, polygon.bbox().right) for _, polygon, port in pieces(self.leaf[leaf])
+                        if port == "CLK"] for leaf in slot.CELLS}
         taken = []
         self.fan_above = set()
         for seat in sorted(seats, key=width):
@@ -484,7 +519,14 @@ class Block(top.Block):
                 return [other.net for other in drains
                         if other.net != drain.net and abs(other.x - place) < LANDING_CLEAR]
 
-            seat.landing = min(free, key=lambda place: (len(crossed(place)), abs(place - drain.x), place))
+            # a lower row's drain runs over its own slot on met3, so it keeps clear of the slot's clock
+            def near_clock(place):
+                reach = WIDTH["met3"] // 2 + CLOCK_CLEAR
+                return seat.row == LOWER and any(place - reach < seat.x + right and seat.x + left < place + reach
+                                                 for left, right in clock[seat.leaf])
+
+            seat.landing = min(free, key=lambda place: (len(crossed(place)), near_clock(place), abs(place - drain.x),
+                                                        place))
             self.fan_above.update((other, drain.net) for other in crossed(seat.landing))
             bisect.insort(taken, seat.landing)
         return seats
