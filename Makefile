@@ -10,7 +10,7 @@ TABLES := build/tables
 TABLE_SOURCES := necma/gmid.py necma/pelgrom.py necma/spice.py signoff/dac6.limits.toml
 
 .PHONY: venv tables design views dac dac5 test signoff signoff-dac5 crossings order design-dac8s views-dac8s \
-	signoff-dac8s signoff-dac8s-mc check clean
+	signoff-dac8s signoff-dac8s-mc crossings-dac8s check clean
 
 venv: $(VENV)/installed
 
@@ -68,6 +68,10 @@ signoff-dac8s: views-dac8s
 # the locked Monte Carlo rows of dac8s, 40 samples each, outside CI
 signoff-dac8s-mc: views-dac8s
 	signoff run signoff/dac8s-mc.toml
+
+# the crossings of dac8s's ranges, outside CI
+crossings-dac8s: views-dac8s
+	signoff run signoff/dac8s-crossings.toml --only spec
 
 check: test signoff signoff-dac5 signoff-dac8s
 

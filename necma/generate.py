@@ -267,13 +267,14 @@ def run(bits, unit_current_a, name=None, out=None, tables=DEFAULT_TABLES, limits
 
         start = time.perf_counter()
         relative = {key: Path(getattr(paths, key)).relative_to(request.out)
-                    for key in ("design", "limits", "configuration", "benches", "datasheet")}
+                    for key in ("design", "limits", "setting", "configuration", "benches", "datasheet")}
         (staging / relative["design"]).parent.mkdir(parents=True, exist_ok=True)
         (staging / relative["design"]).write_text(text)
         scale = specification.Scale.of(record, template)
         benches.write(record, staging / relative["benches"], specification.conditions(scale))
         (staging / relative["limits"]).parent.mkdir(parents=True, exist_ok=True)
         (staging / relative["limits"]).write_text(specification.limits_text(scale, request.command))
+        (staging / relative["setting"]).write_text(specification.setting_text(request.command))
         (staging / relative["configuration"]).write_text(
             specification.configuration_text(record, paths, request.command))
         (staging / relative["datasheet"]).write_text(

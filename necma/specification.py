@@ -11,8 +11,8 @@ from necma.conditions import Conditions
 from necma.layout.cells import cell_name, own_unit_name
 
 TEMPLATE_LIMITS = Path("signoff/dac6.limits.toml")
-# the ngspice start-up of every block's benches
-SPICE_SETTING = "signoff/spice.toml"
+# the ngspice start-up of every block's benches, copied into each generated block's signoff folder
+SPICE_SETTING = Path("signoff/spice.toml")
 TEMPLATE_DESIGN = Path("designs/dac6.toml")
 TOP_KEYS = ("kind", "kit", "corner", "spec", "fault")
 PYTHON = ".venv/bin/python"
@@ -380,12 +380,22 @@ class Paths:
         return self.under("signoff", f"{self.name}.toml")
 
     @property
+    def setting(self):
+        return self.under("signoff", SPICE_SETTING.name)
+
+    @property
     def benches(self):
         return self.under("benches")
 
     @property
     def datasheet(self):
         return self.under("datasheet.rst")
+
+
+def setting_text(command, root=Path(__file__).resolve().parents[1]):
+    """The project's ngspice start-up, for a generated block's benches to run as the project's do."""
+    return (f"# copied by necma.specification from the project's {SPICE_SETTING} for the command\n# {command}\n"
+            + (root / SPICE_SETTING).read_text())
 
 
 def configuration_text(record, paths, command):
@@ -409,7 +419,7 @@ def configuration_text(record, paths, command):
              f"# {command}",
              f"# signoff run {paths.configuration} signs the block off from the project's root.",
              "",
-             f"include = {_value([str(paths.limits), SPICE_SETTING])}",
+             f"include = {_value([str(paths.limits), paths.setting])}",
              "",
              "[library]",
              f"cells = {_value(cells(record))}",

@@ -5,19 +5,34 @@ import sys
 import tomllib
 from pathlib import Path
 
-LIMITS = Path("signoff/dac6.limits.toml")
+
+def included(paths):
+    if isinstance(paths, str):
+        paths = [paths]
+    corners, specs, benches = [], [], []
+    for path in paths:
+        table = tomllib.loads(Path(path).read_text())
+        inner = included(table.get("include", []))
+        corners += inner[0] + table.get("corner", [])
+        specs += inner[1] + table.get("spec", [])
+        benches += inner[2] + table.get("bench", [])
+    return corners, specs, benches
 
 
 def main(run, config):
-    limits = tomllib.loads(LIMITS.read_text())
-    locked = {corner["name"] for corner in limits["corner"]}
-    corners = [corner["name"] for corner in tomllib.loads(Path(config).read_text())["corner"]
-               if corner["name"] not in locked]
-    specs = {spec["name"]: spec for spec in limits["spec"]}
+    own = tomllib.loads(Path(config).read_text())
+    base_corners, base_specs, benches = included(own.get("include", []))
+    locked = {corner["name"] for corner in base_corners}
+    corners = [corner["name"] for corner in own["corner"] if corner["name"] not in locked]
+    specs = {spec["name"]: spec for spec in base_specs + own.get("spec", [])}
     with (Path(run) / "spec" / "values.csv").open(newline="") as stream:
         rows = list(csv.DictReader(stream))
-    names = list(dict.fromkeys(row["row"] for row in rows if row["where"].split()[0] in corners))
-    if not names:
+
+    # rows measured by a bench at every corner; sampled rows run at tt alone
+    bench_names = {bench["name"] for bench in benches + own.get("bench", [])}
+    names = [name for name, spec in specs.items() if "samples" not in spec and "corners" not in spec
+             and spec["figure"].split(".")[0] in bench_names]
+    if not any(row["where"].split()[0] in corners for row in rows):
         sys.exit(f"{run}: no figure at the crossing corners")
 
     # the worst value is the one nearest its bound
@@ -28,7 +43,7 @@ def main(run, config):
 
     print(".. list-table::\n   :header-rows: 1\n")
     print("   * - row\n     - limit\n" + "".join(f"     - {corner}\n" for corner in corners).rstrip("\n"))
-    missed = []
+    missed, stretch_missed, absent = [], [], []
     for name in names:
         spec = specs[name]
         bound = (f"{spec['min']} to {spec['max']}" if "min" in spec and "max" in spec else
@@ -37,16 +52,31 @@ def main(run, config):
         for corner in corners:
             values = [float(row["value"]) for row in rows if row["row"] == name and row["where"].split()[0] == corner]
             if not values:
-                sys.exit(f"{run}: no {name} figure at {corner}")
+                absent.append(f"{name} at {corner}")
+                cells.append("no value")
+                continue
             value = worst(spec, values)
             if not spec.get("min", -float("inf")) <= value <= spec.get("max", float("inf")):
-                missed.append(f"{name} at {corner}")
+                (stretch_missed if spec.get("stretch") else missed).append(f"{name} at {corner}")
             cells.append(f"{value:.4g}")
         label = name + (" (stretch)" if spec.get("stretch") else "")
         print(f"   * - {label}\n     - {bound} {spec.get('unit', '')}".rstrip() + "".join(f"\n     - {cell}" for cell in cells))
     print()
-    print("Missed: " + ", ".join(missed) + "." if missed else "Every row is met at every crossing corner.")
+    if missed or absent:
+        print("Missed: " + ", ".join(missed) + "." if missed else "No binding row is missed where it has a value.")
+        if absent:
+            print("No value: " + ", ".join(absent) + ".")
+    elif stretch_missed:
+        print("Every binding row is met at every crossing corner.")
+    else:
+        print("Every row is met at every crossing corner.")
+    if stretch_missed:
+        print("Stretch rows missed: " + ", ".join(stretch_missed) + ".")
+    # a row without a figure at a crossing corner is undecided, and the table is not a result
+    return 1 if absent else 0
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:3])
+    if len(sys.argv) != 3:
+        sys.exit("usage: crossings_table.py RUN CONFIG")
+    sys.exit(main(*sys.argv[1:3]))

@@ -53,7 +53,7 @@ def _layout(block_gds, monkeypatch):
 
 def _project(tmp_path, full_scale=_full_scale, dnl_3sigma=0.32, residue=3e-8):
     root = tmp_path / "project"
-    for name in ("designs/dac6.toml", "signoff/dac6.toml", "signoff/dac6.limits.toml",
+    for name in ("designs/dac6.toml", "signoff/dac6.toml", "signoff/dac6.limits.toml", "signoff/spice.toml",
                  "tests/faults/msb_missized.patch"):
         (root / name).parent.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(ROOT / name, root / name)

@@ -265,7 +265,7 @@ def test_dac6_chain(tables, tmp_path, monkeypatch):
     assert _files(tmp_path) == sorted(
         [f"build/dac6/benches/{name}.sp" for name in benches.NAMES]
         + ["build/dac6/datasheet.rst", "build/dac6/designs/dac6.toml", "build/dac6/signoff/dac6.limits.toml",
-           "build/dac6/signoff/dac6.toml"]
+           "build/dac6/signoff/dac6.toml", "build/dac6/signoff/spice.toml"]
         + [f"build/dac6/{kind}/{name}.{kind}" for kind in ("gds", "spice")
            for name in ("dac6_unit_source", "dac6_dummy", "dac6_bias_diode", "dac6_switch_pair", "dac6_driver",
                         "dac6")]
@@ -287,7 +287,9 @@ def test_dac6_chain(tables, tmp_path, monkeypatch):
     locked = tomllib.loads(LIMITS.read_text())
     assert [row["name"] for row in limits["spec"]] == [row["name"] for row in locked["spec"]]
     configuration = tomllib.loads((out / "signoff" / "dac6.toml").read_text())
-    assert configuration["include"] == "build/dac6/signoff/dac6.limits.toml"
+    assert configuration["include"] == ["build/dac6/signoff/dac6.limits.toml", "build/dac6/signoff/spice.toml"]
+    setting = tomllib.loads((out / "signoff" / "spice.toml").read_text())
+    assert setting == tomllib.loads((ROOT / "signoff" / "spice.toml").read_text())
     assert configuration["cell"] == [{"name": "dac6", "lef": "build/dac6/lef/dac6.lef"}]
     assert (out / "lef" / "dac6.lef").read_text().count("MACRO dac6\n") == 1
 

@@ -99,7 +99,7 @@ def test_configuration_names_the_record(record):
     block = _block(record, 5, 2e-6, "dac5")
     paths = specification.Paths("build/dac5", "dac5")
     data = tomllib.loads(specification.configuration_text(block, paths, COMMAND))
-    assert data["include"] == "build/dac5/signoff/dac5.limits.toml"
+    assert data["include"] == ["build/dac5/signoff/dac5.limits.toml", "build/dac5/signoff/spice.toml"]
     assert data["library"] == {"cells": ["dac5_unit_source", "dac5_dummy", "dac5_bias_diode", "dac5_switch_pair",
                                          "dac5_driver", "dac5"],
                                "layout": "build/dac5/gds/{cell}.gds", "schematic": "build/dac5/spice/{cell}.spice"}
@@ -131,6 +131,7 @@ def test_signoff_validates_both_files(record, template, tmp_path):
     (tmp_path / "build" / "dac5" / "signoff").mkdir(parents=True)
     (tmp_path / paths.limits).write_text(specification.limits_text(specification.Scale.of(block, template), COMMAND))
     (tmp_path / paths.configuration).write_text(specification.configuration_text(block, paths, COMMAND))
+    (tmp_path / paths.setting).write_text(specification.setting_text(COMMAND))
     for path in (paths.limits, paths.configuration):
         result = subprocess.run([signoff, "validate", path], cwd=tmp_path, capture_output=True, text=True)
         assert result.returncode == 0, result.stdout + result.stderr
