@@ -33,7 +33,7 @@ First review
      - high
      - One unit too few leaves bit 5 with 31 units, which cannot be split into equal quadrants of centre-symmetric pairs. ``make views`` then stops, which is no catch, or breaks its own rule, and a placement-only patch fails LVS before dnl_yield runs.
      - The patch narrows the 32 MSB units to 0.975 um in the design record, 31/32 of the 1.005 um unit on the 5 nm grid, so both views follow and LVS still passes. The same-geometry layout check stays out of ``make views``.
-     - The design record holds a unit size for every bit, and a bit whose units differ gets its own unit cell in the layout and its own subcircuit in the schematic. ``tests/faults/msb_missized.patch`` narrows the 32 MSB units to 0.975 um, and ``make views`` builds it. In ``signoff run signoff/dac6.toml`` the faults check finds it caught by dnl_yield (0.275 against 0.95). DNL(32) moves to -0.59 LSB on average and 29 of 40 samples fail at each vout, not -1 LSB in every sample, because the narrow pfet gives up less current than width (doc/datasheet.rst, from that run). ``necma check-layout`` stays out of ``make views``.
+     - The design record holds a unit size for every bit, and a bit whose units differ gets its own unit cell in the layout and its own subcircuit in the schematic. ``tests/faults/msb_missized.patch`` narrows the 32 MSB units to 0.975 um, and ``make views`` builds it. In the run of ``signoff run signoff/dac6.toml`` at commit 91a69f9 on two cores (``taskset -c 0,1``), from which doc/datasheet.rst is written, the faults check finds it caught by dnl_yield (0.15 against 0.95). DNL(32) moves to -0.61 LSB on average and 34 of 40 samples fail at each vout, not -1 LSB in every sample, because the narrow pfet gives up less current than width. ``necma check-layout`` stays out of ``make views``.
    * - DR4
      - signoff refuses rows whose conditions the deck does not use.
      - high
@@ -57,7 +57,7 @@ First review
      - high
      - The kit's m=32 draws one mismatch sample for all 32 devices, and mult=32 scales the draw without multiplying the current, which would drop the DNL yield to about 57% or hide it.
      - Every unit is its own instance in the schematic and in the layout.
-     - ``tests/test_netlist.py`` holds that no instance of any cell carries m= or mult=, and ``tests/test_gmid.py`` the same of the sweep decks. ``tests/test_block.py::test_schematic_gives_every_unit_its_own_instance`` holds 64 separate unit instances in the dac6 schematic, and the layout places 64 unit cells, which lvs of dac6 matches. The Monte Carlo check of the unit (``test_predicted_sigma_against_monte_carlo``) places 200 separate instances. The linearity rows then see the mismatch of every unit: 40 distinct samples in ``signoff run signoff/dac6.toml``, with a largest \|DNL\| of 0.150 LSB on average and 0.287 LSB at most (doc/datasheet.rst).
+     - ``tests/test_netlist.py`` holds that no instance of any cell carries m= or mult=, and ``tests/test_gmid.py`` the same of the sweep decks. ``tests/test_block.py::test_schematic_gives_every_unit_its_own_instance`` holds 64 separate unit instances in the dac6 schematic, and the layout places 64 unit cells, which lvs of dac6 matches. The Monte Carlo check of the unit (``test_predicted_sigma_against_monte_carlo``) places 200 separate instances. The linearity rows then see the mismatch of every unit: 40 distinct samples in ``signoff run signoff/dac6.toml``, with a largest \|DNL\| of 0.148 LSB on average and 0.375 LSB at most at vout 0.3 V in the dac6 run of commit 91a69f9 (doc/datasheet.rst).
    * - DR8
      - The bias capacitor trade-off does not exist.
      - low
@@ -69,7 +69,7 @@ First review
      - low
      - 300 devices gave sigma(I)/I = 1.63%, and the array a largest \|DNL\| of 0.133 +/- 0.065 LSB, so mean + 3 sigma is 0.32 LSB against 0.25.
      - Kept as a stretch goal. The sizing code reports the area it would cost (W x L near 15 um2).
-     - ``necma size`` and the design record report the least unit that meets the stretch row (1.02 / 6.0 um, sigma(I)/I 1.104%, a drawn block of 4024 um2) beside the chosen one (0.384 LSB predicted), as ``doc/sizing.rst`` gives. ``signoff run signoff/dac6.toml`` prints the stretch row on every run in CI, missed at 0.320 LSB in the run that doc/datasheet.rst names.
+     - ``necma size`` and the design record report the least unit that meets the stretch row (1.02 / 6.0 um, sigma(I)/I 1.104%, a drawn block of 4024 um2) beside the chosen one (0.384 LSB predicted), as ``doc/sizing.rst`` gives. ``signoff run signoff/dac6.toml`` prints the stretch row on every run in CI. The run at commit 91a69f9 on two cores (``taskset -c 0,1``) that DR3 quotes and doc/datasheet.rst is written from misses it at 0.369 LSB.
 
 Second review
 -------------
@@ -115,19 +115,19 @@ dac8s review
      - high
      - For 42 of the 63 unary cells the on condition reads R(a+1) as well as R(a) and C(b). A two-input R(a) AND C(b) gives 8 uA at code 64 instead of 64 uA, and 12 uA at code 36 instead of 36 uA.
      - Each slot has an AO21 gate on R(a+1), R(a) and C(b).
-     - ``tests/test_decoding.py::test_decoder_at_transistor_level`` runs both thermometer decoders and the 63 decode gates and latches of the schematic at tt over all 64 unary states with CLK high, and finds exactly m cells on at state m. ``test_two_input_gate_fails_as_the_review_says`` gives 8 and 12 cells at codes 64 and 36 for the two-input gate (doc/dac8s.rst). Under the fault decoder_stuck the transfer bench finds DNL = -4.05 LSB at code 128 at all 14 corner and vout runs on the schematic, which fails dnl_corners. The benches run outside CI, and dnl_corners stays open as ``dac8s:spec:dnl_corners`` (doc/dac8s.rst).
+     - ``tests/test_decoding.py::test_decoder_at_transistor_level`` runs both thermometer decoders and the 63 decode gates and latches of the schematic at tt over all 64 unary states with CLK high, and finds exactly m cells on at state m. ``test_two_input_gate_fails_as_the_review_says`` gives 8 and 12 cells at codes 64 and 36 for the two-input gate (doc/dac8s.rst). Under the fault decoder_stuck the transfer bench finds DNL = -4.05 LSB at code 128 at all 14 corner and vout runs on the schematic. In CI, ``signoff run signoff/dac8s.toml`` holds the fault against dnl_decoder, dnl_corners' window at tt alone, on the extracted block (doc/dac8s.rst).
    * - DS2
      - Sweeps of 256 codes at 40 samples do not fit CI's hour on 2 cores.
      - high
      - A netlist of dac8s's device count takes 33 s for a 256-code DC sweep and 113 s for a 700 ns transient, so the benches as planned for dac6 add up to about 52 minutes on 2 cores before DRC, LVS and dac6.
-     - The linearity samples sweep the 64 unary and 3 binary states and sum the 256 codes, which is exact with held outputs. Transfer keeps the full sweep at the corners, and both steps share one transient.
-     - ``tests/test_dac8s_benches.py::test_summed_sample_equals_its_full_sweep`` holds one mismatch sample's summed transfer equal to its full 256-code sweep within 8.7e-7 LSB. The finding's budget was not met. A 256-code sweep takes 123 to 377 s on one core on the schematic. On the extracted block it took 587 s with KLU, which falls back on gmin stepping at nearly every code there, and takes 326 s with ngspice's default solver, which the DC decks now use. Each code costs about 31 Newton iterations of about 10 ms on the 13,694 equations of the 2,548 transistors, and a whole run of the rows' benches took 4,903 s on four cores, about 5.4 CPU hours, and met every row it holds. The self-measurement deck takes its 197 readings as two DC sweeps, 5 min 20 s on the schematic at tt. The benches run under ``signoff/dac8s-benches.toml``, outside CI, and every row stays in ``signoff/pending`` (doc/benches.rst, doc/dac8s.rst).
+     - The transfer and linearity benches sweep the 64 unary and 4 binary states and sum the 256 codes, which is exact with held outputs. Each step runs in its own short transient from an operating point at its first code.
+     - The finding's budget was not met at first: a 256-code sweep of the extracted block took 587 s on one core, and a whole run of the rows' benches 4,903 s on four cores. The bench cost review (BC1 to BC4, below) traced that cost to the ngspice start-up. The transfer and linearity decks now sum the 256 codes from the 64 unary and 4 binary states, and ``tests/test_dac8s_benches.py::test_summed_sweeps_equal_the_full_sweep`` holds the sum equal to the full sweep within 1e-5 LSB at tt with one mismatch sample and at ss_hot without. The corner rows run in CI (``signoff/dac8s.toml``), and the 40-sample rows outside it (doc/benches.rst, cost of sign-off).
    * - DS3
      - Row and column lines race at the major carry.
      - medium
      - From code 127 to 128 the lines C1 to C7 fall while R4 rises. A skew between them turns 7 cells (28 LSB) on or off for that time, and 1 LSB ns of glitch allows only 36 ps of skew.
      - Each slot has a latch between its gate and its driver, transparent while CLK is high, and bits 1 and 0 pass through gates and latches of the same kind.
-     - The latch dac8s_latch is drawn and signed off with the slots (``signoff run signoff/dac8s.toml``), and the logic test holds every latch output through a change of every input with CLK low. The step bench gives a glitch of 18.4 to 73.6 LSB ns on the extracted block (``signoff sim signoff/dac8s-benches.toml step``), far above the stretch row's 1 LSB ns. It comes from the bias net, not from the race, whose peak is 0.09 LSB on the schematic (doc/dac8s.rst).
+     - The latch dac8s_latch is drawn and signed off with the slots (``signoff run signoff/dac8s.toml``), and the logic test holds every latch output through a change of every input with CLK low. The step bench measures the major carry from a settled 127 and gives a glitch of 7.5 to 8.8 LSB ns over the corners on the extracted block in the run of ``signoff run signoff/dac8s.toml`` on the inputs of commit f9ec899 (doc/dac8s.rst, sign-off), above the stretch row's 1 LSB ns. Most of it couples in before the release, while CLK is low: CLK's fall and the swings of the row and column lines kick the drain nets, which meet them in the crossings of the lower slot row (doc/dac8s.rst, bias net and drain coupling). On the schematic at tt the glitch peaks at 0.09 LSB (doc/dac8s.rst), so the race itself does not show.
    * - DS4
      - The floorplan does not fit at dac6's pitch.
      - medium
@@ -216,3 +216,41 @@ Dump output review
      - Comparing unary cell m needs the other 62 dumped in both readings. A DUMP pin per cell is 63 pins, one shared line dumps cell m too, and the thermometer code cannot single out cell m.
      - dac8s keeps its switch pairs, and a select in every slot is planned with its measurement on chip.
      - The plan's dac8s section. Nothing to test until dac8s's measurement on chip is planned.
+
+Bench cost review
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 18 8 26 22 20
+
+   * - id
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - BC1
+     - With the Monte Carlo rows out of CI, a change that spoils the matching lands green.
+     - high
+     - A unit of a quarter of the area doubles sigma(I)/I, so inl_yield falls far below 0.95 while dnl_corners and inl_corners stay near 1e-7 LSB and CI passes.
+     - A short Monte Carlo of the project's own in CI, the locked rows run whole outside CI at every landing that changes dac8s.
+     - ``signoff/dac8s.toml`` runs the linearity deck at 4 seeds (dnl_short, inl_short, unit_sigma_short) and the selfcal deck at 2, the least signoff runs (self_measurement_short), each sample held to the specification's window. The fault unit_quarter_area draws every unit at 0.5 / 2.5 um, and signoff's faults check finds it caught by unit_sigma_short (2.52 to 2.91 % in its four samples, against the limit of 1.756 %). Under it the window rows still pass in all four samples (largest \|INL\| 0.448 LSB), as the sizing's model predicts (doc/benches.rst, dac8s). The locked rows run in ``signoff/dac8s-mc.toml`` (``make signoff-dac8s-mc``), and stay in ``signoff/pending`` with that run's figures.
+   * - BC2
+     - The corner rows of dac8s do not fit beside what CI already spends.
+     - high
+     - 84 runs at 24 to 27 s of set-up and the summed sweeps come to at least 33 minutes of wall time on 2 cores, beside 1,141 s of serial pytest.
+     - The fault held against a one-run row at tt, the unit tests on both cores, the budget taken from measured step and sweep times, CI's time measured before landing.
+     - decoder_stuck is caught by dnl_decoder at tt alone (4.048 LSB of DNL under the fault on the extracted block, against 7.9e-9 LSB without it, in the same run). ``make test`` runs pytest-xdist on every core. The cost of every block's sign-off is measured in doc/benches.rst (cost of sign-off), and CI's time on 2 cores is @@CI.
+   * - BC3
+     - The equality test either costs unseen time or guards nothing in CI, and it compares only DC currents.
+     - medium
+     - Three hsa sweeps of 68 states cost about 19 minutes, and the [spice] table also changes every transient and operating point.
+     - The test runs in CI on short sweeps at tt, one extreme corner and one sample, and compares one step and one compliance run at tt on their printed figures.
+     - ``tests/test_bench_setting.py`` (doc/benches.rst, ngspice start-up), which runs in CI.
+   * - BC4
+     - A stretch row cannot stand in signoff/pending.
+     - low
+     - inl_3sigma gates nothing, so no item fails under its row, and signoff wants such a row removed.
+     - Only dnl_yield, inl_yield and self_measurement stay pending, and inl_3sigma is printed.
+     - ``signoff/pending`` holds those three rows of dac8s. ``signoff run signoff/dac8s-mc.toml`` prints inl_3sigma as a stretch row.

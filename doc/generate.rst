@@ -18,6 +18,8 @@ Generated blocks
      - the limits, scaled from dac6's specification
    * - signoff/NAME.toml
      - the signoff configuration
+   * - signoff/spice.toml
+     - a copy of the project's ngspice start-up (doc/benches.rst), which the configuration includes
    * - datasheet.rst
      - a stub with the ports, the sizes and the predicted figures
 
@@ -37,7 +39,7 @@ A unit current is served when the search of necma.sizing finds a unit for it at 
 
 A current that is not served is refused with the range served at its resolution, and zero and negative currents are refused in the same way. The range is found by bisection on a logarithmic scale. Each end is a served current, and a refused current lies within 1% beyond it, unless the end is that of the switch pair. The bisection takes the served currents to form one interval, and a current inside the printed range that the search does not serve is refused with a message that says so. A block whose area exceeds the area row of its own limits is refused after the search. Every refusal is made before any file is written.
 
-The ranges below are those that ``necma dac --bits N --unit-current 1m`` printed at the commit that lands, each run on one core (``taskset -c 4``) and timed with ``/usr/bin/time``.
+The ranges below are those that ``necma dac --bits N --unit-current 1m`` printed at commit 22a1f46, each run on one core (``taskset -c 4``) and timed with ``/usr/bin/time``. The sizing and the range search have not changed since.
 
 .. list-table::
    :header-rows: 1
@@ -136,14 +138,14 @@ The sizing of a generated block takes its area bound from the block's own area r
 Run time
 --------
 
-``necma dac --bits 8 --unit-current 1u`` took 35.8 s with a peak resident size of 930 MB on one core (``taskset -c 4``, timed with ``/usr/bin/time -v``) at the commit that lands, with the tables already built. ``necma dac --bits 8 --unit-current 39u`` was refused after 63.9 s in the same way. A refusal takes longer than most served currents, because every step of the bisection runs the check on each candidate unit, and a step that refuses must reject them all.
+``necma dac --bits 8 --unit-current 1u`` took 35.8 s with a peak resident size of 930 MB on one core (``taskset -c 4``, timed with ``/usr/bin/time -v``) at commit 22a1f46, with the tables already built, and 32.2 s with 931 MB on two cores of a shared machine (``taskset -c 0,1``) at commit 91a69f9. ``necma dac --bits 8 --unit-current 39u`` was refused after 63.9 s in the same way. A refusal takes longer than most served currents, because every step of the bisection runs the check on each candidate unit, and a step that refuses must reject them all.
 
 The Monte Carlo draws one normal number of variance 2^k for bit k of each of its 200,000 samples, not one for each unit, so its memory grows with N and not with 2^N.
 
 Signed-off blocks
 -----------------
 
-CI signs off dac6 and dac5 (5 bits, 2 uA, a 4 x 8 core), each with ``signoff run`` whole. The blocks of 4, 7 and 8 bits at 1 uA were generated with ``necma dac --bits N --unit-current 1u`` and signed off once outside CI with ``signoff run build/dacN/signoff/dacN.toml``, on a clone of commit ab3789a on six cores (``taskset -c 2-7``), which took 48 s, 2 minutes 39 s and 10 minutes 14 s. The dac5 column is from the CI run of the same commit on two cores. Every run ended in SIGNOFF PASS, with lock, drc, lvs, pex and spec passed. The table gives each row's worst figure over the corners, conditions and samples of the block's own limits, as report.json holds it.
+CI signs off dac6 and dac5 (5 bits, 2 uA, a 4 x 8 core), each with ``signoff run`` whole. The table is from signoff runs of commit 91a69f9 made outside CI one after another, each on two cores of a shared machine (``taskset -c 0,1``) and timed with ``/usr/bin/time -v``. Each block was generated with ``necma dac --bits N --unit-current I`` (with ``--name dac5`` for dac5) and signed off with the command it printed, ``signoff run build/NAME/signoff/NAME.toml``. The signoff runs of dac4, dac5, dac7 and dac8 took 2 minutes 5 s, 2 minutes 37 s, 6 minutes 44 s and 17 minutes 50 s of wall time. Every run ended in SIGNOFF PASS, with lock, lef, drc, lvs, pex and spec passed. The table gives each row's worst figure over the corners, conditions and samples of the block's own limits, as report.json holds it.
 
 .. list-table::
    :header-rows: 1
@@ -164,39 +166,39 @@ CI signs off dac6 and dac5 (5 bits, 2 uA, a 4 x 8 core), each with ``signoff run
      - 1, 1
      - 1, 1
    * - settling_half (LSB at 200 ns)
-     - 0.357
+     - 0.355
      - 0.0013
-     - 0.148
-     - 0.152
+     - 0.147
+     - 0.153
    * - settling_carry (LSB at 200 ns)
-     - 0.046
-     - 0.0001
-     - 0.0010
-     - 0.0009
+     - 0.045
+     - 0.0002
+     - 0.0033
+     - 0.0041
    * - saturation (mV)
      - 294
      - 118
-     - 124
+     - 122
      - 101
    * - self_measurement (LSB)
-     - 0.0039
-     - 0.0095
-     - 0.0153
-     - 0.0120
+     - 0.0025
+     - 0.0085
+     - 0.0136
+     - 0.0116
    * - area (um2)
      - 867
-     - 1594
-     - 6597
-     - 15322
+     - 1592
+     - 6389
+     - 15073
    * - dnl_3sigma, stretch (LSB)
-     - 0.408, missed
-     - 0.332, missed
-     - 0.415, missed
-     - 0.349, missed
+     - 0.455, missed
+     - 0.423, missed
+     - 0.382, missed
+     - 0.351, missed
    * - saturation_supply, stretch (mV)
      - 120
-     - -47.8, missed
-     - -47.7, missed
-     - -75.6, missed
+     - -47.9, missed
+     - -49.9, missed
+     - -75.7, missed
 
-The half-scale step of dac4 is the slowest of the four, because its load of 63 kOhm and 1 pF has a time constant of 63 ns, and 200 ns leave 0.36 LSB of its 8 LSB step. The stretch row saturation_supply is missed at 1.62 V by every block whose least margin at 1.8 V is near 100 mV. dac6 signs off in CI with SIGNOFF PASS as well (doc/datasheet.rst).
+The half-scale step of dac4 is the slowest of the four, because its load of 63 kOhm and 1 pF has a time constant of 63 ns, and 200 ns leave 0.35 LSB of its 8 LSB step. The stretch row saturation_supply is missed at 1.62 V by every block whose least margin at 1.8 V is near 100 mV. dac6 was signed off in the same series, with ``necma views --design designs/dac6.toml --out build`` and then ``signoff run signoff/dac6.toml``, which ended in SIGNOFF PASS after 5 minutes 51 s. doc/datasheet.rst is written from that run.

@@ -46,7 +46,7 @@ Each leaf cell also keeps its own file, which its own LVS reads. ``tests/test_ne
 Sizes
 -----
 
-The table gives the blocks of the records in ``designs`` and ``tests/cases``, as ``necma views`` draws them.
+The table gives the blocks of the records in ``designs`` and ``tests/cases``, as ``necma views`` draws them. The records in tests/cases were written before the drivers were sized from the switch gates' charge (commit 22a1f46), so their drivers are wider than those that ``necma dac`` writes now, and their areas are larger (doc/generate.rst gives the areas of the blocks it writes).
 
 .. list-table::
    :header-rows: 1

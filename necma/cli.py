@@ -178,7 +178,8 @@ def dac(arguments):
 
 
 def write_datasheet(arguments):
-    print(datasheet.write(arguments.source, arguments.design, arguments.out, config_path=arguments.config))
+    print(datasheet.write(arguments.source, arguments.design, arguments.out, config_path=arguments.config,
+                          monte_carlo=arguments.mc, monte_carlo_config=arguments.mc_config))
     return 0
 
 
@@ -262,6 +263,9 @@ def main(argv=None):
     command.add_argument("--from", dest="source", default="build/signoff/dac6")
     command.add_argument("--design", default=str(DEFAULT_DESIGN))
     command.add_argument("--config", help="the block's signoff configuration, signoff/NAME.toml unless given")
+    command.add_argument("--mc", help="the run of the Monte Carlo rows that run outside the block's configuration, "
+                                      "whose benches the page then takes from it")
+    command.add_argument("--mc-config", help="that run's configuration, signoff/NAME.toml unless given")
     command.add_argument("--out", default="doc/datasheet.rst")
     command.set_defaults(run=write_datasheet)
 

@@ -1,4 +1,4 @@
-"""The datasheet, written from a signoff run's folder and the design record."""
+"""The datasheet, written from the folders of a block's signoff runs and its design record."""
 
 import csv
 import hashlib
@@ -80,7 +80,15 @@ class Run:
 
     @property
     def name(self):
+        return self.record.name
+
+    @property
+    def configuration(self):
         return self.report["name"]
+
+    @property
+    def bench_names(self):
+        return [bench.get("name") for bench in self.config.get("bench", [])]
 
     def show(self, path):
         path = Path(path)
@@ -239,7 +247,8 @@ def load(folder, design_path, root=None, config_path=None):
         record = design.load(design_path)
     except design.DesignError as error:
         raise DatasheetError(str(error)) from None
-    if record.name != report["name"]:
+    blocks = {report["name"]} | {cell.get("name") for cell in config.get("cell", [])}
+    if record.name not in blocks:
         raise DatasheetError(f"the design record {design_path} is {record.name}, the run is {report['name']}")
     prediction = records.read_toml(design_path, "design record", DatasheetError).get("prediction", {})
 
@@ -252,6 +261,42 @@ def load(folder, design_path, root=None, config_path=None):
 
     return Run(folder, root, report, values, config_path, config, limits_path, corners, specs, faults,
                Path(design_path), record, prediction, commit, changed)
+
+
+def load_runs(folder, design_path, root=None, config_path=None, monte_carlo=None, monte_carlo_config=None):
+    """The run of the block and, where given, the run of its Monte Carlo rows outside it."""
+    runs = [load(folder, design_path, root, config_path)]
+    if monte_carlo is None:
+        return runs
+    runs.append(load(monte_carlo, design_path, root, monte_carlo_config))
+    first, second = runs
+    if first.configuration == second.configuration:
+        raise DatasheetError(f"{first.show(first.folder)} and {second.show(second.folder)} hold runs of the same "
+                             f"configuration, {first.configuration}")
+    if first.limits_path != second.limits_path:
+        raise DatasheetError(f"{first.show(first.config_path)} and {second.show(second.config_path)} include "
+                             "different limits files")
+    shared = sorted(set(first.bench_names) & set(second.bench_names))
+    if shared:
+        raise DatasheetError(f"both configurations run the bench {_listing(shared)}, so the page cannot take its "
+                             "figures from one run")
+
+    # a bench that gave nothing would otherwise drop its section from the page
+    for run in runs:
+        for bench in run.bench_names:
+            if not run.measured(bench):
+                raise DatasheetError(f"{run.show(run.folder)} holds no figure of the bench {bench}, which "
+                                     f"{run.show(run.config_path)} runs")
+    return runs
+
+
+def _measuring(runs, bench):
+    return next((run for run in runs if run.measured(bench)), None)
+
+
+def _holding(runs, bench):
+    """The run whose configuration holds a bench; a row on the block itself goes to the first."""
+    return next((run for run in runs if bench in run.bench_names), runs[0])
 
 
 # wording
@@ -309,12 +354,22 @@ def _heading(text, rule="-"):
     return [text, rule * len(text), ""]
 
 
-def rst_table(header, body):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
+def rst_table(header, body, title=None):
+    lines = [f".. list-table:: {title}" if title else ".. list-table::", "   :header-rows: 1", ""]
     for cells in [header] + body:
         lines.append(f"   * - {cells[0]}")
         lines += [f"     - {cell}" for cell in cells[1:]]
     return lines + [""]
+
+
+def _source(*runs):
+    """The title of a table: the run folders that its figures come from, and their commit."""
+    commits = _listing(dict.fromkeys(run.commit[:12] for run in runs))
+    return f"{_listing(run.show(run.folder) for run in runs)} at commit {commits}"
+
+
+def _article(number):
+    return "an" if str(number).startswith("8") or number in (11, 18) else "a"
 
 
 def _varying(places):
@@ -337,8 +392,8 @@ def _residue(value):
     return f"< {_power(RESIDUE_LSB)}" if abs(value) < RESIDUE_LSB else f"{value:.2g}"
 
 
-def _netlists(run):
-    kinds = {value.netlist for value in run.values}
+def _netlists(runs):
+    kinds = {value.netlist for run in runs for value in run.values}
     if kinds == {"layout"}:
         return "the netlist extracted from the layout"
     if kinds == {"schematic"}:
@@ -363,40 +418,106 @@ def _samples(run, folder):
 
 # sections
 
-def overview(run):
-    record = run.record
-    units = [bit.units for bit in record.bit]
-    weighting = ("binary-weighted" if units == [2 ** index for index in range(record.bits)]
-                 else f"{sum(units)}-unit")
+def _description(record):
     unit_ua = record.unit_current_a * 1e6
+    devices = f"{record.kit.upper()} {record.vdd_v:g} V devices"
+    steering = (f"from a unit current of {unit_ua:g} uA set by the current drawn out of IBIAS. The reference cell, "
+                "one more unit, is steered by REF.")
+    if not record.unary_bits:
+        units = [bit.units for bit in record.bit]
+        weighting = ("binary-weighted" if units == [2 ** index for index in range(record.bits)]
+                     else f"{sum(units)}-unit")
+        return (f"{record.name} is {_article(record.bits)} {record.bits}-bit {weighting} current-steering DAC in "
+                f"{devices}. It sources current from VDD into IOUT for every bit whose input is high and into IOUTB "
+                f"for every other bit, {steering}")
+    binary = record.binary_bits
+    lower = (f"its lower {binary} bits stay binary-weighted" if binary > 1 else "its lowest bit stays a single unit")
+    return (f"{record.name} is {_article(record.bits)} {record.bits}-bit segmented current-steering DAC in {devices}. "
+            f"Its upper {record.unary_bits} bits switch {record.unary.cells} unary cells of {record.unary.units} units "
+            f"each through a thermometer decoder, and {lower}. Every cell sources current from VDD into IOUT while it "
+            f"is on and into IOUTB while it is off, {steering} Latches ahead of the switches follow the inputs while "
+            "CLK is high and hold them while CLK is low.")
+
+
+def _invocation(run):
+    return (f"``signoff run {run.show(run.config_path)}``, signoff "
+            f"{run.report.get('version', 'of unknown version')}")
+
+
+def overview(runs):
+    run = runs[0]
+    changed = sorted({name for one in runs for name in one.changed})
+    inputs = {name for one in runs for name in one.report["inputs"]}
     clean = ("The working tree held no change to these inputs, to designs/ or to the signoff configuration "
-             "when this page was written." if not run.changed else
-             "When this page was written the working tree held changes to " + _listing(run.changed) +
+             "when this page was written." if not changed else
+             "When this page was written the working tree held changes to " + _listing(changed) +
              ", which the run's inputs do not cover.")
-    return _heading(f"{record.name} datasheet", "=") + [
-        f".. generated by necma datasheet (necma/datasheet.py) from {run.show(run.folder)}; do not edit",
+    lines = _heading(f"{run.name} datasheet", "=") + [
+        f".. generated by necma datasheet (necma/datasheet.py) from "
+        f"{_listing(one.show(one.folder) for one in runs)}; do not edit",
         "",
-        f"{record.name} is a {record.bits}-bit {weighting} current-steering DAC in {record.kit.upper()} "
-        f"{record.vdd_v:g} V devices. It sources current from VDD into IOUT for every bit whose input is high and "
-        f"into IOUTB for every other bit, from a unit current of {unit_ua:g} uA set by the current drawn out of "
-        "IBIAS. The reference cell, one more unit, is steered by REF.",
-        "",
-        f"Every figure below is from the signoff run in {run.show(run.folder)} "
-        f"(``signoff run {run.show(run.config_path)}``, signoff {run.report.get('version', 'of unknown version')}) "
-        f"on {_netlists(run)} and the design record {run.show(run.design_path)}. The run is of commit "
-        f"{run.commit}, and it ended with this verdict:",
-        "",
-        f"   ``{verdict_line(run.report)}``",
-        "",
-        f"Each of the {len(run.report['inputs'])} inputs listed in its report.json hashes the same in the working "
-        f"tree. {clean}",
+        _description(run.record),
         "",
     ]
+    if len(runs) == 1:
+        lines += [
+            f"Every figure below is from the signoff run in {run.show(run.folder)} ({_invocation(run)}) "
+            f"on {_netlists(runs)} and the design record {run.show(run.design_path)}. The run is of commit "
+            f"{run.commit}, and it ended with this verdict:",
+            "",
+            f"   ``{verdict_line(run.report)}``",
+            "",
+            f"Each of the {len(inputs)} inputs listed in its report.json hashes the same in the working tree. {clean}",
+            "",
+        ]
+        return lines
+    second = runs[1]
+    benches = second.bench_names
+    lines += [
+        f"Every figure below is from one of two signoff runs of commit {run.commit}, on {_netlists(runs)} "
+        f"and the design record {run.show(run.design_path)}. The run in {second.show(second.folder)} "
+        f"({_invocation(second)}) gives the rows of its {_listing(benches)} "
+        f"{'bench' if len(benches) == 1 else 'benches'}, and the run in {run.show(run.folder)} ({_invocation(run)}) "
+        "every other row. The runs ended with these verdicts:",
+        "",
+    ]
+    for one in runs:
+        lines += [f"   ``{verdict_line(one.report)}``", ""]
+    lines += [
+        "Each run also lists the rows whose bench is in the other configuration, as failed or open for want of "
+        "that bench, and every row below is taken from the run that holds its bench.",
+        "",
+        f"Each of the {len(inputs)} inputs listed in the report.json files hashes the same in the working tree. "
+        f"{clean}",
+        "",
+    ]
+    return lines
 
 
-def specification(run):
+def _status(run, name, spec, figure, shown):
+    if spec.get("stretch"):
+        status = "not measured" if figure is None else "met" if _meets(spec, figure) else "missed"
+        return status + " (stretch)"
+    item = run.item(name)
+    if "pending" in item:
+        return "not measured" if figure is None else "open"
+    if item.get("status") == "pass":
+        if figure is None or not _meets(spec, figure):
+            raise DatasheetError(f"report.json of {run.show(run.folder)} passes {name} at {shown or 'no figure'}, "
+                                 f"outside {_bound(spec)} of {run.show(run.limits_path)}")
+        return "met"
+    if item.get("status") == "error":
+        return "could not run"
+    return "missed"
+
+
+def specification(runs):
+    specs = {}
+    for run in runs:
+        specs |= {name: spec for name, spec in run.specs.items() if name not in specs}
     body = []
-    for name, spec in run.specs.items():
+    for name, spec in specs.items():
+        run = _holding(runs, spec["figure"].split(".")[0])
         figure = run.figure(name)
         unit = f" {spec['unit']}" if spec.get("unit") else ""
         if figure is None:
@@ -405,27 +526,26 @@ def specification(run):
             shown = _residue(figure) + unit
         else:
             shown = _compact(figure) + unit
-        if spec.get("stretch"):
-            status = "not measured" if figure is None else "met" if _meets(spec, figure) else "missed"
-            status += " (stretch)"
-        else:
-            item = run.item(name)
-            if "pending" in item:
-                status = "not measured" if figure is None else "open"
-            elif item.get("status") == "pass":
-                if figure is None or not _meets(spec, figure):
-                    raise DatasheetError(f"report.json passes {name} at {shown or 'no figure'}, "
-                                         f"outside {_bound(spec)} of {run.show(run.limits_path)}")
-                status = "met"
-            elif item.get("status") == "error":
-                status = "could not run"
-            else:
-                status = "missed"
-        body.append([name, _bound(spec), shown, status])
+        status = _status(run, name, spec, figure, shown)
+        body.append([name, _bound(spec)] + ([run.configuration] if len(runs) > 1 else []) + [shown, status])
+
+    first = runs[0]
+    own = [run.show(run.config_path) for run in runs if run.config.get("spec")]
     lines = _heading("Specification")
-    lines += [f"The rows are those of {run.show(run.limits_path)}, each at every corner of the file and at every "
-              "condition of the row, and the figure is the run's worst. A stretch row gates nothing.", ""]
-    return lines + rst_table(["row", "limit", "run", "status"], body)
+    lines += [f"The rows are those of {_listing([first.show(first.limits_path)] + own)}, each at every corner of the "
+              "limits file and at every condition of the row, and the figure is the run's worst. "
+              + ("The run column names the configuration whose run gives the row's figure and status. " if len(runs) > 1
+                 else "") + "A stretch row gates nothing.", ""]
+    header = ["row", "limit"] + (["run"] if len(runs) > 1 else []) + ["figure" if len(runs) > 1 else "run", "status"]
+    return lines + rst_table(header, body, _source(*runs))
+
+
+def _why(run, name):
+    """What report.json says of a row that values.csv lacks, where it failed."""
+    items = [item for item in run.report["checks"]["spec"].get("items", []) if item.get("name") == name]
+    if not items or items[0].get("status") == "pass":
+        return ""
+    return f"; report.json gives {items[0].get('status')}: {items[0].get('text', '')}"
 
 
 def corners(run):
@@ -438,7 +558,7 @@ def corners(run):
                 raise DatasheetError(f"values.csv:{value.line}: unparsed place {value.where!r}")
             table.setdefault(value.place, {})[name] = value
     if not table:
-        raise DatasheetError(f"values.csv holds no {full_scale} row")
+        raise DatasheetError(f"values.csv holds no {full_scale} row{_why(run, full_scale)}")
     unknown = sorted({corner for corner, _ in table} - set(run.corners))
     if unknown:
         raise DatasheetError(f"values.csv names corners {', '.join(unknown)} that are not in {run.show(run.limits_path)}")
@@ -446,7 +566,8 @@ def corners(run):
     for corner, parameters in itertools.product(run.corners, conditions):
         for name in names:
             if name not in table.get((corner, parameters), {}):
-                raise DatasheetError(f"values.csv holds no {name} figure at {_place_text((corner, parameters))}")
+                raise DatasheetError(f"values.csv holds no {name} figure at {_place_text((corner, parameters))}"
+                                     f"{_why(run, name)}")
 
     record = run.record
     top = 2 ** record.bits - 1
@@ -488,7 +609,7 @@ def corners(run):
     ]
     lines += rst_table(["corner"] + [_column(key) for key in varying] +
                     ["full scale (uA)", "full-scale error (LSB)", "largest \\|DNL\\| (LSB)", "largest \\|INL\\| (LSB)"],
-                    body)
+                    body, _source(run))
     lines += [
         f"The full-scale error lies between {errors[least]:+.3f} LSB ({_place_text(least)}) and "
         f"{errors[most]:+.3f} LSB ({_place_text(most)}). {verdict}",
@@ -497,14 +618,14 @@ def corners(run):
     return lines
 
 
-def _summary(place, codes):
+def _summary(place, dnl, inl):
+    """Pass counts and spreads of the largest |DNL| and |INL| of each sample at a place."""
     parameters = dict(place[1])
     for window in WINDOWS:
         if window not in parameters:
             raise DatasheetError(f"the linearity runs at {_place_text(place)} name no {window}")
-    dnl = np.array([np.abs(steps).max() for steps, _ in codes])
-    inl = np.array([np.abs(levels).max() for _, levels in codes])
-    return {"count": len(codes), "dnl": dnl, "inl": inl,
+    dnl, inl = np.array(dnl, dtype=float), np.array(inl, dtype=float)
+    return {"count": len(dnl), "dnl": dnl, "inl": inl,
             "dnl_pass": int((dnl <= float(parameters["dnl_limit"])).sum()),
             "inl_pass": int((inl <= float(parameters["inl_limit"])).sum())}
 
@@ -524,6 +645,10 @@ def _spread(values):
     return f"{values.mean():.3f} / {values.std(ddof=1):.3f} / {values.max():.3f}"
 
 
+def _three_sigma(values):
+    return values.mean() + 3 * values.std(ddof=1)
+
+
 def largest(values, samples):
     """The value of greatest magnitude, sign kept, and its sample; of two equal magnitudes, the lower sample."""
     if len(values) == 0 or len(values) != len(samples):
@@ -537,9 +662,30 @@ def _signed_spread(values, samples):
     return f"{values.mean():+.3f} / {values.std(ddof=1):.3f} / {value:+.3f} (sample {sample})"
 
 
+def _stretch(run, bench):
+    lines = []
+    for name in run.on_bench(bench):
+        spec, figure = run.specs[name], run.figure(name)
+        if not spec.get("stretch") or figure is None:
+            continue
+        met = _meets(spec, figure)
+        lines += [f"The stretch row {name} asks for {_bound(spec)}, and the run gives {_compact(figure)}, "
+                  f"so it is {'met' if met else 'missed'}.", ""]
+    return lines
+
+
+def _linearity(run):
+    """The summary of each place of the linearity bench, from the figures that its samples printed."""
+    summaries = {}
+    for place, members in sorted(_sample_groups(run, run.folder / "spec" / "linearity").items()):
+        found = [_read_printed(path / "post.log", ("dnl_lsb", "inl_lsb")) for _, path in members]
+        summaries[place] = _summary(place, [figures["dnl_lsb"] for figures in found],
+                                    [figures["inl_lsb"] for figures in found])
+    return summaries
+
+
 def mismatch(run):
-    samples = _samples(run, run.folder / "spec" / "linearity")
-    summaries = {place: _summary(place, codes) for place, codes in sorted(samples.items())}
+    summaries = _linearity(run)
     _check_counts(run, "linearity", summaries)
     for summary in summaries.values():
         if summary["count"] < 2:
@@ -566,10 +712,11 @@ def mismatch(run):
         dnl, inl = summary["dnl"], summary["inl"]
         body.append([place[0]] + [dict(place[1])[key] for key in varying] +
                     [str(summary["count"]), str(summary["dnl_pass"]), str(summary["inl_pass"]), _spread(dnl),
-                     f"{dnl.mean() + 3 * dnl.std(ddof=1):.3f}", _spread(inl)])
+                     f"{_three_sigma(dnl):.3f}", _spread(inl), f"{_three_sigma(inl):.3f}"])
     lines += rst_table(["corner"] + [_column(key) for key in varying] +
                     ["samples", "DNL pass", "INL pass", "largest \\|DNL\\| mean / sigma / max (LSB)",
-                     "mean + 3 sigma (LSB)", "largest \\|INL\\| mean / sigma / max (LSB)"], body)
+                     "\\|DNL\\| mean + 3 sigma (LSB)", "largest \\|INL\\| mean / sigma / max (LSB)",
+                     "\\|INL\\| mean + 3 sigma (LSB)"], body, _source(run))
 
     wanted = ("dnl_yield", "inl_yield", "dnl_mean_lsb", "dnl_3sigma_lsb", "sigma_i_pct", "a_vt_mv_um")
     absent = [key for key in wanted if key not in run.prediction]
@@ -581,26 +728,28 @@ def mismatch(run):
         "INL yield": (prediction["inl_yield"], lambda summary: f"{summary['inl_pass'] / summary['count']:.3f}"),
         "mean largest \\|DNL\\| (LSB)": (prediction["dnl_mean_lsb"], lambda summary: f"{summary['dnl'].mean():.3f}"),
         "mean + 3 sigma of the largest \\|DNL\\| (LSB)": (
-            prediction["dnl_3sigma_lsb"],
-            lambda summary: f"{summary['dnl'].mean() + 3 * summary['dnl'].std(ddof=1):.3f}"),
+            prediction["dnl_3sigma_lsb"], lambda summary: f"{_three_sigma(summary['dnl']):.3f}"),
     }
+    # older records predict no INL spread
+    if "inl_mean_lsb" in prediction and "inl_3sigma_lsb" in prediction:
+        measured["mean largest \\|INL\\| (LSB)"] = (prediction["inl_mean_lsb"],
+                                                   lambda summary: f"{summary['inl'].mean():.3f}")
+        measured["mean + 3 sigma of the largest \\|INL\\| (LSB)"] = (
+            prediction["inl_3sigma_lsb"], lambda summary: f"{_three_sigma(summary['inl']):.3f}")
     body = [[name, f"{predicted:g}"] + [show(summary) for summary in summaries.values()]
             for name, (predicted, show) in measured.items()]
+    corner = f" at {prediction['sigma_corner']}" if "sigma_corner" in prediction else ""
+    method = "Segmented blocks" if run.record.unary_bits else "Method"
     lines += [
-        f"The sizing predicts the figures below from sigma(I)/I = {prediction['sigma_i_pct']:g}% with "
-        f"A_VT = {prediction['a_vt_mv_um']:g} mV um (Sizing, Method).",
+        f"The sizing predicts the figures below from sigma(I)/I = {prediction['sigma_i_pct']:g}%{corner} with "
+        f"A_VT = {prediction['a_vt_mv_um']:g} mV um (Sizing, {method}).",
         "",
     ]
-    lines += rst_table(["figure", "predicted"] + [f"run, {labels[place]}" for place in places], body)
+    lines += rst_table(["figure", "predicted"] + [f"run, {labels[place]}" for place in places], body, _source(run))
 
-    for name in run.on_bench("linearity"):
-        spec, figure = run.specs[name], run.figure(name)
-        if not spec.get("stretch") or figure is None:
-            continue
-        met = _meets(spec, figure)
-        lines += [f"The stretch row {name} asks for {_bound(spec)}, and the run gives {_compact(figure)}, "
-                  f"so it is {'met' if met else 'missed'}.", ""]
-    lines += ["``necma plot-linearity`` draws DNL and INL per code of every sample of the run into build/plots.", ""]
+    lines += _stretch(run, "linearity")
+    lines += [f"``necma plot-linearity --runs {run.show(run.folder / 'spec' / 'linearity')}`` draws DNL and INL per "
+              "code of every sample of the run into build/plots.", ""]
     return lines
 
 
@@ -667,7 +816,9 @@ def _fault(run, item):
 
     folder = run.folder / "faults" / name / "run" / "spec" / "linearity"
     samples = _samples(run, folder)
-    summaries = {place: _summary(place, codes) for place, codes in sorted(samples.items())}
+    summaries = {place: _summary(place, [np.abs(dnl).max() for dnl, _ in codes],
+                                 [np.abs(inl).max() for _, inl in codes])
+                 for place, codes in sorted(samples.items())}
     varying = [key for key in _varying(list(summaries)) if key not in WINDOWS]
     body, means = [], []
     for place, summary in summaries.items():
@@ -690,20 +841,31 @@ def _fault(run, item):
         "",
     ]
     lines += rst_table(["corner"] + [_column(key) for key in varying] +
-                    ["samples", "DNL pass", f"DNL({carry}) mean / sigma (LSB)"], body)
+                    ["samples", "DNL pass", f"DNL({carry}) mean / sigma (LSB)"], body,
+                    f"{run.show(run.folder / 'faults' / name)} at commit {run.commit[:12]}")
     return lines + [check, ""]
 
 
-def faults(run):
-    check = run.report["checks"].get("faults")
-    items = check.get("items", []) if check else []
+def faults(runs):
     lines = _heading("Planted faults")
-    if not items:
+    planted = []
+    for run in runs:
+        check = run.report["checks"].get("faults") or {}
+        items = check.get("items", [])
+        unreported = [fault.get("name") for fault in run.faults
+                      if fault.get("name") not in {item.get("name") for item in items}]
+        if unreported:
+            raise DatasheetError(f"{run.show(run.config_path)} plants {_listing(unreported)}, and report.json of "
+                                 f"{run.show(run.folder)} holds no faults item of "
+                                 f"{'it' if len(unreported) == 1 else 'them'}")
+        planted += [(run, item) for item in items]
+    if not planted:
+        check = runs[0].report["checks"].get("faults")
         notes = "; ".join(check.get("notes", [])) if check else "the run holds no faults check"
         return lines + [f"No fault is planted in this run ({notes}).", ""]
     lines += ["Each fault is a deliberate bug, applied by signoff to a copy of the project, which one row of the "
               "specification must catch.", ""]
-    for item in items:
+    for run, item in planted:
         lines += _fault(run, item)
     return lines
 
@@ -723,8 +885,9 @@ def _printed(run, bench, log, names):
     return found
 
 
-# the supply, ground and bias ports by name; data ports are the rest
-PORT_ROLES = {"VDD": "supply", "VSS": "ground", "IBIAS": "bias", "IOUT": "output", "IOUTB": "output"}
+# the supply, ground, bias and clock ports by name; data ports are the rest
+PORT_ROLES = {"VDD": "supply", "VSS": "ground", "IBIAS": "bias", "IOUT": "output", "IOUTB": "output",
+              "CLK": "clock"}
 
 
 def _side(box, width, height):
@@ -755,20 +918,25 @@ def ports(run):
         "bias": (f"{unit_ua:g} uA drawn out", "a current sink of the unit current to VSS, which sets every cell"),
         "output": (f"0 to {full_ua:g} uA out", f"held between {vout[0]:g} V and {vout[-1]:g} V, by a source or a "
                                                 "load to VSS, for the sources to stay in saturation"),
-        "data": (f"0 V or {record.vdd_v:g} V", "a logic driver; high steers the group to IOUT"),
+        "data": (f"0 V or {record.vdd_v:g} V", "a logic driver, changed while CLK is low" if record.unary_bits
+                 else "a logic driver; high steers the group to IOUT"),
+        "clock": (f"0 V or {record.vdd_v:g} V", "a logic driver; the latches follow the inputs while it is high "
+                                                "and hold them while it is low"),
     }
     body = []
     for pin in macro.pins:
         level, needs = words[PORT_ROLES.get(pin.name, "data")]
         body.append([pin.name, pin.direction.lower(), level, needs,
                      f"{_side(pin.box, macro.width, macro.height)}, {pin.layer}"])
+    named = [cell.get("lef") for cell in run.config.get("cell", []) if cell.get("name") == run.name]
+    abstract = named[0] if named and named[0] else f"{run.name}.lef"
     lines = _heading("Ports")
     lines += [f"The block is {macro.width / 1000:g} x {macro.height / 1000:g} um with its origin at the lower left "
               "corner and a boundary (235/4) over it. Every port lies on the block's edge, on the metal named below, "
-              f"and the LEF abstract that necma.lef writes from the GDS ({run.name}.lef) covers every other metal "
+              f"and the LEF abstract that necma.lef writes from the GDS ({abstract}) covers every other metal "
               f"with obstructions. The block's schematic is one file, {run.name}.spice, which holds every leaf "
               "subcircuit and leaves the devices to the kit's models.", ""]
-    lines += rst_table(["port", "direction", "level or current", "needs", "side, layer"], body)
+    lines += rst_table(["port", "direction", "level or current", "needs", "side, layer"], body, _source(run))
     lines += [f".. image:: {picture_name(run)}", f"   :alt: layout of {run.name}", "   :width: 100%", ""]
     return lines
 
@@ -809,12 +977,18 @@ def settling(run):
     half = max(runs[times[0]]["half_settle_ns"] for runs in by_corner.values())
     glitch = max(by_corner, key=lambda corner: by_corner[corner][times[0]]["glitch_lsb_ns"])
     _, top, below, half_code = benches.step_codes(run.record.bits)
+    if run.record.unary_bits:
+        edge = "the rising edge of CLK that releases the new code"
+        path = (" and latches, each step in its own transient that starts at the operating point of its first "
+                "code")
+    else:
+        edge, path = "the data edge", ""
     lines = _heading("Settling")
     lines += [
         f"The step bench loads each output with {rload} and {cload} to VSS (a time constant of {tau_ns:.3g} ns) and "
         f"steps the code from 0 to {half_code} and from {below} to {half_code}, the major carry, through the block's "
-        f"own drivers. The error is \\|v(IOUT) - V({half_code})\\| at tsettle after the data edge, in LSB of "
-        f"(V({top}) - V(0)) / {top} into the same load. Settling times count from the middle of the data edge until "
+        f"own drivers{path}. The error is \\|v(IOUT) - V({half_code})\\| at tsettle after {edge}, in LSB of "
+        f"(V({top}) - V(0)) / {top} into the same load. Settling times count from the middle of {edge} until "
         "the output stays within 0.5 LSB. The "
         "glitch is the major carry's departure from a single-pole step of the same size, as its peak and as its "
         f"area (Benches, Step). Times and glitch are those of the {times[0]} runs.",
@@ -825,7 +999,7 @@ def settling(run):
                     + [f"error {carry} at {tsettle} (LSB)" for tsettle in times]
                     + [f"settling {half_step} (ns)", f"settling {carry} (ns)", "glitch peak (LSB)",
                        "glitch area (LSB ns)"],
-                    body)
+                    body, _source(run))
     lines += [
         f"The half-scale step settles within {half:.1f} ns at every corner, where a single pole of the load alone "
         f"takes tau ln({top + 1}) = {tau_ns * math.log(top + 1):.1f} ns. The largest glitch is "
@@ -833,54 +1007,124 @@ def settling(run):
         f"{by_corner[glitch][times[0]]['glitch_peak_lsb']:.2f} LSB, at {glitch}.",
         "",
     ]
-    return lines
+    return lines + _stretch(run, "step")
+
+
+def _self_measurement_samples(run):
+    """Sample numbers, printed figures and cell errors of each place of the self-measurement bench."""
+    record = run.record
+    cells = measure.cell_names(record.bits, record.unary_bits)
+    names = ["recovery_error_lsb"] + [f"{kind}_{cell}_lsb" for cell in cells for kind in ("recovered", "direct")]
+    places = {}
+    for place, members in _sample_groups(run, run.folder / "spec" / "selfcal").items():
+        if len(members) < 2:
+            raise DatasheetError(f"a sigma needs at least two self-measurement samples, and {_place_text(place)} "
+                                 "has one")
+        samples = [sample for sample, _ in members]
+        printed = [_read_printed(path / "post.log", names) for _, path in members]
+
+        # by sample, as necma plot-selfcal takes them
+        errors = {}
+        for sample, figures in zip(samples, printed):
+            recovered = [figures[f"recovered_{cell}_lsb"] for cell in cells]
+            direct = [figures[f"direct_{cell}_lsb"] for cell in cells]
+            errors[sample] = (recovered, direct, [found - measured for found, measured in zip(recovered, direct)])
+        places[place] = (samples, printed, errors)
+    return cells, places
+
+
+def _map_name(run, places, place):
+    number = f"_{list(places).index(place) + 1}" if len(places) > 1 else ""
+    return f"{run.name}_selfcal_grid{number}.png"
+
+
+def cell_maps(run):
+    """The picture name, cells and errors of the map of every place of a segmented block's self-measurement."""
+    cells, places = _self_measurement_samples(run)
+    return [(_map_name(run, places, place), cells, errors) for place, (_, _, errors) in places.items()]
 
 
 def self_measurement(run):
-    bits = run.record.bits
-    names = ["recovery_error_lsb"] + [f"{kind}_b{index}_lsb" for index in range(bits)
-                                      for kind in ("recovered", "direct")]
-    folder = run.folder / "spec" / "selfcal"
-    groups = _sample_groups(run, folder)
+    record = run.record
+    top = 2 ** record.bits - 1
+    cells, places = _self_measurement_samples(run)
     row = run.spec_for("selfcal.recovery_error_lsb")
     spec = run.specs[row]
     lines = _heading("Self-measurement")
+    if record.unary_bits:
+        units = record.unary.units
+        lines += [
+            "The self-measurement bench follows the report on self-correcting converters (section 4(2), item 1). "
+            "Every correction is taken from two readings with both outputs loaded by rload. Bit k of the binary "
+            "bits is read on IOUT with the bits below it and the reference cell on IOUTB, then with the two groups "
+            f"swapped. Unary cell j is read in the same way against the group of the {record.binary_bits} binary "
+            f"bits and the reference cell, {units} units against {units}, with cells 1 to j - 1 on IOUT in both "
+            "readings. Half the difference of the two readings' output-current differences is the correction, and "
+            "the recursion of the report gives each bit's error against 2^k reference cells and each unary cell's "
+            f"against {units}. The same errors are measured directly with both outputs held at vout, a bit as its "
+            "group alone and a unary cell as the step in IOUT where it switches on, and the largest gap between "
+            "the two is the row's figure (Benches, Self-measurement). Errors are in LSB of the full scale over "
+            f"{top}. The largest error of a cell is the one of greatest magnitude over the samples, given with its "
+            "sign and the number of its sample.",
+            "",
+        ]
+    else:
+        lines += [
+            "The self-measurement bench follows the report on self-correcting converters (section 4(2), item 1) with "
+            "the bits above the one under test held low. For each bit k, two readings are taken with both outputs "
+            "loaded by rload: bit k on IOUT with the bits below it and the reference cell on IOUTB, then the two "
+            "groups swapped. Half the difference of the two readings' output-current differences is the correction "
+            "dI_E(k), and the recursion of the report gives each bit's error against 2^k reference cells. The same "
+            "errors are measured directly, each group alone with both outputs held at vout, and the largest gap "
+            "between the two is the row's figure (Benches, Self-measurement). Errors are in LSB of the full scale "
+            f"over {top}. The largest error of a bit is the one of greatest magnitude over the samples, given with "
+            "its sign and the number of its sample.",
+            "",
+        ]
     lines += [
-        "The self-measurement bench follows the report on self-correcting converters (section 4(2), item 1) with "
-        "the bits above the one under test held low. For each bit k, two readings are taken with both outputs "
-        "loaded by rload: bit k on IOUT with the bits below it and the reference cell on IOUTB, then the two groups "
-        "swapped. Half the difference of the two readings' output-current differences is the correction dI_E(k), "
-        "and the recursion of the report gives each bit's error against 2^k reference cells. The same errors are "
-        "measured directly, each group alone with both outputs held at vout, and the largest gap between the two "
-        "is the row's figure (Benches, Self-measurement). Errors are in LSB of the full scale over "
-        f"{2 ** bits - 1}. The largest error of a bit is the one of greatest magnitude over the samples, given with "
-        "its sign and the number of its sample.",
-        "",
         "On a chip the correction currents would be read by an error detector, which is the chopper block and not "
         f"part of {run.name}. Here the bench reads them from the output currents directly.",
         "",
     ]
-    for place, members in groups.items():
-        label = _place_text(place)
-        if len(members) < 2:
-            raise DatasheetError(f"a sigma needs at least two self-measurement samples, and {label} has one")
-        samples = [sample for sample, _ in members]
-        found = [_read_printed(path / "post.log", names) for _, path in members]
+    for place, (samples, printed, errors) in places.items():
         body = []
-        for index in range(bits):
-            recovered = np.array([figures[f"recovered_b{index}_lsb"] for figures in found])
-            direct = np.array([figures[f"direct_b{index}_lsb"] for figures in found])
+        for index, cell in enumerate(cells):
+            recovered = np.array([errors[sample][0][index] for sample in samples])
+            direct = np.array([errors[sample][1][index] for sample in samples])
             gap = np.abs(recovered - direct)
-            body.append([str(index), _signed_spread(recovered, samples), _signed_spread(direct, samples),
-                         f"{gap.max():.4f}"])
-        worst = np.array([figures["recovery_error_lsb"] for figures in found])
-        lines += [f"{len(found)} mismatch samples at {label}:", ""]
-        lines += rst_table(["bit", "recovered error mean / sigma / largest (LSB)",
-                            "direct error mean / sigma / largest (LSB)", "largest gap (LSB)"], body)
+            body.append([cell if record.unary_bits else cell[1:], _signed_spread(recovered, samples),
+                         _signed_spread(direct, samples), f"{gap.max():.2g}"])
+        worst = np.array([figures["recovery_error_lsb"] for figures in printed])
+        lines += [f"{len(samples)} mismatch samples at {_place_text(place)}:", ""]
+        lines += rst_table(["cell" if record.unary_bits else "bit", "recovered error mean / sigma / largest (LSB)",
+                            "direct error mean / sigma / largest (LSB)", "largest gap (LSB)"], body, _source(run))
         status = "met" if _meets(spec, worst.max()) else "missed"
-        lines += [f"The largest gap over the samples is {worst.max():.4f} LSB (mean {worst.mean():.4f} LSB) against "
+        lines += [f"The largest gap over the samples is {worst.max():.2g} LSB (mean {worst.mean():.2g} LSB) against "
                   f"the row {row}, {_bound(spec)}, so the row is {status} here.", ""]
+        if record.order:
+            lines += _cell_map(run, _map_name(run, places, place), cells, errors)
     return lines
+
+
+def _cell_map(run, name, cells, errors):
+    side = len(run.record.order)
+    lines = [
+        f"The map shows every cluster of the {side} x {side} grid at its place in the order table, with the recovered "
+        "and the direct error of greatest magnitude over the samples. The place numbered "
+        f"{side * side} holds the binary bits and the reference cell, and shows the bit of greater error. "
+        "``necma plot-selfcal`` draws the same map from the readings of the samples.",
+        "",
+        f".. image:: {name}",
+        f"   :alt: recovered and direct error of every cluster of {run.name}",
+        "   :width: 100%",
+        "",
+        "The cells below have the largest gaps between the recovered and the direct error, each at the sample of "
+        "its largest gap and with its sign.",
+        "",
+    ]
+    body = [[cell, str(sample), f"{recovered:+.4f}", f"{direct:+.4f}", f"{gap:+.5f}"]
+            for cell, sample, recovered, direct, gap in plots.worst_cells(cells, errors)]
+    return lines + rst_table(["cell", "sample", "recovered (LSB)", "direct (LSB)", "gap (LSB)"], body, _source(run))
 
 
 def _sample_groups(run, folder):
@@ -945,7 +1189,8 @@ def saturation(run):
         "(Benches, Compliance).",
         "",
     ]
-    lines += rst_table(["corner", "vdd (V)", "vout (V)", "least margin (mV)", "full-scale change (LSB)"], body)
+    lines += rst_table(["corner", "vdd (V)", "vout (V)", "least margin (mV)", "full-scale change (LSB)"], body,
+                       _source(run))
     if least_nominal is not None:
         corner, vdd, vout = least_nominal
         lines += [f"At the specification's supply the least margin is {rows[least_nominal]['margin_mv']:.0f} mV "
@@ -956,7 +1201,7 @@ def saturation(run):
     corner, vdd, _ = change
     text += (f" The largest full-scale change is {rows[change]['fs_change_lsb']:+.3f} LSB ({corner}, "
              f"vdd = {vdd:g} V).")
-    return lines + [text, ""]
+    return lines + [text, ""] + _stretch(run, "compliance")
 
 
 def block(run):
@@ -976,14 +1221,15 @@ def block(run):
     lines += [f"The bounding box of {run.name} is {rows[0].value:.1f} {rows[0].unit}, bias, switches, drivers and "
               "rings included. The cells of the library measure as follows, with the wiring capacitance that "
               "extraction finds in each.", ""]
-    return lines + rst_table(["cell", "area (um2)", "wiring (fF)"], body)
+    return lines + rst_table(["cell", "area (um2)", "wiring (fF)"], body, _source(run)) + _stretch(run, run.name)
 
 
-def uncharacterised(run):
+def uncharacterised(runs):
     body = []
-    for bench in run.benches():
-        if run.measured(bench):
+    for bench in dict.fromkeys(bench for run in runs for bench in run.benches()):
+        if _measuring(runs, bench) is not None:
             continue
+        run = _holding(runs, bench)
         rows = run.on_bench(bench)
         reasons = []
         for name in rows:
@@ -997,43 +1243,53 @@ def uncharacterised(run):
     lines = _heading("Not characterised")
     lines += ["The benches below are not in the run, so the datasheet gives no figure for their rows. The reason "
               "is the run's open item for each row.", ""]
-    return lines + rst_table(["bench", "rows", "open item"], body)
+    return lines + rst_table(["bench", "rows", "open item"], body, _source(*runs))
 
 
+# a section takes every run, the first run, or the run that measured the bench named here
 SECTIONS = (
-    (None, overview),
-    (None, specification),
-    (None, ports),
+    ("every", overview),
+    ("every", specification),
+    ("first", ports),
     ("transfer", corners),
     ("linearity", mismatch),
     ("step", settling),
     ("compliance", saturation),
     ("selfcal", self_measurement),
-    (None, faults),
-    (None, block),
-    (None, uncharacterised),
+    ("every", faults),
+    ("first", block),
+    ("every", uncharacterised),
 )
 
 
-def render(folder, design_path, root=None, config_path=None):
-    return _render(load(folder, design_path, root, config_path))
+def render(folder, design_path, root=None, config_path=None, monte_carlo=None, monte_carlo_config=None):
+    return _render(load_runs(folder, design_path, root, config_path, monte_carlo, monte_carlo_config))
 
 
-def _render(run):
+def _render(runs):
     lines = []
-    for bench, section in SECTIONS:
-        if bench is None or run.measured(bench):
+    for scope, section in SECTIONS:
+        if scope == "every":
+            lines += section(runs)
+        elif scope == "first":
+            lines += section(runs[0])
+        elif (run := _measuring(runs, scope)) is not None:
             lines += section(run)
     while lines and not lines[-1]:
         lines.pop()
     return "\n".join(lines) + "\n"
 
 
-def write(folder, design_path, out, root=None, config_path=None):
-    """The page, and beside it a picture of the layout that the page shows."""
-    run = load(folder, design_path, root, config_path)
-    text = _render(run)
+def write(folder, design_path, out, root=None, config_path=None, monte_carlo=None, monte_carlo_config=None):
+    """The page, and beside it the pictures that it shows: the layout and, for a segmented block, the map of
+    its self-measurement."""
+    runs = load_runs(folder, design_path, root, config_path, monte_carlo, monte_carlo_config)
+    text = _render(runs)
     out = Path(out)
-    picture.render(layout_path(run), out.parent / picture_name(run))
+    picture.render(layout_path(runs[0]), out.parent / picture_name(runs[0]))
+    run = _measuring(runs, "selfcal")
+    if run is not None and run.record.order:
+        for name, cells, errors in cell_maps(run):
+            plots.selfcal_map(cells, errors, run.record, out.parent / name)
     out.write_text(text)
     return out

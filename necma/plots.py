@@ -114,8 +114,17 @@ def cell_grid(cells, values, order):
 
 
 def draw_selfcal(runs, record, out):
-    """selfcal_map.png: the largest |recovered| and |direct| error of each cluster over the samples, on the grid
-    of the order table."""
+    """selfcal_map.png from the readings of the samples under runs, and the rows of the worst cells."""
+    cells, found = selfcal_cells(runs, record)
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    path = selfcal_map(cells, found, record, out / "selfcal_map.png")
+    return path, worst_cells(cells, found)
+
+
+def selfcal_map(cells, found, record, path):
+    """The largest |recovered| and |direct| error of each cluster over the samples in found, on the grid of the
+    order table."""
     import matplotlib
 
     matplotlib.use("Agg")
@@ -123,13 +132,10 @@ def draw_selfcal(runs, record, out):
 
     if not record.order:
         raise measure.MeasureError(f"the design record of {record.name} has no order table")
-    cells, found = selfcal_cells(runs, record)
     largest = []
     for part in (0, 1):
         largest.append([max((values[part][index] for values in found.values()), key=abs)
                         for index in range(len(cells))])
-    out = Path(out)
-    out.mkdir(parents=True, exist_ok=True)
     figure, axes = plt.subplots(1, 2, figsize=(9, 4.2))
     limit = max(abs(value) for values in largest for value in values)
     for axis, values, title in zip(axes, largest, ("recovered", "direct")):
@@ -143,7 +149,7 @@ def draw_selfcal(runs, record, out):
         axis.set_yticks(range(len(record.order)), [str(index + 1) for index in range(len(record.order))])
     figure.colorbar(image, ax=axes, shrink=0.8)
     figure.suptitle(f"{record.name}: error of largest magnitude of each cluster over {len(found)} samples")
-    path = out / "selfcal_map.png"
+    path = Path(path)
     figure.savefig(path, dpi=130)
     plt.close(figure)
-    return path, worst_cells(cells, found)
+    return path

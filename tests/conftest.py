@@ -25,6 +25,16 @@ def patched_copy(folder, patch_name):
     return apply_exactly(folder, patch_path)
 
 
+
+def drawn_block(tmp_path_factory, name):
+    """The GDS of designs/NAME.toml, drawn once into a folder of its own."""
+    from necma import views
+
+    out = tmp_path_factory.mktemp("views")
+    views.write(design.load(ROOT / "designs" / f"{name}.toml"), out)
+    return out / "gds" / f"{name}.gds"
+
+
 @pytest.fixture(scope="session")
 def record():
     return design.load(ROOT / "designs" / "dac6.toml")

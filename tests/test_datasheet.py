@@ -7,7 +7,7 @@ import tomllib
 import numpy as np
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, drawn_block
 from necma import datasheet, design, measure, plots
 
 RUN = "build/signoff/dac6"
@@ -30,6 +30,8 @@ def _codes(folder, seed, msb=1.0):
     current = ((codes[:, None] >> np.arange(6)) & 1) @ (units * 2.0 ** np.arange(6)) * 1e-6
     folder.mkdir(parents=True)
     measure.write_codes(folder / "codes.csv", current)
+    found = measure.figures(current)
+    (folder / "post.log").write_text("".join(f"{name} = {found[name]:.6g}\n" for name in ("dnl_lsb", "inl_lsb")))
 
 
 def _sha(path):
@@ -38,11 +40,7 @@ def _sha(path):
 
 @pytest.fixture(scope="module")
 def block_gds(tmp_path_factory):
-    from necma import design, views
-
-    out = tmp_path_factory.mktemp("views")
-    views.write(design.load(ROOT / "designs" / "dac6.toml"), out)
-    return out / "gds" / "dac6.gds"
+    return drawn_block(tmp_path_factory, "dac6")
 
 
 @pytest.fixture(autouse=True)
@@ -225,7 +223,7 @@ def test_bench_not_in_the_run_is_not_characterised(tmp_path):
 
 @pytest.mark.parametrize("damage, message", [
     ("row", "holds no dnl_corners figure at fs, vout = 1.2 V"),
-    ("codes", "codes.csv not found"),
+    ("log", "post.log not found"),
     ("sample", "holds 2 samples at tt, dnl_limit = 0.5, inl_limit = 0.5, vout = 0.3 V, values.csv counts 3"),
     ("area", "holds no area figure"),
 ])
@@ -238,8 +236,8 @@ def test_run_missing_a_figure_fails(tmp_path, damage, message):
                                   if not line.startswith("dnl_corners,fs vout=1.2,")))
     elif damage == "area":
         values.write_text("".join(line for line in values.read_text().splitlines(True) if not line.startswith("area,")))
-    elif damage == "codes":
-        (sample / "codes.csv").unlink()
+    elif damage == "log":
+        (sample / "post.log").unlink()
     else:
         shutil.rmtree(sample)
     with pytest.raises(datasheet.DatasheetError, match=message):

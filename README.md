@@ -25,7 +25,7 @@ Both set up the Python environment (`.venv`, Python 3.11, with numpy, klayout an
 | `make crossings` | the specification's rows at the crossings of its ranges, outside CI (doc/crossings.rst) |
 | `make crossings-dac8s` | the same crossings for dac8s (`signoff/dac8s-crossings.toml`), outside CI |
 
-The command `necma` is installed in the environment as `.venv/bin/necma`, which the lines below use. After `make check`, `.venv/bin/necma size --bits 6 --unit-current 1u` prints the sizing and its predicted figures (4 to 8 bits are served), and `.venv/bin/necma check-layout build/gds/dac6.gds` checks the block's guard rings, dummies and latch-up reach. `.venv/bin/necma design --bits N --unit-current I` writes the record of another block to `designs/dacN.toml`, or to `designs/NAME.toml` with `--name NAME`, where NAME is a letter followed by letters, digits or underscores, and is neither a leaf cell's name nor one that ends in an underscore and a leaf cell's name (such as dac6_dummy). `.venv/bin/necma plot-linearity` draws DNL and INL per code of every linearity sample of the last signoff run, and `.venv/bin/necma datasheet` writes doc/datasheet.rst from it, with a port table and a picture of the layout beside it (`--from`, `--design` and `--config` name another block's run, record and configuration). Each block's LEF abstract is written beside its GDS (build/lef/dac6.lef, build/NAME/lef/NAME.lef), and its schematic is one file that includes every leaf subcircuit. `.venv/bin/necma dac --bits N --unit-current I [--name NAME]` sizes, draws and writes a block of 4 to 8 bits into build/NAME (dacN unless given), with its testbenches, limits, signoff configuration and a datasheet stub, and prints the command that signs it off (doc/generate.rst). `.venv/bin/necma order` prints the switching-order study of dac8s against the paper on magic-square layout and writes the chosen order to build/order (doc/order.rst). dac8s, the 8-bit segmented block, is signed off in CI on its corner rows and a short Monte Carlo of the project's own, and its locked Monte Carlo rows run whole outside CI with `make signoff-dac8s-mc` (doc/dac8s.rst), whose self-measurement samples `.venv/bin/necma plot-selfcal` draws on the cluster grid. `.venv/bin/necma report` prints the arithmetic of the report on self-correcting converters beside its printed values (doc/converter.rst). doc/sizing.rst, doc/layout.rst and doc/benches.rst describe the method, the block and the benches.
+The command `necma` is installed in the environment as `.venv/bin/necma`, which the lines below use. After `make check`, `.venv/bin/necma size --bits 6 --unit-current 1u` prints the sizing and its predicted figures (4 to 8 bits are served), and `.venv/bin/necma check-layout build/gds/dac6.gds` checks the block's guard rings, dummies and latch-up reach. `.venv/bin/necma design --bits N --unit-current I` writes the record of another block to `designs/dacN.toml`, or to `designs/NAME.toml` with `--name NAME`, where NAME is a letter followed by letters, digits or underscores, and is neither a leaf cell's name nor one that ends in an underscore and a leaf cell's name (such as dac6_dummy). `.venv/bin/necma plot-linearity` draws DNL and INL per code of every linearity sample of the last signoff run, and `.venv/bin/necma datasheet` writes doc/datasheet.rst from it, with a port table and a picture of the layout beside it (`--from`, `--design` and `--config` name another block's run, record and configuration). A block whose Monte Carlo rows run outside CI gives that run with `--mc`, and the page then takes the rows of that run's benches from it, as in `.venv/bin/necma datasheet --from build/signoff/dac8s --mc build/signoff/dac8s-mc --design designs/dac8s.toml --config signoff/dac8s.toml --out doc/datasheet_dac8s.rst`, which also draws the map of the self-measurement beside the page. Each block's LEF abstract is written beside its GDS (build/lef/dac6.lef, build/NAME/lef/NAME.lef), and its schematic is one file that includes every leaf subcircuit. `.venv/bin/necma dac --bits N --unit-current I [--name NAME]` sizes, draws and writes a block of 4 to 8 bits into build/NAME (dacN unless given), with its testbenches, limits, signoff configuration and a datasheet stub, and prints the command that signs it off (doc/generate.rst). `.venv/bin/necma order` prints the switching-order study of dac8s against the paper on magic-square layout and writes the chosen order to build/order (doc/order.rst). dac8s, the 8-bit segmented block, is signed off in CI on its corner rows and a short Monte Carlo of the project's own, and its locked Monte Carlo rows run whole outside CI with `make signoff-dac8s-mc` (doc/dac8s.rst), whose self-measurement samples `.venv/bin/necma plot-selfcal` draws on the cluster grid. `.venv/bin/necma report` prints the arithmetic of the report on self-correcting converters beside its printed values (doc/converter.rst). doc/sizing.rst, doc/layout.rst and doc/benches.rst describe the method, the block and the benches.
 
 ## Tools
 
