@@ -188,7 +188,7 @@ Sign-off
 
 ``make signoff-dac8s`` runs ``signoff run signoff/dac8s.toml``, which CI runs whole. drc, lvs and pex pass on the block and all twelve cells, lef passes on ``build/lef/dac8s.lef``, and lock passes. The transfer, step and compliance benches hold every corner row of the specification on the extracted block, and the short Monte Carlo of the project's own (dnl_short, inl_short, unit_sigma_short at 4 seeds, self_measurement_short at 2) stands in CI for the locked 40-sample rows, which run whole in ``signoff/dac8s-mc.toml`` (``make signoff-dac8s-mc``) outside CI (doc/benches.rst, dac8s). dnl_yield, inl_yield and self_measurement therefore stay in ``signoff/pending`` with the figures of that run, and the verdict of CI's run is SIGNOFF OPEN.
 
-The table gives the figures of the run of ``signoff run signoff/dac8s.toml -j 2`` on the inputs of commit f9ec899, which the commit that lands leaves unchanged (two cores of a shared machine, ``taskset -c 0,1``, 30 minutes 24 s of wall time and 57 minutes 30 s of CPU time). Each is the row's worst over its corners, conditions and samples, as report.json holds it. The rows of the 40-sample run come from ``signoff run signoff/dac8s-mc.toml`` on the inputs of the same commit, run on three cores of the same machine (``taskset -c 2,3,4``, ``-j 3``) in 65 minutes 57 s of wall time and 194 minutes 9 s of CPU time.
+The table gives the figures of the run of ``signoff run signoff/dac8s.toml -j 2`` on the inputs of commit f9ec899, which the commit that lands leaves unchanged (two cores of a shared machine, ``taskset -c 0,1``, 30 minutes 24 s of wall time and 57 minutes 30 s of CPU time). Each is the row's worst over its corners, conditions and samples, as report.json holds it. CI's run of ``signoff/dac8s.toml`` on a fresh clone of commit 726fee6 wrote the same values.csv, line for line. The rows of the 40-sample run come from ``signoff run signoff/dac8s-mc.toml`` on the inputs of the same commit, run on three cores of the same machine (``taskset -c 2,3,4``, ``-j 3``) in 65 minutes 57 s of wall time and 194 minutes 9 s of CPU time.
 
 .. list-table::
    :header-rows: 1

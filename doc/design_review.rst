@@ -183,7 +183,7 @@ chopper review
      - high
      - chopper's 28 corner runs and 80 samples at 10 to 25 s each, a fault that repeats a 28-run row, dac8s's sweeps and the extracted netlists' slower runs exceed 60 minutes on 2 cores.
      - The fault is held against a one-run row of the project's own at tt, a faster chop and loop shorten each run, and every chopper issue quotes CI's time.
-     - Not built yet. ``.ci/run`` on a fresh clone of commit 5be1e7b took 16 minutes on 2 cores (``taskset -c 0,1``) for the tests, dac6 and dac5.
+     - Not built yet. ``.ci/run`` on a fresh clone of commit 726fee6 took 43 minutes 44 s on 2 cores (``taskset -c 0,1``) for the tables, the tests, dac6, dac5 and dac8s, which leaves about 16 minutes for chopper.
 
 Dump output review
 ------------------
@@ -241,7 +241,7 @@ Bench cost review
      - high
      - 84 runs at 24 to 27 s of set-up and the summed sweeps come to at least 33 minutes of wall time on 2 cores, beside 1,141 s of serial pytest.
      - The fault held against a one-run row at tt, the unit tests on both cores, the budget taken from measured step and sweep times, CI's time measured before landing.
-     - decoder_stuck is caught by dnl_decoder at tt alone (4.048 LSB of DNL under the fault on the extracted block, against 7.9e-9 LSB without it, in the same run). ``make test`` runs pytest-xdist on every core. The cost of every block's sign-off is measured in doc/benches.rst (cost of sign-off), and CI's time on 2 cores is @@CI.
+     - decoder_stuck is caught by dnl_decoder at tt alone (4.048 LSB of DNL under the fault on the extracted block, against 7.9e-9 LSB without it, in the same run). ``make test`` runs pytest-xdist on every core. The cost of every block's sign-off is measured in doc/benches.rst (cost of sign-off), and ``.ci/run`` on a fresh clone of commit 726fee6 took 43 minutes 44 s on 2 cores (``taskset -c 0,1``, with an empty HOME) for the tables, the tests, dac6, dac5 and dac8s.
    * - BC3
      - The equality test either costs unseen time or guards nothing in CI, and it compares only DC currents.
      - medium
