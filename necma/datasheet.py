@@ -1,6 +1,7 @@
 """The datasheet, written from the folders of a block's signoff runs and its design record."""
 
 import csv
+import functools
 import hashlib
 import itertools
 import json
@@ -85,6 +86,12 @@ class Run:
     @property
     def configuration(self):
         return self.report["name"]
+
+    @functools.cached_property
+    def selfcal_samples(self):
+        """The cells and the samples of each place of the self-measurement bench, read once for the page and its
+        maps."""
+        return _self_measurement_samples(self)
 
     @property
     def bench_names(self):
@@ -1040,14 +1047,14 @@ def _map_name(run, places, place):
 
 def cell_maps(run):
     """The picture name, cells and errors of the map of every place of a segmented block's self-measurement."""
-    cells, places = _self_measurement_samples(run)
+    cells, places = run.selfcal_samples
     return [(_map_name(run, places, place), cells, errors) for place, (_, _, errors) in places.items()]
 
 
 def self_measurement(run):
     record = run.record
     top = 2 ** record.bits - 1
-    cells, places = _self_measurement_samples(run)
+    cells, places = run.selfcal_samples
     row = run.spec_for("selfcal.recovery_error_lsb")
     spec = run.specs[row]
     lines = _heading("Self-measurement")

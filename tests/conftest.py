@@ -25,7 +25,6 @@ def patched_copy(folder, patch_name):
     return apply_exactly(folder, patch_path)
 
 
-
 def drawn_block(tmp_path_factory, name):
     """The GDS of designs/NAME.toml, drawn once into a folder of its own."""
     from necma import views
