@@ -264,7 +264,7 @@ The table gives the figures of the run of ``signoff run signoff/dac8s.toml -j 2`
 
 dnl_corners and inl_corners lie between 6e-9 and 5.1e-8 LSB, because without mismatch every unit is alike and only the convergence of each point and the drawn wiring separate the codes. Earlier runs gave 0.0027 LSB at ss_hot, which was a code converged only to ngspice's default reltol of 1e-3 after a warm start (doc/benches.rst, ngspice start-up); the DC decks now converge to 1e-5. inl_3sigma is worked out by signoff as the mean plus three standard deviations of the 40 largest \|INL\| values at each vout.
 
-The saturation margin of 122.2 mV lies within 1 mV of the sizing's 121.5 mV at the same corner and vout. The half-scale settling error is largest in the hot corners (0.271 LSB at ff_hot, 0.176 LSB at ss_hot, at most 0.101 LSB elsewhere) and comes from the bias net: the step couples into IBIAS through the wiring beside it and the gate-drain capacitance of the 256 sources, and the net recovers over microseconds (Bias net and drain coupling). The major carry starts from a settled 127 and moves one unit and the binary cells, so its error at 200 ns and at 50 ns stays below 7e-5 LSB at every corner. Its glitch, the integral of the error over the step, lies between 7.5 and 8.8 LSB ns at every corner, above the stretch row's 1 LSB ns (design review, DS3). With the step deck as it stood before commit 64c1cf2, the schematic at tt gave a glitch peak of 0.09 LSB, and a 100 pF capacitor from IBIAS to VDD in the testbench brought the glitch to 0.74 LSB ns and the settling error to 0.002 LSB. The block has no such capacitor, because settling_half and settling_fast are met at every corner without one.
+The saturation margin of 122.2 mV lies within 1 mV of the sizing's 121.5 mV at the same corner and vout. The half-scale settling error is largest in the hot corners (0.271 LSB at ff_hot, 0.176 LSB at ss_hot, at most 0.101 LSB elsewhere) and comes from the bias net: the step couples into IBIAS through the wiring beside it and the gate-drain capacitance of the 256 sources, and the net recovers over microseconds (Bias net and drain coupling). The major carry starts from a settled 127 and moves one unit and the binary cells, so its error at 200 ns and at 50 ns stays below 7e-5 LSB at every corner. Its glitch, the integral of the error over the step, lies between 7.5 and 8.8 LSB ns at every corner, above the stretch row's 1 LSB ns (design review, DS3). With the step deck as it stood before commit 64c1cf2, the schematic at tt gave a glitch peak of 0.09 LSB, and a 100 pF capacitor from IBIAS to VDD in the testbench brought the glitch to 0.74 LSB ns and the settling error to 0.002 LSB. The block has no such capacitor, because settling_half and settling_fast are met at every corner without one, with the 3.7k load.
 
 The fault decoder_stuck (``tests/faults/decoder_stuck.patch``) gives its slot VSS on A and C, in the schematic and in the layout, whose router wires the gate from the same table. Under it the transfer bench on the schematic finds DNL = -4.05 LSB at code 128 at all 14 corner and vout runs, against 1.2e-8 LSB without it, so dnl_corners would fail at every corner. signoff's faults check holds the fault against dnl_decoder, dnl_corners' window at tt alone, so that it costs one run, and in that run it found 4.048 LSB of DNL under the fault on the extracted block.
 

@@ -254,3 +254,23 @@ Bench cost review
      - inl_3sigma gates nothing, so no item fails under its row, and signoff wants such a row removed.
      - Only dnl_yield, inl_yield and self_measurement stay pending, and inl_3sigma is printed.
      - ``signoff/pending`` holds those three rows of dac8s. ``signoff run signoff/dac8s-mc.toml`` prints inl_3sigma as a stretch row.
+
+Datasheet review
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 18 8 26 22 20
+
+   * - id
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DF1
+     - Settling figures hold only for the step bench's load and mid-code steps.
+     - low
+     - An output near 1.2 V, or a step to full scale, misses 0.5 LSB at 200 ns.
+     - The pages state both conditions.
+     - The datasheet tests.

@@ -910,7 +910,8 @@ def layout_path(run):
     return run.root / pattern.replace("{cell}", run.name)
 
 
-def ports(run):
+def ports(runs):
+    run = runs[0]
     macro = lef.abstract(layout_path(run))
     record = run.record
     saturation = run.specs.get(run.spec_for("compliance.margin_mv"), {})
@@ -924,7 +925,9 @@ def ports(run):
         "ground": ("0 V", "ground; also the substrate and the p-tap guard ring"),
         "bias": (f"{unit_ua:g} uA drawn out", "a current sink of the unit current to VSS, which sets every cell"),
         "output": (f"0 to {full_ua:g} uA out", f"held between {vout[0]:g} V and {vout[-1]:g} V, by a source or a "
-                                                "load to VSS, for the sources to stay in saturation"),
+                                                "load to VSS, for the sources to stay in saturation"
+                   + ("; the settling figures need the load given under Settling" if _measuring(runs, "step")
+                      else "")),
         "data": (f"0 V or {record.vdd_v:g} V", "a logic driver, changed while CLK is low" if record.unary_bits
                  else "a logic driver; high steers the group to IOUT"),
         "clock": (f"0 V or {record.vdd_v:g} V", "a logic driver; the latches follow the inputs while it is high "
@@ -950,6 +953,18 @@ def ports(run):
 
 def picture_name(run):
     return f"{run.name}_layout.png"
+
+
+# steps outside the step bench's conditions that miss 0.5 LSB at 200 ns on the extracted block, by block and
+# the bench's load (design review, DF1); the figures stay off the page, which carries only the project's runs
+OUTSIDE_BENCH = {
+    ("dac6", "15k"): "Nearer 1.2 V the switches leave saturation and the bias net recovers slowly: with 18.75k to "
+                     "VSS, the step from 32 to 0, which takes IOUTB to full scale, fails 0.5 LSB at 200 ns at "
+                     "ss_hot, ff_hot and fs.",
+    ("dac8s", "3.7k"): "With 3.7k the step from 128 to 0, which takes IOUTB to full scale, fails 0.5 LSB at 200 ns "
+                       "at ff_hot, and with 4.69k to VSS, which takes an output to 1.2 V, the step from 0 to 128 "
+                       "fails it at every corner but ss_cold.",
+}
 
 
 def settling(run):
@@ -990,11 +1005,16 @@ def settling(run):
                 "code")
     else:
         edge, path = "the data edge", ""
+    top_v = measure.spice_number(rload) * 2 ** run.record.bits * run.record.unit_current_a
+    held = (f"These figures hold for a load that keeps each output at or below {top_v:.2f} V, as {rload} does, and "
+            f"for steps that end at code {half_code}.")
+    if (run.name, rload) in OUTSIDE_BENCH:
+        held += " " + OUTSIDE_BENCH[run.name, rload]
     lines = _heading("Settling")
     lines += [
         f"The step bench loads each output with {rload} and {cload} to VSS (a time constant of {tau_ns:.3g} ns) and "
         f"steps the code from 0 to {half_code} and from {below} to {half_code}, the major carry, through the block's "
-        f"own drivers{path}. The error is \\|v(IOUT) - V({half_code})\\| at tsettle after {edge}, in LSB of "
+        f"own drivers{path}. {held} The error is \\|v(IOUT) - V({half_code})\\| at tsettle after {edge}, in LSB of "
         f"(V({top}) - V(0)) / {top} into the same load. Settling times count from the middle of {edge} until "
         "the output stays within 0.5 LSB. The "
         "glitch is the major carry's departure from a single-pole step of the same size, as its peak and as its "
@@ -1257,7 +1277,7 @@ def uncharacterised(runs):
 SECTIONS = (
     ("every", overview),
     ("every", specification),
-    ("first", ports),
+    ("every", ports),
     ("transfer", corners),
     ("linearity", mismatch),
     ("step", settling),

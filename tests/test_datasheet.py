@@ -276,10 +276,10 @@ def test_plots_need_their_runs(tmp_path):
 STEP = ("half_error_lsb", "carry_error_lsb", "half_settle_ns", "carry_settle_ns", "glitch_peak_lsb", "glitch_lsb_ns")
 
 
-def _step_runs(root, corners=("tt", "ss_hot"), times=("200n", "100n"), drop=None):
+def _step_runs(root, corners=("tt", "ss_hot"), times=("200n", "100n"), drop=None, rload="15k"):
     for corner in corners:
         for tsettle in times:
-            folder = root / RUN / "spec" / "step" / f"{corner}_cload_1p_rload_15k_tsettle_{tsettle}"
+            folder = root / RUN / "spec" / "step" / f"{corner}_cload_1p_rload_{rload}_tsettle_{tsettle}"
             folder.mkdir(parents=True)
             lines = [f"{name} = {0.01 * (index + 1)}" for index, name in enumerate(STEP) if name != drop]
             (folder / "post.log").write_text("\n".join(lines) + "\nLSB 14.9 mV into the load, tau 15 ns\n")
@@ -326,6 +326,42 @@ def test_port_table_from_the_layout(tmp_path):
     assert rows["D0"][4] == "bottom, met2"
     assert rows["IBIAS"][2] == "1 uA drawn out"
     assert ".. image:: dac6_layout.png" in text
+
+
+def test_output_ports_point_to_the_settling_load(tmp_path):
+    root = _project(tmp_path)
+    needs = "; the settling figures need the load given under Settling"
+    # a run without the step bench's figures has no settling figures to point to
+    run = datasheet.load(root / RUN, root / "designs" / "dac6.toml", root)
+    rows = {row[0]: row for row in _table_rows("\n".join(datasheet.ports([run])))[1:]}
+    assert rows["IOUT"][3].endswith("for the sources to stay in saturation")
+    run.report["figures"]["spec.settling_half"] = 0.01
+    rows = {row[0]: row for row in _table_rows("\n".join(datasheet.ports([run])))[1:]}
+    assert rows["IOUT"][3].endswith("for the sources to stay in saturation" + needs)
+    assert rows["IOUTB"][3].endswith(needs)
+    assert needs not in rows["IBIAS"][3]
+
+
+# top of the swing by hand: 15k x 64 x 1 uA = 0.96 V, 3.7k x 64 x 1 uA = 0.2368 V, 15k x 32 x 2 uA = 0.96 V
+@pytest.mark.parametrize("record, rload, top, half, outside", [
+    ("designs/dac6.toml", "15k", "0.96", 32, True),
+    ("designs/dac6.toml", "3.7k", "0.24", 32, False),
+    ("tests/cases/design_dac5.toml", "15k", "0.96", 16, False),
+])
+def test_settling_states_the_load_it_holds_for(tmp_path, record, rload, top, half, outside):
+    root = _project(tmp_path)
+    _step_runs(root, rload=rload)
+    run = datasheet.load(root / RUN, root / "designs" / "dac6.toml", root)
+    run.record = design.load(ROOT / record)
+    text = "\n".join(datasheet.settling(run))
+    held = (f"own drivers. These figures hold for a load that keeps each output at or below {top} V, as {rload} "
+            f"does, and for steps that end at code {half}. ")
+    assert held in text
+    failing = ("Nearer 1.2 V the switches leave saturation and the bias net recovers slowly: with 18.75k to VSS, "
+               "the step from 32 to 0, which takes IOUTB to full scale, fails 0.5 LSB at 200 ns at ss_hot, ff_hot "
+               "and fs. The error is")
+    assert (failing in text) == outside
+    assert ("fails 0.5 LSB" in text) == outside
 
 
 def test_missing_layout_fails(tmp_path, monkeypatch):

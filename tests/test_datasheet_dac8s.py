@@ -127,6 +127,7 @@ def test_port_table_of_the_clocked_block(tmp_path):
     assert list(rows) == ["VDD", "VSS", "IBIAS"] + [f"D{index}" for index in range(8)] + ["CLK", "REF", "IOUT",
                                                                                          "IOUTB"]
     assert rows["IOUT"][2] == "0 to 256 uA out"
+    assert rows["IOUTB"][3].endswith("; the settling figures need the load given under Settling")
     assert rows["CLK"][3].startswith("a logic driver; the latches follow the inputs")
     assert rows["D7"][3] == "a logic driver, changed while CLK is low"
     assert "(build/lef/dac8s.lef)" in text
@@ -165,6 +166,12 @@ def test_step_figures_per_corner(tmp_path):
     found = _printed(root / RUN / "spec" / "step" / "ss_cold_cload_1p_rload_3.7k_tsettle_200n" / "post.log")
     assert rows[3][7:] == [f"{found['glitch_peak_lsb']:.2f}", f"{found['glitch_lsb_ns']:.1f}"]
     assert "the rising edge of CLK that releases the new code" in text
+    # 3.7k x 256 x 1 uA = 0.947 V
+    assert ("and latches, each step in its own transient that starts at the operating point of its first code. "
+            "These figures hold for a load that keeps each output at or below 0.95 V, as 3.7k does, and for steps "
+            "that end at code 128. With 3.7k the step from 128 to 0, which takes IOUTB to full scale, fails 0.5 LSB "
+            "at 200 ns at ff_hot, and with 4.69k to VSS, which takes an output to 1.2 V, the step from 0 to 128 "
+            "fails it at every corner but ss_cold. The error is") in text
     assert f"The largest glitch is {found['glitch_lsb_ns']:.1f} LSB ns" in text
     assert "The stretch row glitch asks for at most 1 LSB ns" in text
 
