@@ -910,6 +910,11 @@ def layout_path(run):
     return run.root / pattern.replace("{cell}", run.name)
 
 
+def output_top_a(record):
+    """The most current that one output carries: every cell and the reference cell."""
+    return 2 ** record.bits * record.unit_current_a
+
+
 def ports(runs):
     run = runs[0]
     macro = lef.abstract(layout_path(run))
@@ -919,7 +924,7 @@ def ports(runs):
     if not vout:
         raise DatasheetError(f"{run.show(run.limits_path)} gives the saturation row no vout")
     unit_ua = record.unit_current_a * 1e6
-    full_ua = (2 ** record.bits - 1) * unit_ua + unit_ua
+    full_ua = output_top_a(record) * 1e6
     words = {
         "supply": (f"{record.vdd_v:g} V", "the supply; also the n-well and the n-tap guard ring"),
         "ground": ("0 V", "ground; also the substrate and the p-tap guard ring"),
@@ -1005,7 +1010,7 @@ def settling(run):
                 "code")
     else:
         edge, path = "the data edge", ""
-    top_v = measure.spice_number(rload) * 2 ** run.record.bits * run.record.unit_current_a
+    top_v = measure.spice_number(rload) * output_top_a(run.record)
     held = (f"These figures hold for a load that keeps each output at or below {top_v:.2f} V, as {rload} does, and "
             f"for steps that end at code {half_code}.")
     if (run.name, rload) in OUTSIDE_BENCH:
